@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# fa_table.py   coefficient table and tones of the FA window
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import linprog
+
+ROOT = Path(__file__).resolve().parent.parent
+PACKAGE_PATH = ROOT / "rtl" / "fa_table_pkg.sv"
+STIMULUS_PATH = ROOT / "benches" / "tones_stimulus.inc"
+TONES_PATH = ROOT / "benches" / "tones_list.txt"
+
+# ------------------------------------------------------------------------------
+# Window and DAC
+# ------------------------------------------------------------------------------
+
+SLOT = 12.5e-9                 # s, one 80 MHz slot
+TAPS = 14                      # slots 1 to 14
+RECORD = 16                    # samples per record
+GRID = 312.5e3                 # Hz, tone grid
+PASSBAND = 312.5e3             # Hz, 0 dB reference
+DROOP_FREQUENCY = 937.5e3      # Hz
+STOPBAND = (15e6, 40e6)        # Hz
+DROOP_LIMIT = 0.3              # dB, design target
+
+UNIT_RESISTANCE = 50e3         # ohm, one res_high_po unit
+SWITCH_SHARE = 0.025           # gate share of each branch resistance
+FULL_CODE = 255
+
+SOURCE_RESISTANCE = 500.0      # ohm, one leg of the 1 kOhm source
+# Virtual-ground impedance of the integrator at tt, 249.7 ohm from
+# `signoff sim signoff/channel.toml integrator --corner tt` (schematic).
+VIRTUAL_GROUND = 250.0         # ohm
+SERIES = SOURCE_RESISTANCE + VIRTUAL_GROUND
+
+# corner spread for the tone picks
+UNIT_SCALES = (0.85, 1.0, 1.15)
+SERIES_SPREAD = (500.0, 750.0, 1000.0, 1250.0, 1500.0)
+PICKED_BINS = range(2, 8)
+
+# tones bench stimulus, differential peak volts
+WANTED = 312.5e3               # Hz, bin 1
+RECORD_B = tuple(15e6 + n * GRID for n in range(9))   # band edge, bins 0 to 8
+STOP_AMPLITUDE = 0.1
+WANTED_AMPLITUDE = 0.03        # 0.06 Vpp at the output
+
+
+# ------------------------------------------------------------------------------
+# Filter model
+# ------------------------------------------------------------------------------
+
+def unit_conductance(unit_resistance=UNIT_RESISTANCE):
+    return 1.0 / (16 * unit_resistance * (1 + SWITCH_SHARE))
+
+
+def dac_resistance(code, unit_resistance=UNIT_RESISTANCE):
+    return 1.0 / (np.asarray(code, dtype=float) * unit_conductance(unit_resistance))
+
+
+def conductances(codes, series=SERIES, unit_resistance=UNIT_RESISTANCE):
+    codes = np.asarray(codes, dtype=float)
+    taps = np.zeros_like(codes)
+    on = codes > 0
+    taps[on] = 1.0 / (series + dac_resistance(codes[on], unit_resistance))
+    return taps
+
+
+def response(taps, frequencies):
+    taps = np.asarray(taps, dtype=float)
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    delays = (np.arange(len(taps)) + 1.5) * SLOT
+    phases = np.exp(-2j * np.pi * np.outer(frequencies, delays))
+    return SLOT * np.sinc(frequencies * SLOT) * (phases @ taps)
+
+
+def rejection(taps, frequencies):
+    reference = abs(response(taps, PASSBAND)[0])
+    return 20 * np.log10(reference / np.abs(response(taps, frequencies)))
+
+
+def droop(taps):
+    return rejection(taps, DROOP_FREQUENCY)[0]
+
+
+def stopband_grid(points=2501):
+    return np.linspace(STOPBAND[0], STOPBAND[1], points)
+
+
+def tone_grid():
+    return STOPBAND[0] + GRID * np.arange(81)
+
+
+def alias_bin(frequency):
+    index = int(np.rint(frequency / GRID)) % RECORD
+    return RECORD - index if index > RECORD // 2 else index
+
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+def design(points=2501, droop_limit=DROOP_LIMIT):
+    # Symmetric taps make the response a real amplitude times a linear phase,
+    # so the least rejection is a linear programme in the seven half taps.
+    half = TAPS // 2
+    offsets = (half - 0.5 - np.arange(half)) * SLOT
+
+    def amplitude(frequencies):
+        frequencies = np.atleast_1d(frequencies)
+        return (np.sinc(frequencies * SLOT)[:, None]
+                * 2 * np.cos(2 * np.pi * np.outer(frequencies, offsets)))
+
+    stop = amplitude(stopband_grid(points))
+    passband = amplitude(PASSBAND)
+    droop_row = amplitude(DROOP_FREQUENCY)
+    low, high = 10 ** (-droop_limit / 20), 10 ** (droop_limit / 20)
+
+    # variables: half taps, then the stopband bound
+    bound = -np.ones((len(stop), 1))
+    inequality = np.vstack([
+        np.hstack([stop, bound]),
+        np.hstack([-stop, bound]),
+        np.hstack([-droop_row, [[0.0]]]),
+        np.hstack([droop_row, [[0.0]]]),
+    ])
+    limits = np.concatenate([np.zeros(2 * len(stop)), [-low, high]])
+    cost = np.zeros(half + 1)
+    cost[-1] = 1.0
+
+    result = linprog(cost, A_ub=inequality, b_ub=limits,
+                     A_eq=np.hstack([passband, [[0.0]]]), b_eq=[1.0],
+                     bounds=[(0, None)] * (half + 1), method="highs")
+    if not result.success:
+        raise RuntimeError(f"table design failed: {result.message}")
+
+    half_taps = result.x[:half]
+    taps = np.concatenate([half_taps, half_taps[::-1]])
+    return taps / taps.max()
+
+
+def map_codes(taps, series=SERIES, unit_resistance=UNIT_RESISTANCE):
+    # Only the common series term is corrected. Each branch carries its own
+    # gate, so the switch resistance already scales with the code.
+    taps = np.asarray(taps, dtype=float)
+    peak = 1.0 / (series + dac_resistance(FULL_CODE, unit_resistance))
+    wanted = taps / taps.max() * peak
+    codes = np.full(len(taps), FULL_CODE)
+    partial = taps < taps.max()
+    resistance = 1.0 / wanted[partial] - series
+    codes[partial] = np.rint(1.0 / (resistance * unit_conductance(unit_resistance)))
+    return np.clip(codes, 1, FULL_CODE).astype(int)
+
+
+# ------------------------------------------------------------------------------
+# Tone picks
+# ------------------------------------------------------------------------------
+
+def corner_rejection(codes, frequencies):
+    worst = np.full(len(frequencies), np.inf)
+    for scale in UNIT_SCALES:
+        for series in SERIES_SPREAD:
+            taps = conductances(codes, series, UNIT_RESISTANCE * scale)
+            worst = np.minimum(worst, rejection(taps, frequencies))
+    return worst
+
+
+def worst_in_bins(frequencies, rejections, bins=PICKED_BINS):
+    picks = {}
+    for number in bins:
+        members = [i for i, f in enumerate(frequencies) if alias_bin(f) == number]
+        if not members:
+            raise ValueError(f"no grid frequency in bin {number}")
+        picks[number] = float(frequencies[min(members, key=lambda i: rejections[i])])
+    return picks
+
+
+def pick_tones(codes):
+    # Record B already holds the band edge, where every bin is at its worst,
+    # so record C takes the worst of the rest of the grid.
+    grid = np.array([f for f in tone_grid() if min(abs(f - b) for b in RECORD_B) > 1.0])
+    return worst_in_bins(grid, corner_rejection(codes, grid))
+
+
+# ------------------------------------------------------------------------------
+# Generated files
+# ------------------------------------------------------------------------------
+
+def render_package(codes):
+    entries = ", ".join(f"8'd{int(code)}" for code in reversed(list(codes)))
+    return (
+        "// ==============================================================================\n"
+        "// fa_table_pkg.sv   coefficient table of the FA window\n"
+        "// ==============================================================================\n"
+        "// Generated by tools/fa_table.py; do not edit.\n"
+        "package fa_table_pkg;\n"
+        f"  localparam int TAPS = {len(codes)};\n"
+        f"  localparam logic [8*TAPS-1:0] COEFFICIENTS = {{{entries}}};\n"
+        "endpackage\n"
+    )
+
+
+def stimulus_tones(picks):
+    """(record, frequency, amplitude, phase) in the order of the bench's source."""
+    tones = [("B", frequency, STOP_AMPLITUDE, ("cos", "sin")[n % 2]) for n, frequency in enumerate(RECORD_B)]
+    tones[-1] = ("B", RECORD_B[-1], STOP_AMPLITUDE, "cos")
+    tones.append(("C", WANTED, WANTED_AMPLITUDE, "cos"))
+    tones.append(("C", RECORD_B[0], STOP_AMPLITUDE, "sin"))
+    tones += [("C", picks[number], STOP_AMPLITUDE, ("cos", "sin")[number % 2]) for number in sorted(picks)]
+    tones.append(("C", RECORD_B[-1], STOP_AMPLITUDE, "sin"))
+    return tones
+
+
+def render_stimulus(picks):
+    lines = [
+        "* ==============================================================================",
+        "* tones_stimulus.inc   stopband and wanted tones of the tones bench",
+        "* ==============================================================================",
+        "* Generated by tools/fa_table.py; do not edit.",
+        f".param ab = {STOP_AMPLITUDE:g}",
+        f".param aw = {WANTED_AMPLITUDE:g}",
+        f".param fwanted = {int(round(WANTED))}",
+    ]
+    lines += [f".param fb{n} = {int(round(frequency))}" for n, frequency in enumerate(RECORD_B)]
+    for number in sorted(picks):
+        lines.append(f".param fc{number} = {int(round(picks[number]))}")
+    return "\n".join(lines) + "\n"
+
+
+def render_tones(picks):
+    lines = [
+        "# ==============================================================================",
+        "# tones_list.txt   tones of the tones bench, for tools/fa_tones.py",
+        "# ==============================================================================",
+        "# Generated by tools/fa_table.py; do not edit.",
+        "# record  frequency_hz  amplitude_v  phase",
+    ]
+    lines += [f"{record}  {int(round(frequency))}  {amplitude:g}  {phase}"
+              for record, frequency, amplitude, phase in stimulus_tones(picks)]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Design the FA coefficient table, map it to DAC codes and "
+                    "pick the record C tones of the tones bench.")
+    parser.add_argument("--series", type=float, default=SERIES, metavar="OHMS",
+                        help=f"common series term, source plus virtual ground "
+                             f"(default {SERIES:g})")
+    parser.add_argument("--check", action="store_true",
+                        help="compare the generated files with those in the "
+                             "tree and exit non-zero on a difference")
+    arguments = parser.parse_args(argv)
+    if not np.isfinite(arguments.series) or arguments.series < 0:
+        parser.error("--series must be a finite, non-negative resistance")
+
+    taps = design()
+    codes = map_codes(taps, arguments.series)
+    quantised = conductances(codes, arguments.series)
+    dense = stopband_grid()
+    rejections = rejection(quantised, dense)
+    worst = int(np.argmin(rejections))
+    picks = pick_tones(codes)
+
+    print("taps      " + " ".join(f"{tap:.4f}" for tap in taps))
+    print("codes     " + " ".join(str(code) for code in codes))
+    print(f"ideal     {rejection(taps, dense).min():.2f} dB least rejection, "
+          f"{droop(taps):.3f} dB droop")
+    print(f"quantised {rejections[worst]:.2f} dB least rejection at "
+          f"{dense[worst] / 1e6:.4f} MHz, {droop(quantised):.3f} dB droop, "
+          f"series {arguments.series:g} ohm")
+    print("picks     " + " ".join(f"bin {number} {picks[number] / 1e6:.4f} MHz"
+                                  for number in sorted(picks)))
+
+    outputs = {PACKAGE_PATH: render_package(codes), STIMULUS_PATH: render_stimulus(picks),
+               TONES_PATH: render_tones(picks)}
+    if arguments.check:
+        stale = [path for path, text in outputs.items()
+                 if not path.exists() or path.read_text() != text]
+        for path in stale:
+            print(f"fa_table: {path.relative_to(ROOT)} differs from the script's output",
+                  file=sys.stderr)
+        return 1 if stale else 0
+
+    for path, text in outputs.items():
+        path.write_text(text)
+        print(f"wrote     {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a design failure met while the first-cut channel was built, with its cause and its fix. Figures are from the schematic netlists.
+
+## 1. Integrator bias against virtual-ground impedance
+
+The low-Vt inverter of fa_integrator had to carry at least five times the peak DAC current at ss_cold (about 42 uA a leg at 0.6 Vpp output, so 210 uA), while Z_vg had to stay at 200 ohm or more at ff_hot. At a fixed size the inverter's current grows about five times from ss_cold to ff_hot and its 1/g_m falls by 1.8 times, so with W L of 29 and 109 um2 it gave 146 uA at ss_cold and 220 ohm at ff_hot, and a size that met the current gave 154 ohm at ff_hot. The fix is a 75 ohm res_generic_po resistor in series with the inverter input, with the inverter at 36/1.2 and 126/1.3 um. The integrator bench gives Z_vg of 250, 350 and 216 ohm and a bias ratio of 14.6, 5.3 and 25.6 at tt, ss_cold and ff_hot.
+
+## 2. Kit flip-flops made the channel too slow to simulate
+
+A first set of drivers with sky130_fd_sc_hd__dfxbp_1 at transistor level (28 devices each) spent three quarters of the device evaluations in the flip-flops, and a 300 ns run of the channel took 66 s. The drivers now use a hand-written flip-flop of ten devices, one per line pair, and the run time fell by more than half.
+
+## 3. Heavy DAC lines switched late
+
+With the same buffer on every bit, bit 7's lines (sixteen unit gates over both halves) switched 35 ps after bit 0's at ss_cold, against the 20 ps rule. Scaling up bit 7's last stage made it slower, because its predriver then carried the larger input. The fix keeps one buffer for every bit and adds MIM trims to the light lines, which brings every bit's edges within 15 ps at every corner (drivers bench).
+
+## 4. Flip-flop output glitched at the clock edge
+
+The first hand-written flip-flop was a nine-device true single-phase circuit. Its output stage conducts for a moment at each rising clock edge while the precharged node discharges, so an output that should stay high dipped at every edge, and frame crossed its threshold once a slot during reset in the start-up bench. The flip-flop is now a master and a slave clocked inverter (ten devices, with the clock and its inverse), whose output changes only after the clock edge.
+
+## 5. Codes led the reset slot
+
+The first retiming took the codes on the falling clock edge and the phases on the rising edge after it. The codes then led the phases by half a slot, so slot 1's code turned on while reset was still on. The phases now take the falling edge and the codes the rising edge after it, so every bit turns on 5.6 ns or more after reset is off, and the codes keep a whole cycle of margin against the sequencer's next change.
+
+## 6. Record C repeated record B
+
+Picked as the worst frequency of each alias bin over the corner spread, the six record C tones came out as 15.625 to 17.1875 MHz, the band-edge tones that record B already holds, because every bin is worst at the band edge. Record C now takes the worst of the rest of the grid (17.8125 to 19.375 MHz), so the tones bench measures 15 different stopband frequencies.
+
+## 7. The co-simulated sequencer runs once per process
+
+Icarus runs once in an ngspice process, so a second analysis after `reset` or `alterparam` silently gets zero sequencer outputs. The linearity bench, which first scaled its tone from a measured gain in a second run, now holds two records at 0.45 and 0.75 Vpp input that bracket 0.6 Vpp at the output at every corner, and reads HD3 at 0.6 Vpp between them.
+
+## 8. Differential measures
+
+ngspice's `.meas ... find v(outp,outn)` found no such vector. Every channel bench now measures a probe node `out`, a behavioural source equal to v(outp) - v(outn) that loads nothing.
+
+## 9. Simulation time of the tones run
+
+With reltol=1e-4 and the default charge tolerance, one tones run (35 windows) took 18 minutes at tt, against a budget of 4 minutes at ss_cold. Most of the time steps sat on the clock edges, where the drivers and the DAC gates switch. The configuration now sets reltol=1e-3 and chgtol=1e-12. At tt the least rejection moved from 56.58 to 56.37 dB and no single tone moved by more than 0.6 dB, and the run took 4.5 minutes at tt and 3.0 minutes at ss_cold on a loaded machine (`signoff sim signoff/channel.toml tones --corner tt` and `--corner ss_cold`, schematic).
