@@ -33,7 +33,7 @@ rtc0 code tc0 1k
 * Measurements
 * ------------------------------------------------------------------------------
 * Window 1: reset from 248.75 ns, codes from 267.5 ns to 442.5 ns
-.tran 1n 470n
+.tran 1n 470n uic
 .meas tran trkf  when v(xdut.trk)=v(half)  fall=1 td=245n
 .meas tran trkbr when v(xdut.trkb)=v(half) rise=1 td=245n
 .meas tran rstr  when v(xdut.rst)=v(half)  rise=1 td=245n

@@ -2,7 +2,10 @@
 * harness.inc   supplies, clock, reset, source and loads of the channel
 * ==============================================================================
 * The deck that includes this file defines the differential source voltage on
-* node sig and drives the test pins (ten, tc7 to tc0).
+* node sig and drives the test pins (ten, tc7 to tc0). Decks start their
+* transient with uic, because at some mismatch samples the DC operating point
+* fails and ngspice's transient fallback swallows the tester's digital
+* events. The warm-up window covers the power-up.
 
 .include ../cir/fa_channel.sp
 

@@ -24,7 +24,7 @@ bsig sig 0 v = (alow * (u(time-tb) - u(time-tc)) + ahigh * u(time-tc)) * cos(pi2
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-.tran 1n 7.08u
+.tran 1n 7.08u uic
 .meas tran w00 find v(out) when v(frame)=v(half) td=250n fall=1
 .meas tran w01 find v(out) when v(frame)=v(half) td=450n fall=1
 .meas tran w02 find v(out) when v(frame)=v(half) td=650n fall=1

@@ -14,7 +14,7 @@
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-.param tref=655n tb=649n
+.param tref=655n tb=652n
 .param amp=0.1
 
 bsig sig 0 v = u(time-tb) * amp * (cos(pi2*312.5k*(time-tref)) + sin(pi2*937.5k*(time-tref)))
@@ -22,7 +22,7 @@ bsig sig 0 v = u(time-tb) * amp * (cos(pi2*312.5k*(time-tref)) + sin(pi2*937.5k*
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-.tran 0.1n 3.88u
+.tran 1n 3.88u uic
 .meas tran w00 find v(out) when v(frame)=v(half) td=250n fall=1
 .meas tran w01 find v(out) when v(frame)=v(half) td=450n fall=1
 .meas tran w02 find v(out) when v(frame)=v(half) td=650n fall=1

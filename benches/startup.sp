@@ -52,7 +52,7 @@ bout out 0 v = v(outp) - v(outn)
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-.tran 0.1n 2.4u
+.tran 1n 2.4u uic
 .meas tran t00 when v(frame)=v(half) td=1000n fall=1
 .meas tran w00 find v(out) when v(frame)=v(half) td=1000n fall=1
 .meas tran c00 find v(vcm) when v(frame)=v(half) td=1000n fall=1

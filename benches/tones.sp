@@ -18,7 +18,7 @@
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* Records switch in slot 15 of the window before, where the code is zero.
+* Records switch in the reset slot, where the code is zero.
 * Differential peak amplitudes: stopband tones at 0.1 V each, the wanted tone
 * at 0.06 Vpp output.
 .param tref=655n tb=652n tc=3852n
@@ -37,7 +37,7 @@ bsig sig 0 v = (u(time-tb) - u(time-tc)) * ab * (
 * Measurements
 * ------------------------------------------------------------------------------
 * Sample of window w on the falling edge of frame in window w + 1
-.tran 1n 7.08u
+.tran 1n 7.08u uic
 .meas tran w00 find v(out) when v(frame)=v(half) td=250n fall=1
 .meas tran w01 find v(out) when v(frame)=v(half) td=450n fall=1
 .meas tran w02 find v(out) when v(frame)=v(half) td=650n fall=1

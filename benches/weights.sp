@@ -38,7 +38,7 @@ rtc0 tc0_src tc0 1k
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-.tran 0.1n 7.480u
+.tran 1n 7.480u uic
 .meas tran w00 find v(out) when v(frame)=v(half) td=250n fall=1
 .meas tran w01 find v(out) when v(frame)=v(half) td=450n fall=1
 .meas tran w02 find v(out) when v(frame)=v(half) td=650n fall=1

@@ -22,7 +22,27 @@ The half fed by inn drives outp, so the channel is non-inverting.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from the schematic netlists, from one whole `signoff run signoff/channel.toml` as CI runs it (RUN_LINE). No block is drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Rejection of 15 to 40 MHz against 312.5 kHz, typical | at least 40 dB | R_TYP dB | tt |
+| Rejection, every corner | at least 40 dB | R_COR dB | R_CORW |
+| Rejection with mismatch (5 samples a corner) | at least 40 dB | R_MM dB | R_MMW |
+| Droop at 937.5 kHz | at most 1 dB | DROOP dB | DROOPW |
+| Output offset, 3 sigma of 20 samples | 12 mV | OFFSET mV | OFFSETW |
+| Bit weights against binary (5 samples a corner) | at most 0.75 LSB | BITW LSB | BITWW |
+| Recovered weights against the DAC's conductances | at most 0.1 LSB | RECOV LSB | RECOVW |
+| HD3 at 0.6 Vpp output | at most -45 dBc | HD3 dBc | HD3W |
+| Analog supply power | at most 3.6 mW | POWER mW | tt |
+| Phase margin, least of three loops | at least 60 deg | PM deg | PMW |
+| Start-up, ramp end to settled samples | at most 1000 ns | START ns | STARTW |
+| Input noise 0.1 to 2.5 MHz, estimate (stretch) | at most 150 uV | NOISE uV | NOISEW |
+| Sequencer outputs unknown after reset | 0 | 0 | Icarus |
+
+The passband gain at 312.5 kHz is +0.7 dB at tt, -1.6 dB at ss_cold and +2.5 dB at ff_hot (tones bench), which follows the product of the poly resistance and the MIM capacitance. The model rows, the sequencer's bench around the model and the OpenROAD flow are not built yet and stand in signoff/pending with the parts that are still to come.
+
+One tones run (35 windows) took TONES_SS at ss_cold on one core (`signoff sim signoff/channel.toml tones --corner ss_cold`), and one offset run OFFSET_T at tt. The whole CI run (`.ci/run` on a fresh clone, 8 cores) took CI_TIME.
 
 ## 3. Use
 

@@ -37,3 +37,7 @@ ngspice's `.meas ... find v(outp,outn)` found no such vector. Every channel benc
 ## 9. Simulation time of the tones run
 
 With reltol=1e-4 and the default charge tolerance, one tones run (35 windows) took 18 minutes at tt, against a budget of 4 minutes at ss_cold. Most of the time steps sat on the clock edges, where the drivers and the DAC gates switch. The configuration now sets reltol=1e-3 and chgtol=1e-12. At tt the least rejection moved from 56.58 to 56.37 dB and no single tone moved by more than 0.6 dB, and the run took 4.5 minutes at tt and 3.0 minutes at ss_cold on a loaded machine (`signoff sim signoff/channel.toml tones --corner tt` and `--corner ss_cold`, schematic).
+
+## 10. A tester that never drove the test pin
+
+In one mismatch sample of the weights bench (tt, sample 3) the DC operating point failed and ngspice fell back to a transient operating point. That fallback consumed the events of the tester's digital source, so test_en never rose, every window ran the table, and every reading was the same. The solver refused the readings, as it should. Every channel bench now starts its transient with uic, which skips the operating point, and the warm-up window covers the power-up. The same sample then reads every test code.
