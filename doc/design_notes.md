@@ -36,7 +36,7 @@ ngspice's `.meas ... find v(outp,outn)` found no such vector. Every channel benc
 
 ## 9. Simulation time of the tones run
 
-With reltol=1e-4 and the default charge tolerance, one tones run (35 windows) took 18 minutes at tt, against a budget of 4 minutes at ss_cold. Most of the time steps sat on the clock edges, where the drivers and the DAC gates switch. The configuration now sets reltol=1e-3 and chgtol=1e-12. At tt the least rejection moved from 56.58 to 56.37 dB and no single tone moved by more than 0.6 dB, and the run took 4.5 minutes at tt and 3.0 minutes at ss_cold on a loaded machine (`signoff sim signoff/channel.toml tones --corner tt` and `--corner ss_cold`, schematic).
+With reltol=1e-4 and the default charge tolerance, one tones run (35 windows) took 18 minutes at tt, against a budget of 4 minutes at ss_cold. Most of the time steps sat on the clock edges, where the drivers and the DAC gates switch. The configuration now sets reltol=1e-3 and chgtol=1e-12. At tt the least rejection moved from 56.58 to 56.37 dB and no single tone moved by more than 0.6 dB (`signoff sim signoff/channel.toml tones --corner tt`, schematic, with the drivers of that day). With the final drivers a tones run takes 2 min 48 s at ss_cold on one core.
 
 ## 10. A tester that never drove the test pin
 
