@@ -5,8 +5,8 @@
 * rising edge after it, so every DAC bit turns on 6 ns after reset is off and
 * turns off 6 ns before track does. The phases take the sequencer's outputs
 * half a cycle after they change, the codes a whole cycle. Every bit has the
-* same flip-flop and buffers, strong enough that its load barely moves its
-* edges, so all bits switch together.
+* same flip-flop and buffers, and trims on the light lines keep all bit edges
+* together.
 
 .subckt fa_drivers vddd vss clk d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_reset d_track d_frame
 + g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 rst rstb trk trkb frame
