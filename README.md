@@ -44,7 +44,7 @@ The project's own rows hold Z_vg between 200 and 600 ohm (216 ohm worst, at ff_h
 
 The passband gain at 312.5 kHz is +0.7 dB at tt, -1.6 dB at ss_cold and +2.5 dB at ff_hot (tones bench, same run), which follows the product of the poly resistance and the MIM capacitance. The model rows, the sequencer's bench around the model and the OpenROAD flow are not built yet and stand in signoff/pending with the parts that are still to come.
 
-One tones run (35 windows) took 2 min 48 s at ss_cold on one core, with `signoff sim signoff/channel.toml tones --corner ss_cold` on an otherwise lightly loaded machine (166 s of it in ngspice), and one offset run took 27 s at tt. The whole CI run, `.ci/run` on a fresh clone with 8 cores and an empty HOME, took 33 min 47 s, of which the specification's rows took 30 min and the three planted faults 3 min. Other simulations shared the machine during that run.
+One tones run (35 windows) took 2 min 48 s at ss_cold on one core, with `signoff sim signoff/channel.toml tones --corner ss_cold` on an otherwise lightly loaded machine (166 s of it in ngspice), and one offset run took 27 s at tt. The whole CI run, `.ci/run` on a fresh clone with 8 cores and an empty HOME, took 33 min 47 s, of which the specification's rows took 30 min and the three planted faults 3 min. Repeated on a later commit that changed only comments and documents, it gave the same figures in 31 min 36 s. Other simulations shared the machine during both runs.
 
 ## 3. Use
 
