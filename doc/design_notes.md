@@ -36,7 +36,7 @@ ngspice's `.meas ... find v(outp,outn)` found no such vector. Every channel benc
 
 ## 9. Simulation time of the tones run
 
-With reltol=1e-4 and the default charge tolerance, one tones run (35 windows) took 18 minutes at tt, against a budget of 4 minutes at ss_cold. Most of the time steps sat on the clock edges, where the drivers and the DAC gates switch. The configuration now sets reltol=1e-3 and chgtol=1e-12. At tt the least rejection moved from 56.58 to 56.37 dB and no single tone moved by more than 0.6 dB (`signoff sim signoff/channel.toml tones --corner tt`, schematic, with the drivers of that day). With the final drivers a tones run takes 2 min 48 s at ss_cold on one core.
+With reltol=1e-4 and the default charge tolerance, one tones run (35 windows) took 18 minutes at tt, against a budget of 4 minutes at ss_cold. Most of the time steps sat on the clock edges, where the drivers and the DAC gates switch. The configuration now sets reltol=1e-3 and chgtol=1e-12. At tt the least rejection moved from 56.58 to 56.37 dB and no single tone moved by more than 0.6 dB (`signoff sim signoff/channel.toml tones --corner tt`, schematic, with the drivers of that day). With the final drivers a tones run takes 2 min 48 s at ss_cold on one core. The drivers bench, whose figures are edge times, gives a bit skew of 7.6 to 11.0 ps and a track-to-reset time of 562 ps or more with reltol=1e-4 and the default chgtol, against 7.9 to 14.1 ps and 617 ps with the configured tolerances, so all three driver rows hold under both (`signoff sim` of bench drivers at every corner, schematic).
 
 ## 10. A tester that never drove the test pin
 
