@@ -41,10 +41,5 @@ print bias_ua trip_v
 ac lin 1 10meg 10meg
 let zvg_ohm = mag(v(vg))
 print zvg_ohm
-* Peak DAC current of one leg at 0.6 Vpp differential output: 0.15 V on the
-* peak tap, which carries 15.4 % of the window conductance, through C_f of
-* 20.4 pF (23 pF at the high capacitance corner) over 12.5 ns, so 42 uA.
-let bias_ratio = op1.bias_ua / 42
-print bias_ratio
 .endc
 .end
