@@ -31,7 +31,7 @@
 * equivalence runs below check at every corner.
 
 .subckt stb_integrator vg out rst rstb vdda vss vi gate
-xrs vg vi sky130_fd_pr__res_generic_po w=1 l=1.5
+xrs vg vi sky130_fd_pr__res_generic_po w=1 l=2.5
 xmn out gate vss  vss  sky130_fd_pr__nfet_01v8_lvt w=36  l=1.2 nf=4  ad=5.22  as=7.83  pd=42.6  ps=63.1
 xmp out gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=126 l=1.3 nf=14 ad=18.27 as=20.88 pd=138.1 ps=157.4
 xc1  vi out sky130_fd_pr__cap_mim_m3_1 w=29 l=29

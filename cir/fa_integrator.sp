@@ -7,10 +7,11 @@
 * ------------------------------------------------------------------------------
 * Input resistor
 * ------------------------------------------------------------------------------
-* About 75 ohm in series with the inverter's 1/g_m keeps Z_vg above 200 ohm at
-* ff_hot while the inverter still carries five times the peak DAC current at
-* ss_cold.
-xrs vg vi sky130_fd_pr__res_generic_po w=1 l=1.5
+* About 125 ohm in series with the inverter's 1/g_m keeps Z_vg above 200 ohm
+* with fast devices at -20 C and 1.98 V, where the inverter carries 1.1 mA,
+* while the inverter still carries five times the peak DAC current at
+* ss_cold. No DC current flows in it.
+xrs vg vi sky130_fd_pr__res_generic_po w=1 l=2.5
 
 * ------------------------------------------------------------------------------
 * Inverter

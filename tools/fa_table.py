@@ -33,9 +33,9 @@ SWITCH_SHARE = 0.025           # gate share of each branch resistance
 FULL_CODE = 255
 
 SOURCE_RESISTANCE = 500.0      # ohm, one leg of the 1 kOhm source
-# Virtual-ground impedance of the integrator at tt, 249.7 ohm from
+# Virtual-ground impedance of the integrator at tt, 300.8 ohm from
 # `signoff sim signoff/channel.toml integrator --corner tt` (schematic).
-VIRTUAL_GROUND = 250.0         # ohm
+VIRTUAL_GROUND = 301.0         # ohm
 SERIES = SOURCE_RESISTANCE + VIRTUAL_GROUND
 
 # corner spread for the tone picks
