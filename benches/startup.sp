@@ -71,8 +71,5 @@ bout out 0 v = v(outp) - v(outn)
 .meas tran t05 when v(frame)=v(half) td=1000n fall=6
 .meas tran w05 find v(out) when v(frame)=v(half) td=1000n fall=6
 .meas tran c05 find v(vcm) when v(frame)=v(half) td=1000n fall=6
-.meas tran t06 when v(frame)=v(half) td=1000n fall=7
-.meas tran w06 find v(out) when v(frame)=v(half) td=1000n fall=7
-.meas tran c06 find v(vcm) when v(frame)=v(half) td=1000n fall=7
 
 .end
