@@ -41,3 +41,11 @@ With reltol=1e-4 and the default charge tolerance, one tones run (35 windows) to
 ## 10. A tester that never drove the test pin
 
 In one mismatch sample of the weights bench (tt, sample 3) the DC operating point failed and ngspice fell back to a transient operating point. That fallback consumed the events of the tester's digital source, so test_en never rose, every window ran the table, and every reading was the same. The solver refused the readings, as it should. Every channel bench now starts its transient with uic, which skips the operating point, and the warm-up window covers the power-up. The same sample then reads every test code.
+
+## 11. A bias ratio from a typed current
+
+The integrator bench divided the inverter's bias by a peak DAC current of 42 uA that a hand calculation had given, so the ratio would have gone stale with any change of C_f or of the table. The peak current is now measured in a channel run (bench bias): a DC input of 0.3 V differential, the peak of a 0.6 Vpp output at 0 dB, drives the table, the two 0 V sources in the source legs read the leg currents over the two full-scale slots, and the larger is scaled by 0.3 V over the held output, so that the corner's gain does not move it. A lone fa_integrator held in reset in the same deck gives the inverter's bias. The measured peak is 35.4 uA at tt, 41.1 uA at ss_cold and 31.2 uA at ff_hot, and the ratio 17.3, 5.38 and 34.4 (`signoff sim signoff/channel.toml bias --corner tt,ss_cold,ff_hot`, schematic, before the sample-and-hold was changed).
+
+## 12. Trapezoidal ringing after the clock edges
+
+i(vdda) and the outputs ring with a period of two time steps for about 6 ns after every track and reset edge, the mark of trapezoidal integration at reltol=1e-3. One tones run at tt with method=gear added to the configured options gave a least rejection of 55.77 dB against 55.94 dB with the configured options, and a passband gain of 0.662 dB against 0.660 dB. No stopband tone moved by more than 0.92 dB (15.0 MHz, 60.19 against 61.11 dB), and the run took 49 s against 46 s (`signoff sim` of bench tones at tt with each option set, schematic, the first-cut sample-and-hold). Every tone stays within 1 dB, so the trapezoidal method stays in the configuration and the ringing is taken as a numerical artefact that the held samples do not carry.
