@@ -9,7 +9,7 @@ IVERILOG   := iverilog -g2012
 PYTHON     := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
-BENCHES    := tones passband offset linearity power stability startup noise weights integrator drivers
+BENCHES    := tones passband offset linearity power stability startup noise weights integrator bias sample_hold drivers
 
 # Bench post commands call python3 from PATH, so the project's environment
 # goes first.
