@@ -1,7 +1,8 @@
 # ==============================================================================
-# test_fa_times.py   ngspice time of each bench in a sign-off run
+# test_fa_times.py   run time of each bench in a sign-off run
 # ==============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -11,13 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import fa_times  # noqa: E402
 
 
-def write_run(folder, parts, seconds):
-    path = folder.joinpath(*parts, "run.log")
+def write_run(folder, parts, seconds, name="run.log"):
+    path = folder.joinpath(*parts, name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = "Circuit: channel\n"
-    if seconds is not None:
-        text += f"Total analysis time (seconds) = {seconds / 2}\nTotal elapsed time (seconds) = {seconds} \n"
-    path.write_text(text)
+    command = path.with_name(name + ".cmd")
+    command.write_text("ngspice -b run.sp\n")
+    path.write_text("Circuit: channel\n")
+    if seconds is None:
+        command.unlink()
+    else:
+        os.utime(command, (1000.0, 1000.0))
+        os.utime(path, (1000.0 + seconds, 1000.0 + seconds))
 
 
 def test_known_times(tmp_path):
@@ -25,10 +30,12 @@ def test_known_times(tmp_path):
     write_run(tmp_path, ("spec", "tones", "ss_cold"), 70.0)
     write_run(tmp_path, ("spec", "offset", "tt"), 5.0)
     write_run(tmp_path, ("faults", "slip", "run", "spec", "bias", "tt"), 3.0)
+    write_run(tmp_path, ("spec", "sequencer", "tt"), 2.0, name="command.log")
     times = fa_times.bench_times(tmp_path)
     assert times["spec tones"] == (2, pytest.approx(120.0), 70.0)
     assert times["spec offset"] == (1, pytest.approx(5.0), 5.0)
     assert times["fault slip"] == (1, pytest.approx(3.0), 3.0)
+    assert times["spec sequencer"] == (1, pytest.approx(2.0), 2.0)
 
 
 def test_longest_in_both_orders(tmp_path):
@@ -40,7 +47,7 @@ def test_longest_in_both_orders(tmp_path):
     assert fa_times.bench_times(tmp_path / "b")["spec tones"][2] == 70.0
 
 
-def test_unfinished_run_fails(tmp_path):
+def test_run_without_command_file_fails(tmp_path):
     write_run(tmp_path, ("spec", "tones", "tt"), None)
     with pytest.raises(fa_times.TimesError):
         fa_times.bench_times(tmp_path)

@@ -1,42 +1,38 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# fa_times.py   ngspice time of each bench in a sign-off run
+# fa_times.py   run time of each bench in a sign-off run
 # ==============================================================================
 
 import argparse
-import re
 import sys
 from pathlib import Path
-
-ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +(\S+)", re.MULTILINE)
-
 
 class TimesError(Exception):
     pass
 
 
 def run_seconds(log):
-    """Elapsed seconds that ngspice reports at the end of one run's log."""
+    """Wall time of one run: its command file is written at the start and its
+    log last at the end. ngspice reports no elapsed time for a run from a
+    .control section, so the file times serve every kind of run alike."""
+    command = log.with_name(log.name + ".cmd")
     try:
-        text = log.read_text(errors="replace")
+        start = command.stat().st_mtime
+        end = log.stat().st_mtime
     except OSError as error:
-        raise TimesError(f"cannot read {log}: {error.strerror}") from None
-    found = ELAPSED.findall(text)
-    if not found:
-        raise TimesError(f"{log} has no elapsed time, so the run did not finish")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise TimesError(f"{log}: elapsed time '{found[-1]}' is not a number") from None
+        raise TimesError(f"cannot read the times of {log}: {error.strerror}") from None
+    if end < start:
+        raise TimesError(f"{log} is older than its command file")
+    return end - start
 
 
 def bench_times(folder):
-    """{group/bench: (runs, total seconds, longest seconds)} below a sign-off output folder."""
+    """{group bench: (runs, total seconds, longest seconds)} below a sign-off output folder."""
     folder = Path(folder)
     if not folder.is_dir():
         raise TimesError(f"{folder} is not a folder")
     times = {}
-    for log in sorted(folder.glob("**/run.log")):
+    for log in sorted(list(folder.glob("**/run.log")) + list(folder.glob("**/command.log"))):
         parts = log.relative_to(folder).parts
         if len(parts) < 4:
             continue
@@ -53,7 +49,7 @@ def bench_times(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="ngspice time of each bench in a sign-off run.")
+    parser = argparse.ArgumentParser(description="Run time of each bench in a sign-off run.")
     parser.add_argument("folders", nargs="+", help="sign-off output folders, such as build/signoff/channel")
     arguments = parser.parse_args(argv)
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while the first-cut channel was built, with its cause and its fix. Figures are from the schematic netlists.
+Each entry is a design failure met while the channel was built, with its cause and its fix. Entries 1 to 10 come from the first-cut channel on the schematic netlists. Later entries name the netlist and the run of each figure.
 
 ## 1. Integrator bias against virtual-ground impedance
 
@@ -49,3 +49,30 @@ The integrator bench divided the inverter's bias by a peak DAC current of 42 uA 
 ## 12. Trapezoidal ringing after the clock edges
 
 i(vdda) and the outputs ring with a period of two time steps for about 6 ns after every track and reset edge, the mark of trapezoidal integration at reltol=1e-3. One tones run at tt with method=gear added to the configured options gave a least rejection of 55.77 dB against 55.94 dB with the configured options, and a passband gain of 0.662 dB against 0.660 dB. No stopband tone moved by more than 0.92 dB (15.0 MHz, 60.19 against 61.11 dB), and the run took 49 s against 46 s (`signoff sim` of bench tones at tt with each option set, schematic, the first-cut sample-and-hold). Every tone stays within 1 dB, so the trapezoidal method stays in the configuration and the ringing is taken as a numerical artefact that the held samples do not carry.
+
+## 13. Track-gate charge set the passband gain
+
+At track-off the held differential value grew by 6.7 % at tt (3.1 % at ss_cold, 8.1 % at ff_hot) in the sample_hold bench, and by 7.5 % (+0.66 dB) in a tones run. The channel charge of about 20 um2 of gate landed on the 1 pF load, and because the n and p charges add in the signal-dependent part, balancing the two devices could not remove it. The gate is now half the size (970 ohm worst, at 0.9 V and ss_cold, still about twelve time constants in the track slot), with half-size dummies on the output driven by the opposite phases. The turn-off error is 0.19, 0.06 and 0.39 % at tt, ss_cold and ff_hot, 0.40 % worst over five mismatch samples a corner, and the gain at tt is within 0.03 dB of 0 dB (`signoff sim signoff/channel.toml sample_hold tones`, schematic sample-and-hold). A quarter-size gate with dummies gave 0.05 % but settled only to 3.4 % within 6 ns at ss_cold, so it was not taken. With both track gates on its line, trkb trails trk by 73 to 107 ps at track-off, and the dummies still cancel at that skew.
+
+## 14. Z_vg below its floor at cold, high supply
+
+Run at the crossings of process, supply, temperature and passives (table at the end), the integrator gave Z_vg of 177 ohm with fast devices at -20 C and 1.98 V, and 193 ohm with fs devices there, against the 200 ohm floor. The self-biased inverter carries 1.08 mA there against 0.22 mA at ss_cold, and the 75 ohm input resistor reads about 21 ohm less at the low-resistance corner. The input resistor is now 125 ohm (res_generic_po, l=2.5), which gives 219 to 423 ohm over every crossing and 300.8 ohm at tt. No DC current flows in it, so the bias ratio is unchanged. The coefficient table was remapped for the new series term of 801 ohm, which gives codes 4, 18, 46, 92, 152, 214 and 255.
+
+A search over every symmetric table within one step of the rounded codes raised the table's own least rejection at 801 ohm from 52.95 to 60.97 dB, but the channel then gave 50.0 dB at tt against 55.3 dB with the rounded codes (tones bench, schematic DAC), because the filter model of the table script has no switched charge. The rounded codes were kept.
+
+## 15. Switched charge of the drawn DAC
+
+With the extracted fa_dac in the channel, the least rejection at tt fell from 55.3 dB (schematic DAC) to 47.2 dB, nearly flat over the stopband, and the recovered bit weights no longer met their own conductances within 0.1 LSB (0.14 to 0.20 LSB, bit 0 reading about 1.17 LSB). While a gate is off, its s node and the inner nodes of a string sit at the input voltage, and at turn-on a share of their charge goes to the virtual ground at that instant, an impulse tap that passes the stopband tones unfiltered. The extraction put 4.4 fF of wiring on each s node against the estimated 1 fF, and 2.4 fF on each string node, 10.9 fF on the bit 0 string's crossing of the array centre. Adding 3.4 fF to every s node of the schematic gave 51.9 dB, and adding 2.4 fF to every string node as well gave 48.3 dB (`signoff sim signoff/channel.toml tones --corner tt --schematic` on copies of the schematic), which confirms the cause.
+
+## 16. Drawing fa_dac
+
+These faults were met while the layout script was written. Each was found by the run named and mended in the script.
+
+| Fault | Found by | Fix |
+|---|---|---|
+| Contacts of the tap ring within licon spacing of the tap strip that crosses it | KLayout and Magic DRC | The ring leaves out its contacts near the strip |
+| Array p+ implant, widened over the dummy strips, 0.275 to 0.355 um from the ring's implant against 0.38 um | Reading the drawn geometry before a run | The array implant joins the ring's implant |
+| Contact slot of every top head drawn 0.08 um too high, up to the poly edge | Reading the drawn geometry (Magic redraws resistor-head contacts, so neither DRC deck flags it) | Both heads come from one routine, mirrored |
+| Ideal wire-load capacitors in the schematic | LVS refused them | Removed, because the extraction supplies the wiring |
+| Schematic units named res_high_po w=0.35 while Magic extracts res_high_po_0p35 | LVS device names | The schematic uses res_high_po_0p35 l=49, which the kit's combined models define as the same model at w=0.35 |
+| DC weight bench biased at vdd/2, 80 mV above the trip point, where the small string gates lose drive (bit 1 read 1.81 LSB at ss_cold without mismatch) | Bench dac at ss_cold | The bench biases the ports at the common mode of fa_vcm, the trip point of the integrators |
