@@ -46,8 +46,6 @@ STRING_GATES = {
     1: (0.42, 0.17, 0.42, 0.59),
     0: (0.42, 0.34, 0.42, 1.18),
 }
-STRING_LENGTH = {3: 2, 2: 4, 1: 8, 0: 16}
-PARALLEL_COUNT = {4: 1, 5: 2, 6: 4, 7: 8}
 
 # ------------------------------------------------------------------------------
 # Wiring
@@ -62,6 +60,14 @@ DIFF_END    = 0.145           # S/D contact centre to diffusion edge
 GATE_OFFSET = 0.145           # S/D contact centre to gate edge
 GATE_SPACE  = 0.85            # gate pitch beyond the inner gate's length
 PAD_OFFSET  = 0.45            # S contact to the nfet's gate pad
+LANE        = 0.17            # li link lane off the head ends
+SHADOW      = 10.0            # longest overlap of runs on neighbouring levels
+JOINS       = {"vgp": 1.2, "vgn": 1.7}   # virtual-ground joins beyond the gates
+VDDA_JOIN   = 2.2                        # vdda joins beyond them
+
+# Met2 levels at the bottom heads, nearest the body first. The first three
+# lie over the heads above the s contacts, so no s line crosses them.
+BOTTOM_LEVELS = [1.85, 1.35, 0.85] + [0.35 - index * TRACK_PITCH for index in range(12)]
 
 
 def nm(value):
@@ -72,29 +78,24 @@ def nm(value):
 # Floor plan
 # ==============================================================================
 
-def left_side():
-    """Columns 0 to 44 of the left side, outermost first, as (bit, half)."""
-    # Strings nest about the centre, shortest inside, so that each string's
-    # crossing of the centre stays short. Parallel units sit every third
-    # column, which leaves room for their gates below.
-    strings = []
-    for bit in (3, 2, 1, 0):
-        for pair in range(STRING_LENGTH[bit] // 2):
-            halves = ("p", "n") if pair % 2 == 0 else ("n", "p")
-            strings += [(bit, halves[0]), (bit, halves[1])]
-    parallel = []
-    for bit in (5, 6, 7):
-        for pair in range(PARALLEL_COUNT[bit] // 2):
-            halves = ("p", "n") if pair % 2 == 0 else ("n", "p")
-            parallel += [(bit, halves[0]), (bit, halves[1])]
+# Left half of the row, outermost column (0) first, mirrored onto the right
+# half with the same DAC half in each mirrored pair. Parallel units take their
+# gates in the top row and strings in the bottom row. Bit 0 fills the 16
+# columns next to the centre, so each of its links joins neighbouring heads.
+# Further out, the parallel units stand in every other column, two columns
+# apart in their row, with the strings of bits 1 to 3 between them.
+LEFT_SIDE = """
+    1p  7p  1p  7n  1p  6p  1p  7n  1n
+    7p  1n  6n  1n  5p  1n  7n  2n  7p
+    2n  6p  2p  5n  2p  7p  3n  7n  3p
+    6n  0n  0n  0n  0n  0n  0n  0n  0n
+    0p  0p  0p  0p  0p  0p  0p  0p  4p
+"""
 
-    inner_first = []
-    while strings or parallel:
-        inner_first += strings[:2]
-        strings = strings[2:]
-        if parallel:
-            inner_first.append(parallel.pop(0))
-    columns = list(reversed(inner_first)) + [(4, "p")]
+
+def left_side():
+    """Columns 0 to 44 of the left side as (bit, half)."""
+    columns = [(int(token[0]), token[1]) for token in LEFT_SIDE.split()]
     assert len(columns) == HALF_COLUMNS
     return columns
 
@@ -116,12 +117,13 @@ def floor_plan():
     # unit in column 45, each half a pitch (0.415 um) off the array's centre.
     # Every other bit of either half is mirrored about the centre exactly.
 
-    # parallel units
+    # Parallel units take x at the bottom and their gates in the top row.
     for unit in plan:
         if unit["bit"] >= 4:
-            unit["top"] = "x" + unit["half"]
-            unit["bottom"] = "s%d_%d%s" % (unit["bit"], unit["column"], unit["half"])
-            unit["gate"] = unit["bottom"]
+            unit["bottom"] = "x" + unit["half"]
+            unit["top"] = "s%d_%d%s" % (unit["bit"], unit["column"], unit["half"])
+            unit["gate"] = unit["top"]
+            unit["gate_side"] = "top"
 
     # Strings run from x at the bottom of their first unit to s at the bottom
     # of their last. The p string starts at its rightmost unit and the n
@@ -142,6 +144,7 @@ def floor_plan():
                 unit["string"] = (bit, half, index)
                 if last:
                     unit["gate"] = node
+                    unit["gate_side"] = "bottom"
                 side = other
     return plan
 
@@ -151,7 +154,7 @@ def print_floor_plan(plan, stream):
     dummies = "d" * DUMMIES
     stream.write("bit   %s%s%s\n" % (dummies, "".join(str(u["bit"]) for u in plan), dummies))
     stream.write("half  %s%s%s\n" % (dummies, "".join(u["half"] for u in plan), dummies))
-    stream.write("gate  %s%s%s\n\n" % (" " * DUMMIES, "".join("g" if "gate" in u else "." for u in plan), " " * DUMMIES))
+    stream.write("gate  %s%s%s\n\n" % (" " * DUMMIES, "".join(u["gate_side"][0] if "gate" in u else "." for u in plan), " " * DUMMIES))
     stream.write("column  x_um    bit  half  top        bottom     gate\n")
     for unit in plan:
         stream.write("%-7d %-7.3f %-4d %-5s %-10s %-10s %s\n" % (
@@ -168,11 +171,17 @@ def column_x(column):
 # ==============================================================================
 
 class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("fa_dac")
+    def __init__(self, parent=None, name="fa_dac"):
+        if parent is None:
+            self.layout = db.Layout()
+            self.layout.dbu = 0.001
+        else:
+            self.layout = parent.layout
+        self.top = self.layout.create_cell(name)
         self.layer = {name: self.layout.layer(*numbers) for name, numbers in LAYERS.items()}
+
+    def child(self, name):
+        return Drawing(self, name)
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layer[layer]).insert(
@@ -272,6 +281,81 @@ def head_stub(drawing, column, side, y_track):
     drawing.via1(x, y_track)
 
 
+def head_via(drawing, column, side, y):
+    """A head joined to a met2 run, by a via on the head where it can."""
+    x = column_x(column) + UNIT_WIDTH / 2
+    inside = 0.3 < y < HEAD - 0.2 if side == "bottom" else UNIT_LENGTH - HEAD + 0.2 < y < UNIT_LENGTH - 0.3
+    if inside:
+        drawing.square("mcon", x, y, CONTACT)
+        drawing.via1(x, y)
+    else:
+        head_stub(drawing, column, side, y)
+
+
+def li_link(drawing, columns, side):
+    """Two heads one or two columns apart joined on li."""
+    left, right = column_x(columns[0]), column_x(columns[1])
+    if columns[1] - columns[0] == 1:
+        y = 1.0 if side == "bottom" else UNIT_LENGTH - 1.5
+        drawing.box("li", left + UNIT_WIDTH - 0.1, y, right + 0.1, y + 0.5)
+        return
+
+    # A link over one head runs on a lane just beyond the head ends, in the
+    # space before the strip, which no other li uses.
+    low, high = (-LANE - CONTACT, -LANE) if side == "bottom" else (UNIT_LENGTH + LANE, UNIT_LENGTH + LANE + CONTACT)
+    for x in (left, right):
+        drawing.box("li", x, min(low, 0.5 if side == "bottom" else UNIT_LENGTH - 0.5), x + UNIT_WIDTH,
+                    max(high, 0.5 if side == "bottom" else UNIT_LENGTH - 0.5))
+    drawing.box("li", left, low, right + UNIT_WIDTH, high)
+
+
+def head_runs(plan, verticals):
+    """Every link between heads and every bottom x run, with its side and span."""
+    heads = {}
+    for unit in plan:
+        for side in ("top", "bottom"):
+            net = unit[side]
+            if net.startswith("t") or (net.startswith("x") and side == "bottom"):
+                heads.setdefault((side, net), []).append(unit["column"])
+    runs = []
+    for (side, net), columns in sorted(heads.items()):
+        if net.startswith("t") and abs(columns[0] - columns[1]) <= 2:
+            runs.append({"side": side, "net": net, "columns": sorted(columns), "li": True})
+            continue
+        xs = [column_x(c) + UNIT_WIDTH / 2 for c in columns]
+        if net.startswith("x"):
+            # x runs reach the end of the block on the side of their heads
+            centre = column_x(HALF_COLUMNS) - PITCH / 2 + UNIT_WIDTH / 2
+            if min(xs) < centre:
+                xs.append(verticals[net][0])
+            if max(xs) > centre:
+                xs.append(verticals[net][1])
+        runs.append({"side": side, "net": net, "columns": columns,
+                     "low": min(xs) - 0.16, "high": max(xs) + 0.16})
+    return runs
+
+
+def assign_levels(runs, levels):
+    """Longest runs first, each on the first level that still has room."""
+    # A run also keeps the levels either side of it clear where it would
+    # overlap a run there by more than SHADOW, because two long neighbours on
+    # met2 couple more than a whole head carries.
+    taken = {}
+    for run in sorted((r for r in runs if "li" not in r), key=lambda r: r["high"] - r["low"], reverse=True):
+        side = levels[run["side"]]
+        for index, y in enumerate(side):
+            if any(run["low"] <= high + 0.3 and run["high"] >= low - 0.3 for low, high in taken.get(y, [])):
+                continue
+            beside = [side[i] for i in (index - 1, index + 1) if 0 <= i < len(side)]
+            if any(min(run["high"], high) - max(run["low"], low) > SHADOW for other in beside for low, high in taken.get(other, [])):
+                continue
+            taken.setdefault(y, []).append((run["low"], run["high"]))
+            run["y"] = y
+            break
+        else:
+            raise RuntimeError("no level left for %s" % run["net"])
+
+
 # ------------------------------------------------------------------------------
 # Gates
 # ------------------------------------------------------------------------------
@@ -314,7 +398,7 @@ def draw_gate(drawing, gate, rows, tracks):
     drawing.box("poly", pad, tracks["g%d" % gate["bit"]] - 0.165, gate_low, tracks["g%d" % gate["bit"]] + 0.165)
     drawing.poly_contact(pad, tracks["g%d" % gate["bit"]])
     drawing.contacts(x, top - wn + 0.06, top - 0.06)
-    drawing.contacts(drain_n, top - wn + 0.06, top - 0.06)
+    drawing.contacts(drain_n, top - wn + 0.06, top - 0.06, with_mcon=False)
 
     # pfet, top edge on its row line
     top_p = rows["pfet_top"]
@@ -326,19 +410,24 @@ def draw_gate(drawing, gate, rows, tracks):
     drawing.box("poly", gate_low_p, gb_track - 0.165, gate_high_p, top_p + 0.13)
     drawing.poly_contact((gate_low_p + gate_high_p) / 2, gb_track)
     drawing.contacts(x, top_p - wp + 0.06, top_p - 0.06)
-    drawing.contacts(drain_p, top_p - wp + 0.06, top_p - 0.06)
+    drawing.contacts(drain_p, top_p - wp + 0.06, top_p - 0.06, with_mcon=False)
 
     # s from the nfet source down to the pfet source
     drawing.stub(x, top_p - wp + 0.02, top - 0.02)
 
-    # drains to the virtual-ground track
-    vg = tracks["vg" + gate["half"]]
-    drawing.stub(drain_n, vg - 0.16, top - 0.02)
-    drawing.stub(drain_p, top_p - wp + 0.02, vg + 0.16)
-    drawing.box("met1", min(drain_n, drain_p) - 0.13, vg - 0.16, max(drain_n, drain_p) + 0.13, vg + 0.16)
-    drawing.square("via1", drain_n, vg, VIA)
+    # Drains reach the virtual-ground lines over the rows on li, with one
+    # via each, to keep met1 off the s line's side.
+    for drain, row_top, width, row in ((drain_n, top, wn, "nfet"), (drain_p, top_p, wp, "pfet")):
+        vg = tracks["vg%s_%s" % (gate["half"], row)]
+        drawing.box("li", drain - CONTACT / 2, min(vg - 0.18, row_top - width + 0.06), drain + CONTACT / 2, row_top - 0.06)
+        drawing.square("mcon", drain, vg, CONTACT)
+        drawing.via1(drain, vg)
 
-    extent = (x - d * DIFF_END, x + d * (2 * GATE_OFFSET + max(ln, lp) + DIFF_END + 0.3))
+
+def gate_extent(gate):
+    d = gate["direction"]
+    wn, ln, wp, lp = gate["sizes"]
+    extent = (gate["x"] - d * DIFF_END, gate["x"] + d * (2 * GATE_OFFSET + max(ln, lp) + DIFF_END + 0.3))
     return min(extent), max(extent)
 
 
@@ -346,9 +435,93 @@ def draw_gate(drawing, gate, rows, tracks):
 # Top level
 # ==============================================================================
 
+def draw_row(drawing, gates, y, low, high, ring_left, ring_right):
+    """A gate row below the heads at y = 0, from y down, with its lines."""
+    bits = sorted({g["bit"] for g in gates}, reverse=True)
+    centre = (column_x(HALF_COLUMNS - 1) + column_x(HALF_COLUMNS) + UNIT_WIDTH) / 2
+    tracks = {}
+
+    # Jog tracks, one a moved gate, outer gates higher on each side, so that
+    # no upper and lower part of two s lines meet on met1.
+    jogs = {-1: [], 1: []}
+    for gate in gates:
+        if abs(gate["x"] - gate["column_x"]) > 1e-6:
+            jogs[gate["direction"]].append(gate)
+    for direction, row in jogs.items():
+        row.sort(key=lambda g: abs(g["column_x"] - centre), reverse=True)
+        for index, gate in enumerate(row):
+            gate["jog"] = y - (index + 1) * TRACK_PITCH
+    y -= (max(len(jogs[-1]), len(jogs[1])) + 1) * TRACK_PITCH
+
+    # gate lines, highest bit first
+    for index, bit in enumerate(bits):
+        tracks["g%d" % bit] = y - index * TRACK_PITCH
+    y = tracks["g%d" % bits[-1]] - 0.6
+    rows = {"nfet_top": y}
+    y -= max(g["sizes"][0] for g in gates) + 0.13 + 0.5
+    tracks["vss"] = y - 0.21
+    tracks["vdda"] = tracks["vss"] - 0.8
+    rows["pfet_top"] = tracks["vdda"] - 0.21 - 0.5
+
+    # Virtual-ground lines run over both device rows, so that each drain
+    # reaches its line by a via and no drain line runs beside an s line.
+    for row in ("nfet", "pfet"):
+        tracks["vgp_" + row] = rows[row + "_top"] - 0.3
+        tracks["vgn_" + row] = rows[row + "_top"] - 0.8
+    y = rows["pfet_top"] - max(g["sizes"][2] for g in gates) - 0.13 - 0.6
+    for index, bit in enumerate(bits):
+        tracks["gb%d" % bit] = y - index * TRACK_PITCH
+
+    for gate in gates:
+        draw_gate(drawing, gate, rows, tracks)
+
+    # implants of the device rows
+    wn_max = max(g["sizes"][0] for g in gates)
+    wp_max = max(g["sizes"][2] for g in gates)
+    nfet_top, pfet_top = rows["nfet_top"], rows["pfet_top"]
+    drawing.box("nsdm", low - 0.3, nfet_top - wn_max - 0.125, high + 0.3, nfet_top + 0.125)
+    drawing.box("lvtn", low - 0.3, nfet_top - wn_max - 0.18, high + 0.3, nfet_top + 0.18)
+    drawing.box("psdm", low - 0.3, pfet_top - wp_max - 0.125, high + 0.3, pfet_top + 0.125)
+    drawing.box("lvtn", low - 0.3, pfet_top - wp_max - 0.18, high + 0.3, pfet_top + 0.18)
+
+    # taps between the device rows
+    drawing.tap_strip(ring_left, ring_right, tracks["vss"], "p")
+    drawing.box("nwell", low - 1.0, pfet_top - wp_max - 0.18, high + 1.0, tracks["vdda"] + 0.21 + 0.18)
+    drawing.tap_strip(low - 0.8, high + 0.8, tracks["vdda"], "n")
+    for x in (low - 0.6, high + 0.6):
+        drawing.square("mcon", x, tracks["vdda"], CONTACT)
+        drawing.via1(x, tracks["vdda"])
+    for x in (ring_left + 0.6, ring_right - 0.6):
+        drawing.square("mcon", x, tracks["vss"], CONTACT)
+        drawing.via1(x, tracks["vss"])
+
+    # s lines from the heads down to the gates
+    for gate in gates:
+        x = gate["column_x"]
+        for y in (0.18, 0.54):
+            drawing.square("mcon", x, y, CONTACT)
+        if "jog" in gate:
+            drawing.stub(x, gate["jog"] - 0.16, 0.7)
+            drawing.via1(x, gate["jog"])
+            drawing.via1(gate["x"], gate["jog"])
+            drawing.track(gate["jog"], x, gate["x"])
+            drawing.stub(gate["x"], rows["nfet_top"] - 0.3, gate["jog"] + 0.16)
+        else:
+            drawing.stub(x, rows["nfet_top"] - 0.3, 0.7)
+
+    # gate, virtual-ground and supply lines across the whole row
+    for name in ["g%d" % b for b in bits] + ["gb%d" % b for b in bits]:
+        drawing.track(tracks[name], low - 0.3, high + 0.3)
+    for name, ends in JOINS.items():
+        for row in ("nfet", "pfet"):
+            drawing.track(tracks[name + "_" + row], low - ends, high + ends)
+    drawing.track(tracks["vdda"], low - VDDA_JOIN, high + VDDA_JOIN)
+    drawing.track(tracks["vss"], ring_left + 0.6, ring_right - 0.6)
+    return tracks
+
+
 def build(plan):
     drawing = Drawing()
-    centre = (column_x(HALF_COLUMNS - 1) + column_x(HALF_COLUMNS) + UNIT_WIDTH) / 2
     first = column_x(-DUMMIES)
     last = column_x(LIVE + DUMMIES - 1) + UNIT_WIDTH
 
@@ -367,17 +540,7 @@ def build(plan):
         draw_resistor(drawing, strip_left, y, strip_right - strip_left, lying=True)
     drawing.box("rpm", strip_left - 0.2, strip_low - 0.2, strip_right + 0.2, strip_high + UNIT_WIDTH + 0.2)
 
-    # tracks above and below the array, nearest first
-    top_names = ["pt", "nt", "c3p", "c3n", "xp_top", "xn_top"]
-    bottom_names = ["pb", "nb", "c2p", "c2n", "c1p", "c1n", "c0p", "c0n", "xp", "xn"]
-    tracks = {}
-    for index, name in enumerate(top_names):
-        tracks[name] = UNIT_LENGTH + 0.6 + index * TRACK_PITCH
-    for index, name in enumerate(bottom_names):
-        tracks[name] = -0.6 - index * TRACK_PITCH
-    y = tracks[bottom_names[-1]]
-
-    # gates and their legal places
+    # gates and their legal places in both rows
     gates = []
     for unit in plan:
         if "gate" not in unit:
@@ -387,72 +550,46 @@ def build(plan):
             "column": unit["column"], "bit": unit["bit"], "half": unit["half"], "sizes": sizes,
             "column_x": column_x(unit["column"]) + UNIT_WIDTH / 2,
             "direction": -1 if unit["column"] < HALF_COLUMNS else 1,
+            "row": unit["gate_side"],
         })
-    legalize(gates)
+    for side in ("top", "bottom"):
+        legalize([g for g in gates if g["row"] == side])
+    low = min([first] + [gate_extent(g)[0] for g in gates])
+    high = max([last] + [gate_extent(g)[1] for g in gates])
+    ring_left = low - VDDA_JOIN - 1.2
+    ring_right = high + VDDA_JOIN + 1.2
 
-    # Jog tracks, one a moved gate, outer gates higher on each side, so that
-    # no upper and lower part of two s lines meet on met1.
-    jogs = {-1: [], 1: []}
-    for gate in gates:
-        if abs(gate["x"] - gate["column_x"]) > 1e-6:
-            jogs[gate["direction"]].append(gate)
-    for direction, row in jogs.items():
-        row.sort(key=lambda g: abs(g["column_x"] - centre), reverse=True)
-        for index, gate in enumerate(row):
-            gate["jog"] = y - (index + 1) * TRACK_PITCH
-    y -= (max(len(jogs[-1]), len(jogs[1])) + 1) * TRACK_PITCH
+    # Head runs on met2 levels, over the heads where no s line passes.
+    runs = head_runs(plan, {"xp": (low - 0.3, high + 0.3), "xn": (low - 0.3, high + 0.3)})
+    top_levels = [UNIT_LENGTH - y for y in BOTTOM_LEVELS[:3]]
+    assign_levels(runs, {"bottom": BOTTOM_LEVELS, "top": top_levels})
 
-    # gate lines, bit 7 first
-    for bit in range(7, -1, -1):
-        tracks["g%d" % bit] = y - (7 - bit) * TRACK_PITCH
-    y = tracks["g0"] - 0.6
-    rows = {"nfet_top": y}
-    y -= max(g["sizes"][0] for g in gates) + 0.13 + 0.5
-    tracks["vss"] = y - 0.21
-    tracks["vgp"] = tracks["vss"] - 0.6
-    tracks["vgn"] = tracks["vgp"] - TRACK_PITCH
-    tracks["vdda"] = tracks["vgn"] - 0.8
-    rows["pfet_top"] = tracks["vdda"] - 0.21 - 0.5
-    y = rows["pfet_top"] - max(g["sizes"][2] for g in gates) - 0.13 - 0.6
-    for bit in range(7, -1, -1):
-        tracks["gb%d" % bit] = y - (7 - bit) * TRACK_PITCH
+    # The bottom row hangs below the lowest bottom run. The top row is drawn
+    # the same way in a cell of its own and mirrored onto the top heads.
+    y = min([strip_low - 0.6] + [run["y"] for run in runs if run["side"] == "bottom" and "y" in run])
+    bottom = draw_row(drawing, [g for g in gates if g["row"] == "bottom"], y, low, high, ring_left, ring_right)
+    mirror = drawing.child("fa_dac_top_row")
+    top = draw_row(mirror, [g for g in gates if g["row"] == "top"], strip_low - 0.6, low, high, ring_left, ring_right)
+    drawing.top.insert(db.CellInstArray(mirror.top.cell_index(), db.Trans(db.Trans.M0, 0, nm(UNIT_LENGTH))))
+    drawing.top.flatten(-1, True)
+    for name in list(top):
+        top[name] = UNIT_LENGTH - top[name]
 
-    # gates
-    low, high = first, last
-    for gate in gates:
-        left, right = draw_gate(drawing, gate, rows, tracks)
-        low, high = min(low, left), max(high, right)
-
-    # implants of the gate rows
-    wn_max = max(g["sizes"][0] for g in gates)
-    wp_max = max(g["sizes"][2] for g in gates)
-    nfet_top, pfet_top = rows["nfet_top"], rows["pfet_top"]
-    drawing.box("nsdm", low - 0.3, nfet_top - wn_max - 0.125, high + 0.3, nfet_top + 0.125)
-    drawing.box("lvtn", low - 0.3, nfet_top - wn_max - 0.18, high + 0.3, nfet_top + 0.18)
-    drawing.box("psdm", low - 0.3, pfet_top - wp_max - 0.125, high + 0.3, pfet_top + 0.125)
-    drawing.box("lvtn", low - 0.3, pfet_top - wp_max - 0.18, high + 0.3, pfet_top + 0.18)
-
-    # x lines drop at both ends, outside the gates and units
-    x_left = low - 1.2
-    x_right = high + 1.2
-    verticals = {"xp": (x_left, x_right), "xn": (x_left - 0.6, x_right + 0.6)}
-    ring_left = x_left - 1.6
-    ring_right = x_right + 1.6
-
-    # taps of the gate rows
-    drawing.tap_strip(ring_left, ring_right, tracks["vss"], "p")
-    drawing.box("nwell", low - 1.0, pfet_top - wp_max - 0.18, high + 1.0, tracks["vdda"] + 0.21 + 0.18)
-    drawing.tap_strip(low - 0.8, high + 0.8, tracks["vdda"], "n")
-    for x in (low - 0.6, high + 0.6):
-        drawing.square("mcon", x, tracks["vdda"], CONTACT)
-        drawing.via1(x, tracks["vdda"])
-    for x in (ring_left + 0.6, ring_right - 0.6):
-        drawing.square("mcon", x, tracks["vss"], CONTACT)
-        drawing.via1(x, tracks["vss"])
+    # virtual-ground and supply lines of both rows joined at both ends
+    for name, ends in JOINS.items():
+        for x in (low - ends, high + ends):
+            drawing.stub(x, bottom[name + "_pfet"] - 0.16, top[name + "_pfet"] + 0.16)
+            for tracks in (bottom, top):
+                for row in ("nfet", "pfet"):
+                    drawing.via1(x, tracks[name + "_" + row])
+    for x in (low - VDDA_JOIN, high + VDDA_JOIN):
+        drawing.stub(x, bottom["vdda"] - 0.16, top["vdda"] + 0.16)
+        for tracks in (bottom, top):
+            drawing.via1(x, tracks["vdda"])
 
     # substrate ring around the whole block
-    ring_bottom = tracks["gb0"] - 1.0
-    ring_top = tracks[top_names[-1]] + 1.0
+    ring_bottom = min(v for k, v in bottom.items() if k.startswith("gb")) - 1.0
+    ring_top = max(v for k, v in top.items() if k.startswith("gb")) + 1.0
     drawing.tap_strip(ring_left, ring_right, ring_bottom, "p")
     drawing.tap_strip(ring_left, ring_right, ring_top, "p")
     for x in (ring_left, ring_right):
@@ -462,7 +599,7 @@ def build(plan):
         count = int((ring_top - ring_bottom - 1.0) / 0.5)
         for index in range(count):
             y = ring_bottom + 0.5 + index * 0.5
-            if abs(y - tracks["vss"]) > 0.6:
+            if abs(y - bottom["vss"]) > 0.6 and abs(y - top["vss"]) > 0.6:
                 drawing.square("licon", x, y, CONTACT)
 
     # Strips tied to the ring at both heads. The array's psdm runs into the
@@ -477,68 +614,25 @@ def build(plan):
         drawing.box("li", ring_left, y1, column_x(-1) + UNIT_WIDTH, y2)
         drawing.box("li", column_x(LIVE), y1, ring_right, y2)
 
-    # Nets on the unit heads
-    intra = {("bottom", "p"): "pb", ("bottom", "n"): "nb", ("top", "p"): "pt", ("top", "n"): "nt"}
-    spans = {}
-    for unit in plan:
-        column = unit["column"]
-        for side in ("top", "bottom"):
-            net = unit[side]
-            if net.startswith("x"):
-                track = net if side == "bottom" else net + "_top"
-            elif net.startswith("t"):
-                bit = unit["bit"]
-                neighbours = [u for u in plan if u is not unit and u.get(side) == net]
-                partner = neighbours[0]["column"]
-                crossing = (column < HALF_COLUMNS) != (partner < HALF_COLUMNS)
-                track = ("c%d%s" % (bit, unit["half"])) if crossing else intra[(side, unit["half"])]
-            else:
-                track = None
-            if track is None:
-                continue
-            head_stub(drawing, column, side, tracks[track])
-            if not net.startswith("x"):
-                spans.setdefault((track, net), []).append(column_x(column) + UNIT_WIDTH / 2)
-
-    # x lines are drawn whole below, so only links get their spans here
-    for (track, net), xs in spans.items():
-        drawing.track(tracks[track], min(xs), max(xs))
-
-    # x lines, top and bottom, joined at both ends
-    for half in ("p", "n"):
-        for track in ("x" + half, "x" + half + "_top"):
-            drawing.track(tracks[track], verticals["x" + half][0], verticals["x" + half][1])
-        for x in verticals["x" + half]:
-            drawing.stub(x, tracks["x" + half] - 0.16, tracks["x" + half + "_top"] + 0.16)
-            drawing.via1(x, tracks["x" + half])
-            drawing.via1(x, tracks["x" + half + "_top"])
-
-    # s lines from the heads down to the gates
-    gate_of = {g["column"]: g for g in gates}
-    for column, gate in gate_of.items():
-        x = gate["column_x"]
-        for y in (0.18, 0.54):
-            drawing.square("mcon", x, y, CONTACT)
-        if "jog" in gate:
-            drawing.stub(x, gate["jog"] - 0.16, 0.7)
-            drawing.via1(x, gate["jog"])
-            drawing.via1(gate["x"], gate["jog"])
-            drawing.track(gate["jog"], x, gate["x"])
-            drawing.stub(gate["x"], rows["nfet_top"] - 0.3, gate["jog"] + 0.16)
-        else:
-            drawing.stub(x, rows["nfet_top"] - 0.3, 0.7)
-
-    # gate, virtual-ground and supply lines across the whole row
-    for name in ["g%d" % b for b in range(8)] + ["gb%d" % b for b in range(8)] + ["vgp", "vgn"]:
-        drawing.track(tracks[name], low - 0.3, high + 0.3)
-    drawing.track(tracks["vdda"], low - 0.6, high + 0.6)
-    drawing.track(tracks["vss"], ring_left + 0.6, ring_right - 0.6)
+    # head runs on their levels, li links between near heads
+    for run in runs:
+        if "li" in run:
+            li_link(drawing, run["columns"], run["side"])
+            continue
+        for column in run["columns"]:
+            head_via(drawing, column, run["side"], run["y"])
+        drawing.track(run["y"], run["low"], run["high"])
 
     # ports, labelled at the left end of their lines
-    for name in ["g%d" % b for b in range(8)] + ["gb%d" % b for b in range(8)] + ["vgp", "vgn", "vss", "vdda"]:
-        drawing.label(name, low - 0.2, tracks[name])
-    drawing.label("xp", verticals["xp"][0] + 0.7, tracks["xp"])
-    drawing.label("xn", verticals["xn"][0] + 0.7, tracks["xn"])
+    for tracks in (bottom, top):
+        for name in [k for k in tracks if k[0] == "g"] + ["vdda"]:
+            drawing.label(name, low - 0.2, tracks[name])
+    drawing.label("vss", low - 0.2, bottom["vss"])
+    drawing.label("vgp", low - 0.2, bottom["vgp_nfet"])
+    drawing.label("vgn", low - 0.2, bottom["vgn_nfet"])
+    for run in runs:
+        if run["net"] in ("xp", "xn"):
+            drawing.label(run["net"], run["low"] + 0.2, run["y"])
 
     size = (ring_right - ring_left + 0.42, ring_top - ring_bottom + 0.42)
     return drawing, size

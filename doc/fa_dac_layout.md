@@ -4,52 +4,62 @@
 
 Both DAC halves are drawn as one row of 94 res_high_po units at a pitch of 0.83 um, 90 live units between two dummy units at each end. Each unit is 0.35 um wide with a 49 um body and a 2.08 um contact head at each end, as the kit's generator draws sky130_fd_pr__res_high_po_0p35. Every head of the row lies on the same two lines.
 
-The live units are enclosed by a ring of dummies of the same device. The end dummies close it at the sides, and a lying dummy strip closes it above and below the row. Each strip is 0.35 um wide and 81.70 um long. Its 77.54 um body spans all 94 columns, and its heads lie beyond the end dummies. The strips stand 0.48 um off the unit heads, the same space as between two units, so every live unit sees the same poly at the same space on all four sides. They lie under the nearest routing tracks and add no area.
+The live units are enclosed by a ring of dummies of the same device. The end dummies close it at the sides, and a lying dummy strip closes it above and below the row. Each strip is 0.35 um wide and 81.70 um long. Its 77.54 um body spans all 94 columns, and its heads lie beyond the end dummies. The strips stand 0.48 um off the unit heads, the same space as between two units, so every live unit sees the same poly at the same space on all four sides.
 
 A p+ substrate tap ring (vss) encloses the whole block. Every dummy is tied to it on li at both heads, and the array's p+ implant runs into the ring's.
 
 The left half of the row (columns 0 to 44) is mirrored onto the right half (columns 45 to 89) with the same DAC half in each mirrored pair. The centroid of every bit of either half is therefore at the array's centre, and a linear gradient in any direction moves no bit, with one exception. Bit 4 has a single unit in each half, so its p unit (column 44) and its n unit (column 45) each sit half a pitch (0.415 um) from the centre.
 
-The strings of bits 0 to 3 nest about the centre, shortest inside, and every third column holds a unit of bits 5 to 7. Within each bit the halves alternate unit by unit. Each string snakes through its units on the left and on the right, and crosses the centre once, between its two innermost units.
+The parallel units of bits 4 to 7 have their gates in a row above the array, and the strings in a row below it. Each row needs its gates at least two columns apart, but a unit switched from above may stand next to one switched from below. Bit 0 therefore fills the 16 columns on either side of the centre pair without a gap, its p units inside its n units, and each string crosses the centre once between its two innermost units. Further out, the parallel units take every other column, and the strings of bits 1 to 3 fill the columns between them.
 
 ## 2. Floor plan
 
-The row below is printed by `layout/fa_dac.py --plan`, which also lists every column's x position and the nets on its heads. Dummies are marked d, and g marks a column whose bottom head drives a gate. The dummy strips above and below the row are not shown.
+The row below is printed by `layout/fa_dac.py --plan`, which also lists every column's x position and the nets on its heads. Dummies are marked d. A column whose unit drives a gate is marked t for the top row and b for the bottom row. The dummy strips above and below the row are not shown.
 
 ```
-bit   dd007007007007007007007007116116116116225225334433522522611611611611700700700700700700700700dd
-half  ddpnpnpnpnnnpppnpnpnpnnnpppnpnpnpnnnpppnnnppnppnpnppnnnpppnnnpnpnpnpppnnnpnpnpnpppnnnpnpnpnpdd
-gate    g.g..g..g..g..g..g..g..gg.g..g..g..gg.g..g.ggg.gg..gg.g..g..g..gg.g..g..g..g..g..g..g..gg.
+bit   dd171716171716151727262527373600000000000000004400000000000000006373725262727151617171617171dd
+half  ddpppnpppnnpnnnpnnnpnppnppnnpnnnnnnnnnpppppppppnppppppppnnnnnnnnnpnnppnppnpnnnpnnnpnnpppnpppdd
+gate    bt.t.t.t.t.t.t.t.t.tbt.t.tbt........b.......tt...............bt.tbt.t.t.tbt.t.t.tbt.t.t.t.
 ```
+
+The block measures 84.76 um by 83.02 um (7037 um2) over its tap ring.
 
 ## 3. Gates and wiring
 
-The 38 transmission gates stand in one row below the array, in the column order of the units that they switch. Each gate's source contact sits under its own column where there is room. Gates of the left half extend to the left and those of the right half to the right, so the gates of columns 44 and 45 do not collide. Where gates crowd, they are moved outwards and their s lines take a short met2 jog. An nfet row sits above a pfet row in an n-well, with a p+ tap strip and an n+ tap strip between them. Both rows carry the lvtn marker of the low-Vt devices.
+The 38 transmission gates stand in two rows, 30 unit gates of bits 4 to 7 above the array and the 8 string gates below it, each directly under or over the column of the unit that it switches, so that no s line needs a jog. The top row is drawn as the bottom row is and mirrored onto the top heads. Gates of the left half extend to the left and those of the right half to the right. In each row, an nfet row lies next to the array and a pfet row in an n-well beyond it, with a p+ tap strip and an n+ tap strip between them. Both device rows carry the lvtn marker of the low-Vt devices.
 
-All horizontal lines are met2 and all vertical lines met1. The lines are placed as follows, nearest to the array first.
+The wiring keeps capacitance off the switched nodes (every s node and every string link), because each of them dumps its charge into the integrator when its gate turns on. Each s line runs straight on met1 from the head of its unit to the source of its nfet and on to the source of its pfet. The drains reach the virtual-ground lines on li with one via each, and those lines run on met2 over both device rows, so that no drain line runs beside an s line.
+
+String links take the shortest path that the plan allows. Units in neighbouring columns, which covers every link of bit 0, are joined on li across the gap between their heads. Units two columns apart are joined on an li lane 0.17 um beyond the head ends, which passes the head between them, and the lanes at one end of the row never overlap. The crossings and the x lines are met2 runs, placed longest first on the first free level. A run keeps the levels on either side clear where it would overlap a run there by more than 10 um. The levels are used as follows, nearest to the array first.
 
 | Place | Lines |
 |---|---|
-| Above the array | string links of the p and n halves, bit 3 crossings, xp, xn |
-| Below the array | string links of the p and n halves, crossings of bits 2, 1 and 0, xp, xn |
-| Above the nfet row | gate jogs, g7 to g0 |
-| Between the rows | vss, vgp, vgn, vdda |
-| Below the pfet row | gb7 to gb0 |
+| Over the bottom heads | xn, crossing of bit 0 p, xp |
+| Below the bottom heads, crossed by the 8 string s lines | crossings of bits 1 p, 1 n, 2 n, 2 p and 0 n |
+| Above the bottom nfet row | g3 to g0 |
+| Over each nfet and pfet row | vgp, vgn |
+| Between the device rows of each gate row | vss, vdda |
+| Below the bottom pfet row | gb3 to gb0 |
+| Over the top heads | crossings of bit 3 p and n |
+| Below the top nfet row | g7 to g4 |
+| Above the top pfet row | gb7 to gb4 |
 
-The xp and xn lines above and below the array are joined at both ends of the block. The input, virtual-ground and gate lines of both halves run the full width of the block side by side.
+Every parallel unit and the first unit of every string take x at the bottom, so the x lines need no stubs and run over the bottom heads. The virtual-ground and vdda lines of the two gate rows are joined on met1 at both ends of the block, outside the array. The gate lines of both halves run the full width of their row side by side.
 
 ## 4. Ports
 
-Every port is labelled on met2 in the top cell, at the left end of its line.
+Every port is labelled on met2 in the top cell, at the left end of its line, as the following table lists.
 
 | Port | Line |
 |---|---|
-| xp, xn | input lines below the array |
-| vgp, vgn | virtual-ground lines between the gate rows |
-| g7 to g0 | nfet gate lines above the nfet row |
-| gb7 to gb0 | pfet gate lines below the pfet row |
-| vdda | n-well tap line |
-| vss | substrate tap line, joined to the tap ring |
+| xp, xn | input lines over the bottom heads |
+| vgp, vgn | virtual-ground lines over the bottom nfet row |
+| g3 to g0 | nfet gate lines above the bottom nfet row |
+| gb3 to gb0 | pfet gate lines below the bottom pfet row |
+| g7 to g4 | nfet gate lines below the top nfet row |
+| gb7 to gb4 | pfet gate lines above the top pfet row |
+| vdda | n-well tap lines of both rows |
+| vss | substrate tap line of the bottom row, joined to the tap ring |
 
 ## 5. Extraction
 
@@ -63,16 +73,20 @@ Magic extracts each unit as sky130_fd_pr__res_high_po_0p35 with l=49, each as it
 | nfet_01v8_lvt | transmission gate | 38 |
 | pfet_01v8_lvt | transmission gate | 38 |
 
-LVS drops the six dummies as shorted devices and matches the other 166. The wiring capacitance is 535 fF. The strips lie between the string links and the substrate, so they change the total capacitance of no signal node by more than 0.1 fF. The switched nodes carry the following capacitance, including coupling to every other net.
+LVS drops the six dummies as shorted devices and matches the other 166. The wiring capacitance is 505 fF. The switched nodes carry the following capacitance, including coupling to every other net.
 
 | Node | Capacitance |
 |---|---|
-| s node of a gate | 3.5 to 5.0 fF |
-| string link inside one side | 1.7 to 2.0 fF |
-| string crossing, bit 0 | 9.5 and 10.9 fF |
-| string crossing, bit 1 | 5.5 and 6.3 fF |
-| string crossing, bit 2 | 3.1 and 3.8 fF |
-| string crossing, bit 3 | 2.1 and 2.6 fF |
+| s node of a unit gate, top row | 2.8 to 3.05 fF |
+| s node of a string gate, bottom row | 2.25 to 2.75 fF |
+| string link between neighbouring columns (all of bit 0) | 0.76 to 0.78 fF |
+| string link over one head (bits 1 and 2) | 1.25 to 1.3 fF |
+| string crossing, bit 0 (p, n) | 1.8 and 5.1 fF |
+| string crossing, bit 1 (p, n) | 9.4 and 7.9 fF |
+| string crossing, bit 2 (p, n) | 6.5 and 7.3 fF |
+| string crossing, bit 3 (p, n) | 4.5 and 4.7 fF |
+
+Node k of an N-unit string, counted from the input, sits at the input voltage while its gate is off and delivers about C (k/N)^2 times that voltage into the integrator when the gate turns on. The sum of C (k/N)^2 over the switched nodes of one half is 65.5 fF for the p half and 65.9 fF for the n half. Bit 0 accounts for 6.6 and 7.3 fF of it, and bit 7 for 22.9 and 22.7 fF.
 
 ## 6. Verification
 
@@ -80,10 +94,18 @@ The configuration signoff/fa_dac.toml checks the block with the KLayout and Magi
 
 | Corner | Worst weight error |
 |---|---|
-| tt | 0.25 LSB |
-| ss_cold | 0.31 LSB |
-| ff_hot | 0.24 LSB |
+| tt | 0.20 LSB |
+| ss_cold | 0.30 LSB |
+| ff_hot | 0.18 LSB |
 
-The two strips are in the simulated netlist and draw their own mismatch, so each sample differs from what it was without them. The weights without mismatch are unchanged.
+The channel configuration signoff/channel.toml simulates the extracted netlist in every bench. The following table gives the channel runs that the switched charge of the DAC affects most.
 
-With the ports at vdd/2 instead, the error at ss_cold reached 0.84 LSB in one of ten samples, because the string gates lose their drive when the virtual ground sits 80 mV above the trip point. Bit 1 then read 1.81 LSB without mismatch.
+| Run | Figure | Result |
+|---|---|---|
+| tones, tt, no mismatch | rejection, 15 to 40 MHz | 49.4 dB |
+| tones, tt, no mismatch | passband gain | -0.05 dB |
+| tones, ss_cold, no mismatch | rejection, 15 to 40 MHz | 47.1 dB |
+| weights, tt, 5 mismatch samples | recovery error | 0.076 to 0.086 LSB |
+| weights, tt, 5 mismatch samples | weight error | 0.10 to 0.23 LSB |
+
+The rejection at tt falls short of its 52 dB design target. The crossings of bits 1 and 2, which span most of the array, are the largest string nodes that remain.
