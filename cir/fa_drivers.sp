@@ -54,14 +54,17 @@ xjr rstb rst  vddd vss fa_drv_inv wn=4 wp=8
 * Line trims
 * ------------------------------------------------------------------------------
 * MIM loads bring the light lines near bit 7's sixteen unit gates, so that the
-* same buffers give the same edges, within 15 ps over the corners.
-xcd6 g6 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
-xcd5 g5 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xcd4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcd3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
-xcd2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
-xcd1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
-xcd0 g0 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+* same buffers give the same edges, within 18 ps over the corners and their
+* crossings. The g trims sit above an equal load, because bit 7's inverted
+* gates hold back its falling edge at hot, low supply, which a linear trim
+* cannot follow.
+xcd6 g6 vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+xcd5 g5 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+xcd4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xcd3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xcd2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xcd1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xcd0 g0 vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
 
 xcb6 gb6 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcb5 gb5 vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
@@ -83,7 +86,8 @@ cwclkn clkn vss 10f
 * One gate line pair
 * ------------------------------------------------------------------------------
 * The flip-flop's inverted output sets g through one inverter and gb through
-* two, so gb trails g by a small stage (40 to 70 ps).
+* two, so gb trails g by a small stage (40 to 110 ps, the most on the track
+* line, which carries both track gates and their dummies).
 .subckt fa_drv_bit d ck ckb g gb vddd vss
 xf d  ck ckb qb vddd vss fa_drv_flop
 xg qb g  vddd vss fa_drv_inv wn=6 wp=12
