@@ -81,8 +81,8 @@ unless named otherwise.
      - medium
      - Reference conductances come from 0 V sources in series with the
        source resistors and the voltages on fa_dac's port nets.
-     - The weights bench measures them so today. The run with the drawn
-       fa_dac is pending.
+     - The weights bench with the fa_dac layout key set, rows bit_weights
+       and weight_recovery at every corner with five samples.
    * - R7
      - The locked rows imply 92 ngspice runs, which do not fit the CI time
        at several minutes a record.
@@ -108,3 +108,98 @@ unless named otherwise.
        0.1 LSB of the reference measured in the same run, in every sample
        and corner.
      - Row weight_recovery, with the samples and corners of bit_weights.
+
+
+2. Findings on the first-cut channel
+------------------------------------
+
+The first-cut channel was reviewed by running it. Each case below was seen
+in a run of the committed channel on its schematic netlists, with
+``signoff sim`` at tt unless a corner is named, and the last two came from
+the crossings of the specified ranges and from the drawn DAC. The runs named
+under "Covered by" are part of ``.ci/run`` unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At track-off the held differential value grew by 7.5 % in every
+       window and both outputs stepped up by 2.8 mV, which set the passband
+       gain at tt to +0.66 dB and moved it with corner and mismatch.
+     - medium
+     - Half-size track gate with half-size dummy switches on the output,
+       driven by the opposite phases. Turn-off error 0.06 to 0.39 %, gain
+       at tt within 0.03 dB of 0 dB.
+     - Bench sample_hold, rows sample_hold_error (every corner, and five
+       mismatch samples a corner) and sample_hold_pedestal. Row
+       passband_gain holds the tones bench's gain at tt within 0.2 dB.
+   * - C2
+     - The bias ratio divided the inverter current by a peak DAC current of
+       42 uA typed from a hand calculation, which goes stale with C_f or
+       the table.
+     - medium
+     - Bench bias measures the peak leg current over the full-scale slots
+       of a channel run at 0.3 V DC differential, scaled to 0.3 V of held
+       output, and the bias of a lone integrator in reset in the same deck.
+     - Row integrator_bias at every corner and at every crossing.
+   * - C3
+     - i(vdda) and the outputs ring with a period of two time steps after
+       every track and reset edge, the mark of trapezoidal integration.
+     - low
+     - None needed. A tones run with method=gear moved no stopband tone by
+       more than 0.92 dB, so the configured method stays.
+     - Design note 12, from one tones run at tt with each method (outside
+       CI).
+   * - C4
+     - The whole CI run took 31 min 36 s and 33 min 47 s against its
+       30-minute aim.
+     - medium
+     - Run times measured bench by bench from the run logs of a CI run.
+       No row was eased and no sample or record shortened.
+     - The time table in the README, from ``tools/fa_times.py`` on the
+       output of one whole ``signoff run``.
+   * - C5
+     - ``.ci/run`` stopped where Icarus was missing, and the Python
+       packages were not pinned.
+     - medium
+     - ``.ci/run`` installs the Debian package of every command the build
+       calls where the command is absent. requirements.txt pins the
+       packages as tested.
+     - ``.ci/run`` on a clean clone.
+   * - C6
+     - On a fresh clone with an empty HOME, ``make`` stopped for want of
+       scipy, and with it ended in an error on the sequencer_bench row,
+       which has no figure yet.
+     - medium
+     - The Makefile makes .venv from requirements.txt when it is missing or
+       older. ``make`` simulates every built bench at tt, runs the reset
+       test and prints the pending list, and exits 0 when all of it works.
+     - ``make`` on a fresh clone with an empty HOME (outside CI).
+   * - X1
+     - Z_vg fell to 177 ohm with fast devices at -20 C and 1.98 V, and to
+       193 ohm with fs devices there, against its 200 ohm floor.
+     - medium
+     - The integrator's input resistor grew from 75 to 125 ohm, Z_vg is
+       219 to 423 ohm over every crossing, and the table was remapped for
+       the new series term.
+     - Configuration signoff/crossings.toml, row integrator_zvg at 14
+       crossings.
+   * - E1
+     - With the drawn fa_dac, switched charge on the s nodes and string
+       nodes lowered the least rejection at tt from 55.3 to 47.2 dB, and
+       the recovered weights missed their own conductances by up to
+       0.20 LSB.
+     - high
+     - Floor plan redrawn with a gate row on each side of the array, each
+       gate over or under its own column, and the bit 0 string in
+       neighbouring columns at the centre. Weighted switched charge down
+       from 102 to 66 fF a half. Rejection 49.4 dB at tt, weight recovery
+       within 0.086 LSB at tt. The rest of the loss is left to the model.
+     - Rows rejection, bit_weights and weight_recovery on the extracted
+       fa_dac with mismatch at every corner.

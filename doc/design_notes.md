@@ -64,6 +64,8 @@ A search over every symmetric table within one step of the rounded codes raised 
 
 With the extracted fa_dac in the channel, the least rejection at tt fell from 55.3 dB (schematic DAC) to 47.2 dB, nearly flat over the stopband, and the recovered bit weights no longer met their own conductances within 0.1 LSB (0.14 to 0.20 LSB, bit 0 reading about 1.17 LSB). While a gate is off, its s node and the inner nodes of a string sit at the input voltage, and at turn-on a share of their charge goes to the virtual ground at that instant, an impulse tap that passes the stopband tones unfiltered. The extraction put 4.4 fF of wiring on each s node against the estimated 1 fF, and 2.4 fF on each string node, 10.9 fF on the bit 0 string's crossing of the array centre. Adding 3.4 fF to every s node of the schematic gave 51.9 dB, and adding 2.4 fF to every string node as well gave 48.3 dB (`signoff sim signoff/channel.toml tones --corner tt --schematic` on copies of the schematic), which confirms the cause.
 
+The floor plan was redrawn to cut the capacitance of the switched nodes, weighted by the share of their charge that reaches the virtual ground, (k/N)^2 for node k of an N-unit string. The unit gates of bits 4 to 7 now stand in a row above the array and the string gates in a row below it, each gate straight over or under its own column, and xp and xn run over the heads on the far side from the gates. The bit 0 string fills the 16 columns on each side of the centre, so every one of its links is a short li joint between neighbouring heads. The weighted charge fell from 102 to 66 fF a half, the mean s node from 4.4 to 2.8 fF and the mean string node from 2.4 to 1.7 fF. The channel then gives 49.4 dB at tt and 47.1 dB at ss_cold, and the weight recovery error at tt is 0.076 to 0.086 LSB over five samples (`signoff sim signoff/channel.toml tones weights`, extracted fa_dac). Two further floor plans with bits 1 and 2 at the centre reached 50.3 dB but recovered the weights only to 0.10 to 0.14 LSB, so they were not taken. The rejection stays 6 to 8 dB below the schematic's, which the model of the switched charge will have to carry.
+
 ## 16. Drawing fa_dac
 
 These faults were met while the layout script was written. Each was found by the run named and mended in the script.
@@ -76,3 +78,30 @@ These faults were met while the layout script was written. Each was found by the
 | Ideal wire-load capacitors in the schematic | LVS refused them | Removed, because the extraction supplies the wiring |
 | Schematic units named res_high_po w=0.35 while Magic extracts res_high_po_0p35 | LVS device names | The schematic uses res_high_po_0p35 l=49, which the kit's combined models define as the same model at w=0.35 |
 | DC weight bench biased at vdd/2, 80 mV above the trip point, where the small string gates lose drive (bit 1 read 1.81 LSB at ss_cold without mismatch) | Bench dac at ss_cold | The bench biases the ports at the common mode of fa_vcm, the trip point of the integrators |
+
+## 17. Bit skew at hot, low supply
+
+With the extracted DAC, the bit skew reached 21.2 ps with sf devices at 85 C and 1.62 V, and 20.5 ps with ff devices there, against 20 ps, and 19.1 ps after the redrawn floor plan. Bit 7's g line falls late and its gb line rises late, because its sixteen unit gates are inverted when the edge starts, a load that grows at hot, low supply and that the linear MIM trims of the other lines do not follow. A stronger last stage on bit 7 alone made the skew worse (24 to 56 ps), because its larger input slowed the stage before it, as in note 3. The g-line trims of bits 0 to 5 were raised by 30 % in area and that of bit 6 by 15 %, which gives 17.7 ps worst over the three corners and the fourteen crossings (`signoff sim` of bench drivers in signoff/channel.toml and signoff/crossings.toml, extracted fa_dac).
+
+## 18. Crossings of the specified ranges
+
+The locked corners stay tt, ss_cold and ff_hot. Each short block bench was also run at the crossings of the specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process corner and both passive corners), which signoff/crossings.toml holds as its corners and CI runs with the same limits as the channel's rows. The offset there is one run without mismatch, so it shows the systematic offset only. The tones bench runs at the crossings where the bias ratio is least (ss_cold and ss_cold_fast_passives) and where Z_vg is nearest a bound (ff_cold_high_supply). The table below comes from `signoff run signoff/crossings.toml` on the final circuits, with the extracted fa_dac and the other blocks as schematics. The first pass over the same crossings, on the circuits before notes 14 and 17, missed Z_vg at ff_cold_high_supply (177 ohm) and fs_cold_high_supply (193 ohm), and bit skew at sf_hot_low_supply (21.2 ps) and ff_hot_low_supply (20.5 ps). Every row now holds.
+
+| Crossing | Devices, supply, temperature, passives | Z_vg (ohm) | Bias ratio | S/H error (%) | Track to reset (ps) | Reset to bit (ps) | Bit skew (ps) | Offset (mV) | Start-up (ns) | Rejection (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.62 V, -20 C, high | 408 | 5.27 | 0.06 | 1147 | 5815 | 11.1 | -0.064 | 261 | 47.1 |
+| ss_hot | ss, 1.62 V, 85 C, high | 423 | 8.29 | 0.18 | 1218 | 5797 | 13.2 | -0.064 | 261 | not run |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, low | 324 | 16.55 | 0.37 | 883 | 5832 | 15.1 | -0.070 | 261 | not run |
+| ff_cold_high_supply | ff, 1.98 V, -20 C, low | 219 | 32.20 | 0.23 | 530 | 5963 | 5.9 | -0.106 | 261 | 51.3 |
+| ss_cold_fast_passives | ss, 1.62 V, -20 C, low | 373 | 6.76 | 0.08 | 1148 | 5809 | 6.4 | -0.076 | 261 | 45.8 |
+| ff_hot_slow_passives | ff, 1.98 V, 85 C, high | 299 | 25.11 | 0.40 | 674 | 5908 | 12.3 | -0.081 | 261 | not run |
+| sf_cold_low_supply | sf, 1.62 V, -20 C, typical | 379 | 6.00 | 0.02 | 1178 | 5860 | 8.1 | -0.068 | 261 | not run |
+| sf_hot_low_supply | sf, 1.62 V, 85 C, typical | 391 | 9.49 | 0.09 | 1183 | 5870 | 9.9 | -0.074 | 261 | not run |
+| sf_cold_high_supply | sf, 1.98 V, -20 C, typical | 262 | 19.17 | 0.03 | 723 | 6009 | 5.7 | -0.096 | 261 | not run |
+| sf_hot_high_supply | sf, 1.98 V, 85 C, typical | 305 | 21.02 | 0.09 | 755 | 5935 | 7.3 | -0.104 | 261 | not run |
+| fs_cold_low_supply | fs, 1.62 V, -20 C, typical | 316 | 11.47 | 0.44 | 989 | 5802 | 10.2 | -0.054 | 261 | not run |
+| fs_hot_low_supply | fs, 1.62 V, 85 C, typical | 353 | 14.32 | 0.64 | 1073 | 5702 | 17.7 | -0.048 | 261 | not run |
+| fs_cold_high_supply | fs, 1.98 V, -20 C, typical | 242 | 27.46 | 0.42 | 639 | 5922 | 8.6 | -0.073 | 261 | not run |
+| fs_hot_high_supply | fs, 1.98 V, 85 C, typical | 287 | 27.33 | 0.61 | 773 | 5834 | 10.0 | -0.061 | 261 | not run |
+
+The passband gain moves with the passives, from -1.83 dB at ss_cold to +2.24 dB at ss_cold_fast_passives and +2.26 dB at ff_cold_high_supply (same run). One tones run took 63 s at its slowest crossing, and the whole configuration 2 min 6 s on 8 cores.
