@@ -1,105 +1,55 @@
-* sample_hold: turn-off error and pedestal of the track gate
+* sample_hold: turn-off error and pedestal of the track gate in the channel
 * ==============================================================================
 * sample_hold.sp   turn-off error of fa_sample_hold
 * ==============================================================================
-* Two halves as in the channel, each an integrator, its track gate and its
-* 1 pF ADC load, with reset and track from fa_drivers. One half integrates
-* down and the other up, and they swap every window, so every track slot
-* starts from a step of about 0.56 V.
+* A DC input of 0.6 V differential that changes sign in every reset slot
+* moves each integrator output by about 0.3 V either side of its trip point,
+* so every track slot starts from a step of about 0.6 V and the held levels
+* span the 0.6 to 1.2 V output range at tt.
 
 * ------------------------------------------------------------------------------
 * Includes
 * ------------------------------------------------------------------------------
-.include ../cir/fa_integrator.sp
-.include ../cir/fa_sample_hold.sp
-.include ../cir/fa_drivers.sp
+.include harness.inc
+.include test_pins_low.inc
 
 * ------------------------------------------------------------------------------
-* Parameters
+* Stimulus
 * ------------------------------------------------------------------------------
-* iint moves an integrator output by about 0.28 V from its trip point over
-* the 162 ns of slots 1 to 14, so the held levels are near 0.58 and 1.15 V at
-* tt and follow the trip point at the other corners.
-.param vdd=1.8 vddd=1.8
-.param iint=36u
-
-* ------------------------------------------------------------------------------
-* Supplies and clock
-* ------------------------------------------------------------------------------
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-bhalf half 0 v={vddd/2}
-
-vclk clk_src 0 pulse(0 {vddd} 5n 100p 100p 6.15n 12.5n)
-rclk clk_src clk 50
-
-* ------------------------------------------------------------------------------
-* Phases
-* ------------------------------------------------------------------------------
-* Sequencer outputs change after a rising clock edge, and the drivers retime
-* them on the falling edge. Window n resets from 36.25 ns + n 200 ns and tracks
-* from 223.75 ns + n 200 ns.
-vrsts rst_src 0 pulse(0 {vddd} 30.3n 100p 100p 12.4n 200n)
-rrsts rst_src d_reset 1k
-vtrks trk_src 0 pulse(0 {vddd} 217.8n 100p 100p 12.4n 200n)
-rtrks trk_src d_track 1k
-
-xdrv vddd 0 clk 0 0 0 0 0 0 0 0 d_reset d_track 0
-+ g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 rst rstb trk trkb frame fa_drivers
-
-* ------------------------------------------------------------------------------
-* Integration current
-* ------------------------------------------------------------------------------
-* In place of the DAC, which is off in the reset and track slots, as these
-* sources are. Half a draws from its virtual ground in even windows and feeds
-* it in odd ones, half b the other way round.
-iaeven vga 0 pulse(0 {iint} 55.5n 500p 500p 161.5n 400n)
-iaodd  0 vga pulse(0 {iint} 255.5n 500p 500p 161.5n 400n)
-ibeven 0 vgb pulse(0 {iint} 55.5n 500p 500p 161.5n 400n)
-ibodd  vgb 0 pulse(0 {iint} 255.5n 500p 500p 161.5n 400n)
-
-* ------------------------------------------------------------------------------
-* Device under test
-* ------------------------------------------------------------------------------
-xinta vga inta rst rstb vdda 0 fa_integrator
-xintb vgb intb rst rstb vdda 0 fa_integrator
-
-xsha inta outa trk trkb vdda 0 fa_sample_hold
-xshb intb outb trk trkb vdda 0 fa_sample_hold
-
-cadca outa 0 1p
-cadcb outb 0 1p
+* Sign changes at 50 ns + n 200 ns, in the reset slot, where the code is zero
+vsig sig 0 pulse(-0.6 0.6 50n 100p 100p 199.8n 400n)
 
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-* Windows 1 and 2, after the warm-up window. Track turns on at 423.75 and
-* 623.75 ns and off at 436.25 and 636.25 ns (clock edge, before the drivers'
-* delay). The tracked value is read just ahead of the clock edge, the held one
-* 5 ns after it, and the integrator's own value just ahead of track-on.
-.tran 50p 645n uic
+* Windows 1 and 2, after the warm-up window. Track turns on near 436.4 and
+* 636.4 ns and off near 448.9 and 648.9 ns, within 0.2 ns over the corners.
+* Half a is intp onto outn, half b intn onto outp. The previous sample and
+* the integrator's value are read before track-on, the tracked value just
+* before track-off and the held value 5 ns after it.
+.tran 1n 660n uic
 
-.meas tran pa1 find v(inta) at=423.5n
-.meas tran pb1 find v(intb) at=423.5n
-.meas tran sa1 find v(outa) at=423.5n
-.meas tran sb1 find v(outb) at=423.5n
-.meas tran ta1 find v(outa) at=436.1n
-.meas tran tb1 find v(outb) at=436.1n
-.meas tran ha1 find v(outa) at=441.3n
-.meas tran hb1 find v(outb) at=441.3n
+.meas tran pa1 find v(xdut.intp) at=436n
+.meas tran pb1 find v(xdut.intn) at=436n
+.meas tran sa1 find v(outn) at=436n
+.meas tran sb1 find v(outp) at=436n
+.meas tran ta1 find v(outn) at=448.6n
+.meas tran tb1 find v(outp) at=448.6n
+.meas tran ha1 find v(outn) at=453.9n
+.meas tran hb1 find v(outp) at=453.9n
 
-.meas tran pa2 find v(inta) at=623.5n
-.meas tran pb2 find v(intb) at=623.5n
-.meas tran sa2 find v(outa) at=623.5n
-.meas tran sb2 find v(outb) at=623.5n
-.meas tran ta2 find v(outa) at=636.1n
-.meas tran tb2 find v(outb) at=636.1n
-.meas tran ha2 find v(outa) at=641.3n
-.meas tran hb2 find v(outb) at=641.3n
+.meas tran pa2 find v(xdut.intp) at=636n
+.meas tran pb2 find v(xdut.intn) at=636n
+.meas tran sa2 find v(outn) at=636n
+.meas tran sb2 find v(outp) at=636n
+.meas tran ta2 find v(outn) at=648.6n
+.meas tran tb2 find v(outp) at=648.6n
+.meas tran ha2 find v(outn) at=653.9n
+.meas tran hb2 find v(outp) at=653.9n
 
 * gate skew at track-off, trkb after trk
-.meas tran trk_off  when v(trk)=v(half)  fall=1 td=430n
-.meas tran trkb_off when v(trkb)=v(half) rise=1 td=430n
+.meas tran trk_off  when v(xdut.trk)=v(half)  fall=1 td=440n
+.meas tran trkb_off when v(xdut.trkb)=v(half) rise=1 td=440n
 .meas tran skew_ps param='(trkb_off - trk_off) * 1e12'
 
 * held levels

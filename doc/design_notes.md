@@ -52,7 +52,7 @@ i(vdda) and the outputs ring with a period of two time steps for about 6 ns afte
 
 ## 13. Track-gate charge set the passband gain
 
-At track-off the held differential value grew by 6.7 % at tt (3.1 % at ss_cold, 8.1 % at ff_hot) in the sample_hold bench, and by 7.5 % (+0.66 dB) in a tones run. The channel charge of about 20 um2 of gate landed on the 1 pF load, and because the n and p charges add in the signal-dependent part, balancing the two devices could not remove it. The gate is now half the size (970 ohm worst, at 0.9 V and ss_cold, still about twelve time constants in the track slot), with half-size dummies on the output driven by the opposite phases. The turn-off error is 0.19, 0.06 and 0.39 % at tt, ss_cold and ff_hot, 0.40 % worst over five mismatch samples a corner, and the gain at tt is within 0.03 dB of 0 dB (`signoff sim signoff/channel.toml sample_hold tones`, schematic sample-and-hold). A quarter-size gate with dummies gave 0.05 % but settled only to 3.4 % within 6 ns at ss_cold, so it was not taken. With both track gates on its line, trkb trails trk by 73 to 107 ps at track-off, and the dummies still cancel at that skew.
+At track-off the held differential value grew by 6.7 % at tt (3.1 % at ss_cold, 8.1 % at ff_hot) in the sample_hold bench, and by 7.5 % (+0.66 dB) in a tones run. The channel charge of about 20 um2 of gate landed on the 1 pF load, and because the n and p charges add in the signal-dependent part, balancing the two devices could not remove it. The gate is now half the size (970 ohm worst, at 0.9 V and ss_cold, still about twelve time constants in the track slot), with half-size dummies on the output driven by the opposite phases. The turn-off error is 0.04, 0.07 and 0.39 % at tt, ss_cold and ff_hot, with a common-mode step of 0.09, 0.12 and 1.54 mV, and the gain at tt is -0.05 dB (`signoff sim signoff/channel.toml sample_hold tones`, schematic sample-and-hold, extracted fa_dac). The sample_hold bench runs the whole channel on a DC input that changes sign every window. Its first version fed the integrators from bench current sources in place of the DAC, which gave 0.19, 0.06 and 0.39 %, and was replaced so that no ideal source stands in for a block. A quarter-size gate with dummies gave 0.05 % but settled only to 3.4 % within 6 ns at ss_cold, so it was not taken. With both track gates on its line, trkb trails trk by 73 to 107 ps at track-off, and the dummies still cancel at that skew.
 
 ## 14. Z_vg below its floor at cold, high supply
 
