@@ -134,8 +134,8 @@ under "Covered by" are part of ``.ci/run`` unless they say otherwise.
        gain at tt to +0.66 dB and moved it with corner and mismatch.
      - medium
      - Half-size track gate with half-size dummy switches on the output,
-       driven by the opposite phases. Turn-off error 0.06 to 0.39 %, gain
-       at tt within 0.03 dB of 0 dB.
+       driven by the opposite phases. Turn-off error 0.04 to 0.39 %, gain
+       at tt -0.05 dB.
      - Bench sample_hold, rows sample_hold_error (every corner, and five
        mismatch samples a corner) and sample_hold_pedestal. Row
        passband_gain holds the tones bench's gain at tt within 0.2 dB.

@@ -85,23 +85,23 @@ With the extracted DAC, the bit skew reached 21.2 ps with sf devices at 85 C and
 
 ## 18. Crossings of the specified ranges
 
-The locked corners stay tt, ss_cold and ff_hot. Each short block bench was also run at the crossings of the specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process corner and both passive corners), which signoff/crossings.toml holds as its corners and CI runs with the same limits as the channel's rows. The offset there is one run without mismatch, so it shows the systematic offset only. The tones bench runs at the crossings where the bias ratio is least (ss_cold and ss_cold_fast_passives) and where Z_vg is nearest a bound (ff_cold_high_supply). The table below comes from `signoff run signoff/crossings.toml` on the final circuits, with the extracted fa_dac and the other blocks as schematics. The first pass over the same crossings, on the circuits before notes 14 and 17, missed Z_vg at ff_cold_high_supply (177 ohm) and fs_cold_high_supply (193 ohm), and bit skew at sf_hot_low_supply (21.2 ps) and ff_hot_low_supply (20.5 ps). Every row now holds.
+The locked corners stay tt, ss_cold and ff_hot. Each short block bench was also run at the crossings of the specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process corner and both passive corners), which signoff/crossings.toml holds as its corners and CI runs with the same limits as the channel's rows. The offset there is one run without mismatch, so it shows the systematic offset only. The tones bench runs at the crossings where the bias ratio is least (ss_cold and ss_cold_fast_passives) and where Z_vg is nearest a bound (ff_cold_high_supply). The table below comes from `signoff run signoff/crossings.toml` in the clean-clone CI run of commit 19d7690, with the extracted fa_dac and the other blocks as schematics. The first pass over the same crossings, on the circuits before notes 14 and 17, missed Z_vg at ff_cold_high_supply (177 ohm) and fs_cold_high_supply (193 ohm), and bit skew at sf_hot_low_supply (21.2 ps) and ff_hot_low_supply (20.5 ps). Every row now holds.
 
 | Crossing | Devices, supply, temperature, passives | Z_vg (ohm) | Bias ratio | S/H error (%) | Track to reset (ps) | Reset to bit (ps) | Bit skew (ps) | Offset (mV) | Start-up (ns) | Rejection (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.62 V, -20 C, high | 408 | 5.27 | 0.06 | 1147 | 5815 | 11.1 | -0.064 | 261 | 47.1 |
-| ss_hot | ss, 1.62 V, 85 C, high | 423 | 8.29 | 0.18 | 1218 | 5797 | 13.2 | -0.064 | 261 | not run |
-| ff_hot_low_supply | ff, 1.62 V, 85 C, low | 324 | 16.55 | 0.37 | 883 | 5832 | 15.1 | -0.070 | 261 | not run |
-| ff_cold_high_supply | ff, 1.98 V, -20 C, low | 219 | 32.20 | 0.23 | 530 | 5963 | 5.9 | -0.106 | 261 | 51.3 |
-| ss_cold_fast_passives | ss, 1.62 V, -20 C, low | 373 | 6.76 | 0.08 | 1148 | 5809 | 6.4 | -0.076 | 261 | 45.8 |
-| ff_hot_slow_passives | ff, 1.98 V, 85 C, high | 299 | 25.11 | 0.40 | 674 | 5908 | 12.3 | -0.081 | 261 | not run |
-| sf_cold_low_supply | sf, 1.62 V, -20 C, typical | 379 | 6.00 | 0.02 | 1178 | 5860 | 8.1 | -0.068 | 261 | not run |
-| sf_hot_low_supply | sf, 1.62 V, 85 C, typical | 391 | 9.49 | 0.09 | 1183 | 5870 | 9.9 | -0.074 | 261 | not run |
-| sf_cold_high_supply | sf, 1.98 V, -20 C, typical | 262 | 19.17 | 0.03 | 723 | 6009 | 5.7 | -0.096 | 261 | not run |
+| ss_cold | ss, 1.62 V, -20 C, high | 408 | 5.27 | 0.07 | 1147 | 5815 | 11.1 | -0.064 | 261 | 47.1 |
+| ss_hot | ss, 1.62 V, 85 C, high | 423 | 8.29 | 0.10 | 1218 | 5797 | 13.2 | -0.064 | 261 | not run |
+| ff_hot_low_supply | ff, 1.62 V, 85 C, low | 324 | 16.55 | 0.27 | 883 | 5832 | 15.1 | -0.070 | 261 | not run |
+| ff_cold_high_supply | ff, 1.98 V, -20 C, low | 219 | 32.20 | 0.22 | 530 | 5963 | 5.9 | -0.106 | 261 | 51.3 |
+| ss_cold_fast_passives | ss, 1.62 V, -20 C, low | 373 | 6.76 | 0.12 | 1148 | 5809 | 6.4 | -0.076 | 261 | 45.8 |
+| ff_hot_slow_passives | ff, 1.98 V, 85 C, high | 299 | 25.11 | 0.44 | 674 | 5908 | 12.3 | -0.081 | 261 | not run |
+| sf_cold_low_supply | sf, 1.62 V, -20 C, typical | 379 | 6.00 | 0.00 | 1178 | 5860 | 8.1 | -0.068 | 261 | not run |
+| sf_hot_low_supply | sf, 1.62 V, 85 C, typical | 391 | 9.49 | -0.00 | 1183 | 5870 | 9.9 | -0.074 | 261 | not run |
+| sf_cold_high_supply | sf, 1.98 V, -20 C, typical | 262 | 19.17 | 0.05 | 723 | 6009 | 5.7 | -0.096 | 261 | not run |
 | sf_hot_high_supply | sf, 1.98 V, 85 C, typical | 305 | 21.02 | 0.09 | 755 | 5935 | 7.3 | -0.104 | 261 | not run |
-| fs_cold_low_supply | fs, 1.62 V, -20 C, typical | 316 | 11.47 | 0.44 | 989 | 5802 | 10.2 | -0.054 | 261 | not run |
-| fs_hot_low_supply | fs, 1.62 V, 85 C, typical | 353 | 14.32 | 0.64 | 1073 | 5702 | 17.7 | -0.048 | 261 | not run |
-| fs_cold_high_supply | fs, 1.98 V, -20 C, typical | 242 | 27.46 | 0.42 | 639 | 5922 | 8.6 | -0.073 | 261 | not run |
-| fs_hot_high_supply | fs, 1.98 V, 85 C, typical | 287 | 27.33 | 0.61 | 773 | 5834 | 10.0 | -0.061 | 261 | not run |
+| fs_cold_low_supply | fs, 1.62 V, -20 C, typical | 316 | 11.47 | 0.17 | 989 | 5802 | 10.2 | -0.054 | 261 | not run |
+| fs_hot_low_supply | fs, 1.62 V, 85 C, typical | 353 | 14.32 | 0.46 | 1073 | 5702 | 17.7 | -0.048 | 261 | not run |
+| fs_cold_high_supply | fs, 1.98 V, -20 C, typical | 242 | 27.46 | 0.48 | 639 | 5922 | 8.6 | -0.073 | 261 | not run |
+| fs_hot_high_supply | fs, 1.98 V, 85 C, typical | 287 | 27.33 | 0.60 | 773 | 5834 | 10.0 | -0.061 | 261 | not run |
 
-The passband gain moves with the passives, from -1.83 dB at ss_cold to +2.24 dB at ss_cold_fast_passives and +2.26 dB at ff_cold_high_supply (same run). One tones run took 63 s at its slowest crossing, and the whole configuration 2 min 6 s on 8 cores.
+The passband gain moves with the passives, from -1.83 dB at ss_cold to +2.24 dB at ss_cold_fast_passives and +2.26 dB at ff_cold_high_supply (same run). One tones run took 63 s at its slowest crossing, and the whole configuration 2 min on 8 cores.
