@@ -108,4 +108,4 @@ The channel configuration signoff/channel.toml simulates the extracted netlist i
 | weights, tt, 5 mismatch samples | recovery error | 0.076 to 0.086 LSB |
 | weights, tt, 5 mismatch samples | weight error | 0.10 to 0.23 LSB |
 
-The rejection at tt falls short of its 52 dB design target. The crossings of bits 1 and 2, which span most of the array, are the largest string nodes that remain.
+The rejection at tt is 0.6 dB short of the 50 dB design aim at tt and meets the 40 dB limit with 9 dB to spare. The crossings of bits 1 and 2, which span most of the array, are the largest string nodes that remain.
