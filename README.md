@@ -136,5 +136,5 @@ One tones run at ss_cold with the extracted fa_dac took 48 s on one core of an o
 | tb/ | The sequencer's reset test |
 | tools/ | Table design, tones analysis, weight solver, sample spread, run times and other bench measurements |
 | tests/ | Tests of the tools, and planted faults in tests/faults/ |
-| signoff/ | The channel, fa_dac and crossings configurations, the locked limits and the pending list |
+| signoff/ | The channel, fa_dac and crossings configurations, the cells and benches that the channel and crossings share (signoff/common/), the locked limits and the pending list |
 | doc/ | Design review, design notes, fa_dac layout |
