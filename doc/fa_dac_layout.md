@@ -63,7 +63,7 @@ Every port is labelled on met2 in the top cell, at the left end of its line, as 
 
 ## 5. Extraction
 
-Magic extracts each unit as sky130_fd_pr__res_high_po_0p35 with l=49, each as its own device, and no device is merged with m. The schematic uses the same device name, which the kit's combined models define as the res_high_po model at w=0.35. The extracted netlist holds the following devices.
+Magic extracts each unit as sky130_fd_pr__res_high_po_0p35 with l=49, each as its own device, and no device is merged with m. The schematic uses the same device name, which the kit's combined models define as the res_high_po model at w=0.35. The extracted netlist (`signoff extract signoff/fa_dac.toml fa_dac`, and the netlist of `signoff run signoff/fa_dac.toml` in the clean-clone CI run of commit 19d7690) holds the following devices.
 
 | Device | Use | Count |
 |---|---|---|
@@ -98,7 +98,7 @@ The configuration signoff/fa_dac.toml checks the block with the KLayout and Magi
 | ss_cold | 0.30 LSB |
 | ff_hot | 0.18 LSB |
 
-The channel configuration signoff/channel.toml simulates the extracted netlist in every bench. The following table gives the channel runs that the switched charge of the DAC affects most.
+The channel configuration signoff/channel.toml simulates the extracted netlist in every bench. The following table gives the channel runs that the switched charge of the DAC affects most, from `signoff sim signoff/channel.toml tones weights` with the extracted fa_dac and the other blocks as schematics, on commit acfe880. The clean-clone CI run of commit 19d7690 gave the same tones figures.
 
 | Run | Figure | Result |
 |---|---|---|
