@@ -8,14 +8,19 @@ RTL        := rtl/fa_table_pkg.sv rtl/fa_sequencer.sv
 IVERILOG   := iverilog -g2012
 PYTHON     := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+SWEEP_LABEL ?= make sweep on commit $(shell git rev-parse --short HEAD 2>/dev/null)
 export PYTHON_EXE
-BENCHES    := tones passband offset linearity power stability startup noise weights integrator bias sample_hold drivers
+BENCHES    := tones passband offset linearity power stability startup noise weights integrator bias sample_hold drivers model
+WEIGHTS_RUN := $(BUILD)/plot_weights
+OFFSET_RUN  := $(BUILD)/plot_offset
+WEIGHTS_SIM := signoff sim signoff/channel.toml weights --corner tt,ss_cold,ff_hot --samples 5 --out $(WEIGHTS_RUN)
+OFFSET_SIM  := signoff sim signoff/channel.toml offset --corner tt,ss_cold --samples 20 --out $(OFFSET_RUN)
 
 # Bench post commands call python3 from PATH, so the project's environment
 # goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv table rtl gds reset-test unit signoff pending test mismatch plots clean
+.PHONY: all build venv table rtl gds reset-test sequencer-test unit flow signoff pending test mismatch sweep common-mode plot-runs plots clean
 
 # ------------------------------------------------------------------------------
 # Whole channel at the typical corner
@@ -23,7 +28,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: build
 	signoff sim signoff/channel.toml $(BENCHES) --corner tt --samples 0
-	@$(MAKE) -s reset-test
+	@$(MAKE) -s reset-test sequencer-test
 	@$(MAKE) -s pending
 
 # ------------------------------------------------------------------------------
@@ -71,8 +76,22 @@ $(BUILD)/tb/fa_sequencer_reset_tb.vvp: $(RTL) tb/fa_sequencer_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
 
+sequencer-test: $(BUILD)/tb/fa_sequencer_tb.vvp
+	vvp -n $< +params=tests/cases/model_parameters_tt.txt
+
+$(BUILD)/tb/fa_sequencer_tb.vvp: $(RTL) model/fa_channel_model.sv tb/fa_sequencer_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
 unit: venv
 	$(PYTHON) -m pytest tests -q
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+flow:
+	bash tools/fa_flow.sh
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -95,8 +114,12 @@ test: build unit signoff pending
 # Plots for the documents
 # ------------------------------------------------------------------------------
 
-plots: gds
+# The weight and offset plots read the run folders that plot-runs leaves,
+# build/plot_weights and build/plot_offset, and name their command.
+plots: venv gds
 	$(PYTHON_EXE) layout/fa_dac_png.py --gds $(BUILD)/gds/fa_dac.gds --output doc/fa_dac_layout.png
+	$(PYTHON) tools/fa_plot_weights.py $(WEIGHTS_RUN) doc/fa_weights.png --command "$(WEIGHTS_SIM)"
+	$(PYTHON) tools/fa_plot_offset.py $(OFFSET_RUN) doc/fa_offset.png --command "$(OFFSET_SIM)"
 
 # ------------------------------------------------------------------------------
 # Longer runs, outside CI
@@ -107,6 +130,24 @@ plots: gds
 mismatch: build
 	-signoff sim signoff/channel.toml tones weights --corner ss_cold --samples 30 --out $(BUILD)/mismatch
 	$(PYTHON) tools/fa_spread.py $(BUILD)/mismatch/spec/values.csv rejection=min bit_weights=max weight_recovery=max
+
+# Model over the 81 stopband tones beside the transistor tones bench, at each
+# corner without mismatch. The table goes into the datasheet, misses too.
+sweep: build
+	-signoff sim signoff/channel.toml model tones --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out $(BUILD)/sweep
+	$(PYTHON) tools/fa_sweep.py $(BUILD)/sweep --label "$(SWEEP_LABEL)" --datasheet doc/datasheet.md --plot doc/model_response.png
+
+# Tones at tt with the source common mode 50 mV above and below vcm. Only
+# these runs set source_cm, which the harness adds to both source legs.
+common-mode: build
+	signoff sim signoff/channel.toml tones --corner tt --samples 0 --at source_cm=0.05,-0.05 -j 2 --out $(BUILD)/common-mode
+	@grep -H "rejection_db\|gain_db\|offset_mv" $(BUILD)/common-mode/spec/tones/*/post.log
+
+# Run folders of the weight and offset plots. A missed row still leaves a
+# folder to plot, so make goes on past it.
+plot-runs: build
+	-$(WEIGHTS_SIM) -j 2
+	-$(OFFSET_SIM) -j 2
 
 clean:
 	rm -rf $(BUILD)

@@ -14,6 +14,8 @@
 * ------------------------------------------------------------------------------
 .param vdd=1.8 vddd=1.8
 .param pi2=6.283185307179586
+* Source common mode against vcm, 0 in every bench of the sign-off
+.param source_cm=0
 
 * ------------------------------------------------------------------------------
 * Supplies and logic inputs
@@ -33,12 +35,12 @@ rrst rst_src rst_n 1k
 * ------------------------------------------------------------------------------
 * Source
 * ------------------------------------------------------------------------------
-* 1 kOhm differential source, 500 ohm a leg, biased at vcm. The 0 V sources
-* read the leg currents.
-bsp srcp vcm v = v(sig) / 2
+* 1 kOhm differential source, 500 ohm a leg, biased at vcm plus source_cm.
+* The 0 V sources read the leg currents.
+bsp srcp vcm v = {source_cm} + v(sig) / 2
 rsp srcp legp 500
 vmp legp inp 0
-bsn srcn vcm v = -v(sig) / 2
+bsn srcn vcm v = {source_cm} - v(sig) / 2
 rsn srcn legn 500
 vmn legn inn 0
 

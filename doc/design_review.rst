@@ -35,8 +35,10 @@ unless named otherwise.
        model.
      - Rows function_typical, function_corners and rejection. The planted
        case ``table_series_switch`` (a table mapped through a series term
-       that holds the unit switch) must fail function_typical. The model's
-       sweep is pending.
+       that holds the unit switch) must fail function_typical. The model
+       bench sweeps all 81 grid tones at every corner (stretch row
+       model_rejection), and ``make sweep`` sets them beside the tones
+       bench's 15 in the datasheet, outside CI.
    * - R2
      - Standard-Vt inverters run below threshold at ss_cold (about 9 uA,
        1/g_m near 1.8 kOhm), costing rejection and HD3.
@@ -73,9 +75,13 @@ unless named otherwise.
      - A model without Z_vg and switched charge misses the transistor result
        at 20.625 MHz by 4.6 to 7 dB.
      - high
-     - The model takes Z_vg and each bit's turn-on charge from block
-       simulations.
-     - Not built yet: the model and its bench are pending.
+     - The model takes Z_vg, each bit's turn-on and turn-off charge and the
+       DAC's input-to-virtual-ground feedthrough from block decks at the
+       corner, with the extracted fa_dac.
+     - Bench model, row model_agreement at every corner, and the row
+       model_passband_gain with its planted case
+       ``integrator_half_feedback``. ``tests/test_fa_model.py`` holds the
+       measurement code to known answers.
    * - R6
      - Branch-current probes inside fa_dac do not survive extraction.
      - medium
@@ -98,7 +104,10 @@ unless named otherwise.
      - frame is retimed in fa_drivers with the phases, and the ADC samples
        on its falling edge.
      - Every channel bench samples on the falling edge of frame. The
-       sequencer bench's assertion is pending with that bench.
+       sequencer's self-checking bench around the model checks that the
+       retimed frame is high exactly in slot 0 and never with track (row
+       sequencer_bench), and its planted case ``sequencer_track_late`` must
+       fail it.
    * - S1
      - The weights bench printed the recovery error against the netlist's
        own conductances but nothing failed on it, so a solve biased towards

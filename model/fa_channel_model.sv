@@ -1,0 +1,316 @@
+// ==============================================================================
+// fa_channel_model.sv   real-number model of the FA channel
+// ==============================================================================
+//
+// Each half integrates its branch current
+//
+//   i = (v_in - v_trip - v_vg) / (R_s + Z_vg + 1 / G(code))
+//   G(code) = sum over the bits that are on of G_b
+//   G_b = n_b / (1 / g_unit + R_sw,b)     bits 4 to 7, n_b parallel units
+//   G_b = 1 / (k_b / g_unit + R_sw,b)     bits 0 to 3, strings of k_b units
+//
+// onto C_f, with the virtual ground following the output by the inverter's
+// gain (v_vg = -u / A, so u = -Q / (C_f (1 + 1 / A))). A bit that turns on
+// or off adds its switched charge, q_on,b (v_x - v_vg) or q_off,b (v_x - v_vg),
+// at the edge. The DAC's feedthrough capacitance adds c_through d(v_x - v_vg)
+// all the time, and the track gate adds its turn-off step to the held value. Voltages are against vcm, and
+// outputs against ground.
+//
+// The parameter file holds one "name value" line for each parameter, in SI
+// units. The file is named by the plusarg +params=FILE. A missing file, an
+// unknown, repeated or missing name, or a line that does not read as a name
+// and a number stops the simulation.
+
+`timescale 1ns/1ps
+
+module fa_channel_model #(
+  parameter real STEP_NS = 0.25
+) (
+  input  logic       clk,
+  input  logic [7:0] code,
+  input  logic       reset,
+  input  logic       track,
+  input  logic       frame,
+  input  real        vin_p,
+  input  real        vin_n,
+  output real        outp,
+  output real        outn,
+  output logic       frame_out
+);
+
+  localparam int BITS = 8;
+
+  // units in each bit: parallel for bits 4 to 7, series for bits 0 to 3
+  function automatic int units(input int b);
+    return b >= 4 ? 1 << (b - 4) : 1 << (4 - b);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Parameters of the corner
+  // ----------------------------------------------------------------------------
+
+  real g_unit;                 // S, one res_high_po unit
+  real c_through;              // F, DAC input to virtual ground, every bit off
+  real r_switch [BITS];        // ohm, each bit's gate
+  real q_on     [BITS];        // C/V, charge into the virtual ground at turn-on
+  real q_off    [BITS];        // C/V, the same at turn-off
+  real c_f;                    // F
+  real z_vg;                   // ohm, virtual-ground impedance
+  real gain;                   // V/V, inverter gain
+  real trip_p;                 // V, trip point of each half against vcm
+  real trip_n;
+  real v_cm;                   // V, vcm against ground
+  real hold_error;             // held over tracked value, less one
+  real hold_pedestal;          // V, common-mode step at track-off
+  real r_source;               // ohm, one leg of the source
+
+  real g_bit [BITS];
+
+  task automatic fail(input string message);
+    $display("fa_channel_model: error: %s", message);
+    $fatal(1, "fa_channel_model: %s", message);
+  endtask
+
+  function automatic bit assign_parameter(input string name, input real value);
+    int index;
+    for (index = 0; index < BITS; index++) begin
+      if (name == $sformatf("r_switch_%0d", index)) begin r_switch[index] = value; return 1; end
+      if (name == $sformatf("q_on_%0d", index))     begin q_on[index]     = value; return 1; end
+      if (name == $sformatf("q_off_%0d", index))    begin q_off[index]    = value; return 1; end
+    end
+    if      (name == "g_unit")        g_unit        = value;
+    else if (name == "c_through")     c_through     = value;
+    else if (name == "c_f")           c_f           = value;
+    else if (name == "z_vg")          z_vg          = value;
+    else if (name == "gain")          gain          = value;
+    else if (name == "trip_p")        trip_p        = value;
+    else if (name == "trip_n")        trip_n        = value;
+    else if (name == "v_cm")          v_cm          = value;
+    else if (name == "hold_error")    hold_error    = value;
+    else if (name == "hold_pedestal") hold_pedestal = value;
+    else if (name == "r_source")      r_source      = value;
+    else return 0;
+    return 1;
+  endfunction
+
+  function automatic bit finite(input real value);
+    return value == value && value < 1.0e300 && value > -1.0e300;
+  endfunction
+
+  task automatic read_parameters();
+    string path;
+    string line;
+    string name;
+    string rest;
+    string seen [64];
+    int    count;
+    real   value;
+    int    handle;
+    int    fields;
+    int    number;
+
+    if (!$value$plusargs("params=%s", path)) fail("no +params=FILE given");
+    handle = $fopen(path, "r");
+    if (handle == 0) fail($sformatf("cannot open %s", path));
+
+    number = 0;
+    count  = 0;
+    while ($fgets(line, handle)) begin
+      number++;
+      name   = "";
+      fields = $sscanf(line, "%s %f %s", name, value, rest);
+      if (fields <= 0 || name.len() == 0 || name[0] == "#") continue;
+      if (fields != 2 || !finite(value))
+        fail($sformatf("%s:%0d: expected 'name value'", path, number));
+      for (int k = 0; k < count; k++)
+        if (seen[k] == name) fail($sformatf("%s:%0d: %s given twice", path, number, name));
+      if (!assign_parameter(name, value))
+        fail($sformatf("%s:%0d: unknown parameter %s", path, number, name));
+      if (count == 64) fail($sformatf("%s: too many lines", path));
+      seen[count++] = name;
+    end
+    $fclose(handle);
+
+    if (count != 11 + 3 * BITS)
+      fail($sformatf("%s: %0d parameters, %0d expected", path, count, 11 + 3 * BITS));
+    if (g_unit <= 0 || c_f <= 0 || gain <= 1 || z_vg < 0 || r_source < 0)
+      fail($sformatf("%s: g_unit, c_f, gain, z_vg or r_source out of range", path));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Branch conductances
+  // ----------------------------------------------------------------------------
+
+  task automatic set_branches();
+    for (int b = 0; b < BITS; b++) begin
+      if (r_switch[b] < 0) fail($sformatf("r_switch_%0d is negative", b));
+      if (b >= 4) g_bit[b] = units(b) / (1.0 / g_unit + r_switch[b]);
+      else        g_bit[b] = 1.0 / (units(b) / g_unit + r_switch[b]);
+    end
+  endtask
+
+  function automatic real dac_conductance(input logic [7:0] value);
+    real total = 0.0;
+    for (int b = 0; b < BITS; b++)
+      if (value[b]) total += g_bit[b];
+    return total;
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Retiming as in fa_drivers
+  // ----------------------------------------------------------------------------
+  // Codes on the next rising edge, phases and frame on the falling edge.
+
+  logic [7:0] code_q;
+  logic       reset_q;
+  logic       track_q;
+
+  always_ff @(posedge clk) code_q <= code;
+
+  always_ff @(negedge clk) begin
+    reset_q   <= reset;
+    track_q   <= track;
+    frame_out <= frame;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Integration
+  // ----------------------------------------------------------------------------
+  // State is read in the middle of each step, so clock edges on step
+  // boundaries never race with it. A stimulus written at a step boundary is
+  // taken as its value in the middle of the step.
+
+  real        charge_p, charge_n;      // C, into each virtual ground
+  real        u_p, u_n;                // V, integrator outputs against trip
+  real        i_p, i_n;                // A, branch currents of the step
+  real        d_p, d_n;                // V, across the DAC, last step
+  logic [7:0] code_last;
+  logic       track_last;
+  bit         known;
+
+  function automatic real output_swing(input real charge);
+    return -charge / (c_f * (1.0 + 1.0 / gain));
+  endfunction
+
+  // v_x - v_vg across the DAC, for its switched charge
+  function automatic real dac_voltage(input real v_in, input real trip, input real u,
+                                      input real current, input real conductance);
+    if (conductance > 0) return current / conductance;
+    return v_in - trip + u / gain;
+  endfunction
+
+  function automatic real branch_current(input real v_in, input real trip, input real u,
+                                         input real conductance);
+    if (conductance <= 0) return 0.0;
+    return (v_in - trip + u / gain) / (r_source + z_vg + 1.0 / conductance);
+  endfunction
+
+  task automatic switched_charge(input logic [7:0] old_code, input logic [7:0] new_code);
+    real g_old = dac_conductance(old_code);
+    real v_p   = dac_voltage(vin_p, trip_p, u_p, i_p, g_old);
+    real v_n   = dac_voltage(vin_n, trip_n, u_n, i_n, g_old);
+    for (int b = 0; b < BITS; b++) begin
+      if (!old_code[b] && new_code[b]) begin
+        charge_p += q_on[b] * v_p;
+        charge_n += q_on[b] * v_n;
+      end else if (old_code[b] && !new_code[b]) begin
+        charge_p += q_off[b] * v_p;
+        charge_n += q_off[b] * v_n;
+      end
+    end
+  endtask
+
+  task automatic feedthrough(input real across_p, input real across_n);
+    charge_p += c_through * (across_p - d_p);
+    charge_n += c_through * (across_n - d_n);
+    d_p = across_p;
+    d_n = across_n;
+  endtask
+
+  task automatic hold();
+    real held_p = v_cm + trip_p + u_p * (1.0 + hold_error) + hold_pedestal;
+    real held_n = v_cm + trip_n + u_n * (1.0 + hold_error) + hold_pedestal;
+    // the half fed by inn drives outp
+    outp = held_n;
+    outn = held_p;
+  endtask
+
+  initial begin
+    real conductance;
+    real across_p;
+    real across_n;
+
+    read_parameters();
+    set_branches();
+
+    outp       = 0.0 / 0.0;
+    outn       = 0.0 / 0.0;
+    charge_p   = 0.0;
+    charge_n   = 0.0;
+    u_p        = 0.0;
+    u_n        = 0.0;
+    i_p        = 0.0;
+    i_n        = 0.0;
+    d_p        = 0.0;
+    d_n        = 0.0;
+    code_last  = 8'd0;
+    track_last = 1'b0;
+    known      = 0;
+    conductance = 0.0;
+
+    forever begin
+      #(STEP_NS / 2.0);
+
+      if ((^{code_q, reset_q, track_q}) === 1'bx) begin
+        // until the drivers hold known values the integrator state is lost
+        known = 0;
+        outp  = 0.0 / 0.0;
+        outn  = 0.0 / 0.0;
+      end else begin
+        if (!known) begin
+          charge_p    = 0.0;
+          charge_n    = 0.0;
+          d_p         = vin_p - trip_p;
+          d_n         = vin_n - trip_n;
+          code_last   = code_q;
+          conductance = dac_conductance(code_q);
+          known       = 1;
+        end
+
+        // track-off holds the last step's outputs, ahead of a reset
+        if (track_last && !track_q) hold();
+
+        if (code_q != code_last) begin
+          switched_charge(code_last, code_q);
+          conductance = dac_conductance(code_q);
+          code_last   = code_q;
+        end
+
+        i_p = branch_current(vin_p, trip_p, u_p, conductance);
+        i_n = branch_current(vin_n, trip_n, u_n, conductance);
+        charge_p += i_p * STEP_NS * 1.0e-9;
+        charge_n += i_n * STEP_NS * 1.0e-9;
+        across_p = dac_voltage(vin_p, trip_p, u_p, i_p, conductance);
+        across_n = dac_voltage(vin_n, trip_n, u_n, i_n, conductance);
+        feedthrough(across_p, across_n);
+
+        if (reset_q) begin
+          charge_p = 0.0;
+          charge_n = 0.0;
+        end
+
+        u_p = output_swing(charge_p);
+        u_n = output_swing(charge_n);
+
+        if (track_q) begin
+          outp = v_cm + trip_n + u_n;
+          outn = v_cm + trip_p + u_p;
+        end
+        track_last = track_q;
+      end
+
+      #(STEP_NS / 2.0);
+    end
+  end
+
+endmodule

@@ -1,0 +1,296 @@
+# ==============================================================================
+# test_fa_model.py   measurement code of the model bench
+# ==============================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import fa_model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 312.5e3
+
+
+# ------------------------------------------------------------------------------
+# Sweep reading
+# ------------------------------------------------------------------------------
+
+def sweep_text(gains, offset=0.01, amplitude=0.1, phase=0.3):
+    """Model sweep output for known gains, each tone at its own phase."""
+    lines = [f"amplitude {amplitude:.6e}", f"sample 1 0 zero {offset:.9e}", f"sample 2 0 zero {offset:.9e}"]
+    window = 3
+    for frequency, gain in gains.items():
+        for name, value in (("cos", math.cos(phase)), ("sin", -math.sin(phase))):
+            lines.append(f"sample {window} {frequency:.1f} {name} {offset + amplitude * gain * value:.9e}")
+            window += 1
+    return "\n".join(lines) + "\n"
+
+
+def grid_gains(stopband=1e-3):
+    gains = {100e3: 1.0}
+    for k in range(1, 129):
+        gains[k * GRID] = 1.0 if k * GRID < 5e6 else stopband
+    gains[GRID] = 1.0
+    gains[3 * GRID] = 0.9
+    return gains
+
+
+def test_sweep_known_answer():
+    gains = grid_gains()
+    gains[15e6] = 2e-3
+    found, offset = fa_model.read_sweep(sweep_text(gains))
+    figures = fa_model.sweep_figures(found)
+    assert offset == pytest.approx(0.01)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(1 / 2e-3), abs=1e-6)
+    assert figures["worst_mhz"] == pytest.approx(15.0)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["droop_db"] == pytest.approx(20 * math.log10(1 / 0.9), abs=1e-6)
+    assert figures["rejection_20625_db"] == pytest.approx(60.0, abs=1e-6)
+
+
+def test_sweep_gain_scales_with_amplitude():
+    found, _ = fa_model.read_sweep(sweep_text(grid_gains(), amplitude=0.2))
+    assert fa_model.sweep_figures(found)["gain_db"] == pytest.approx(0.0, abs=1e-6)
+    doubled = {frequency: 2 * gain for frequency, gain in grid_gains().items()}
+    found, _ = fa_model.read_sweep(sweep_text(doubled))
+    assert fa_model.sweep_figures(found)["gain_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_sweep_offset_is_taken_out():
+    # a large offset, added and not subtracted, would swamp the stopband
+    found, _ = fa_model.read_sweep(sweep_text(grid_gains(), offset=0.05))
+    assert fa_model.sweep_figures(found)["rejection_db"] == pytest.approx(60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", [15e6, 40e6])
+def test_sweep_worst_at_either_end(worst):
+    gains = grid_gains()
+    gains[worst] = 3e-3
+    found, _ = fa_model.read_sweep(sweep_text(gains))
+    figures = fa_model.sweep_figures(found)
+    assert figures["worst_mhz"] == pytest.approx(worst / 1e6)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(1 / 3e-3), abs=1e-6)
+
+
+def test_sweep_missing_tone_fails():
+    gains = grid_gains()
+    del gains[30e6]
+    found, _ = fa_model.read_sweep(sweep_text(gains))
+    with pytest.raises(fa_model.ModelError, match="stopband tones"):
+        fa_model.sweep_figures(found)
+
+
+@pytest.mark.parametrize("bad", [
+    "sample 4 312500.0 cos nan",
+    "sample 4 312500.0 cos 0.1 extra",
+    "sample 4 312500.0 tan 0.1",
+    "sample 4 312500.0 cos 1.0e",
+])
+def test_sweep_garbled_line_fails(bad):
+    text = sweep_text(grid_gains()) + bad + "\n"
+    with pytest.raises(fa_model.ModelError):
+        fa_model.read_sweep(text)
+
+
+def test_sweep_without_amplitude_fails():
+    text = "\n".join(sweep_text(grid_gains()).splitlines()[1:])
+    with pytest.raises(fa_model.ModelError, match="amplitude"):
+        fa_model.read_sweep(text)
+
+
+# ------------------------------------------------------------------------------
+# Transistor record
+# ------------------------------------------------------------------------------
+
+def record_measures(wanted_gain, stop_gain, offset=0.002):
+    aw, astop = 0.03, 0.2
+    n = np.arange(16)
+    record = (aw * wanted_gain * np.cos(2 * np.pi * n / 16 + 0.4)
+              + astop * stop_gain * np.cos(2 * np.pi * 2 * n / 16 - 1.1) + offset)
+    held = [offset + 0.01, offset, offset] + list(record)
+    measures = {f"w{window:02d}": f"{value:.12e}" for window, value in enumerate(held)}
+    measures |= {"aw_v": "0.03", "astop_v": "0.2", "fw_hz": "312500", "fstop_hz": "20625000"}
+    return measures
+
+
+def test_channel_rejection_known_answer():
+    rejection, gain = fa_model.channel_rejection(record_measures(0.98, 1.1e-3))
+    assert rejection == pytest.approx(20 * math.log10(0.98 / 1.1e-3), abs=1e-6)
+    assert gain == pytest.approx(20 * math.log10(0.98), abs=1e-6)
+
+
+def test_channel_rejection_wrong_tone_fails():
+    measures = record_measures(1.0, 1e-3) | {"fstop_hz": "20937500"}
+    with pytest.raises(fa_model.ModelError):
+        fa_model.channel_rejection(measures)
+
+
+def test_channel_rejection_missing_window_fails():
+    measures = record_measures(1.0, 1e-3)
+    del measures["w18"]
+    with pytest.raises(Exception):
+        fa_model.channel_rejection(measures)
+
+
+# ------------------------------------------------------------------------------
+# Block parameters
+# ------------------------------------------------------------------------------
+
+def dac_measures(g_unit=2e-5, switches=(12e3, 8e3, 4e3, 2e3, 850, 850, 850, 850),
+                 charges=(9e-15, 12e-15, 8e-15, 7e-15, 7e-15, 11e-15, 16e-15, 34e-15),
+                 through=4e-15, dv=0.1):
+    span = 25e-9
+    # the kicks do not follow dv, so they must drop out
+    measures = {"dv_v": str(dv), "span_s": str(span), "i_unit": str(g_unit * dv),
+                "q_flip": str(-2 * dv * through + 1e-15), "q_before": str(1e-15)}
+    for bit in range(8):
+        units = 1 << (bit - 4) if bit >= 4 else 1 << (4 - bit)
+        conductance = units / (1 / g_unit + switches[bit]) if bit >= 4 else 1 / (units / g_unit + switches[bit])
+        for run, sign in ((1, 1), (2, -1)):
+            start_a, t_on = 97e-9, 100.2e-9
+            start_c, t_off = 147e-9, 150.3e-9
+            current = sign * conductance * dv
+            measures |= {
+                f"a_{bit}_{run}": str(start_a), f"t_on_{bit}_{run}": str(t_on),
+                f"c_{bit}_{run}": str(start_c), f"t_off_{bit}_{run}": str(t_off),
+                f"q_a_{bit}_{run}": str(current * (start_a + span - t_on) + sign * charges[bit] * dv + 3e-15),
+                f"q_b_{bit}_{run}": str(current * span + 0.5e-15),
+                f"q_c_{bit}_{run}": str(current * (t_off - start_c) - 2e-15),
+                f"q_d_{bit}_{run}": str(0.2e-15),
+            }
+    return measures
+
+
+def test_dac_parameters_known_answer():
+    found = fa_model.dac_parameters(dac_measures())
+    assert found["g_unit"] == pytest.approx(2e-5)
+    assert found["c_through"] == pytest.approx(4e-15, rel=1e-6)
+    for bit, (switch, charge) in enumerate(zip((12e3, 8e3, 4e3, 2e3, 850, 850, 850, 850),
+                                               (9e-15, 12e-15, 8e-15, 7e-15, 7e-15, 11e-15, 16e-15, 34e-15))):
+        assert found[f"r_switch_{bit}"] == pytest.approx(switch, rel=1e-6)
+        assert found[f"q_on_{bit}"] == pytest.approx(charge, rel=1e-6)
+        assert found[f"q_off_{bit}"] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_dac_parameters_edges_outside_window_fail():
+    measures = dac_measures() | {"t_on_3_2": "125e-9"}
+    with pytest.raises(fa_model.ModelError, match="bit 3"):
+        fa_model.dac_parameters(measures)
+
+
+def integrator_measures(capacitance=20e-12, gain=60.0, charge=6e-12):
+    output = -charge / capacitance / (1 + 1 / gain)
+    inverter = -output / gain
+    measures = {"trip_p": "-0.001", "trip_n": "0.002", "zvg_ohm": "290", "vcm_v": "0.87"}
+    for half, sign in (("p", 1), ("n", -1)):
+        for pulse, direction in ((1, 1), (2, -1)):
+            step = sign * direction
+            measures |= {
+                f"q_{half}{pulse}": str(step * charge),
+                f"o_{half}{pulse}0": "0.87", f"o_{half}{pulse}1": str(0.87 + step * output),
+                f"v_{half}{pulse}0": "0.869", f"v_{half}{pulse}1": str(0.869 + step * inverter),
+            }
+    return measures
+
+
+def test_integrator_parameters_known_answer():
+    found = fa_model.integrator_parameters(integrator_measures())
+    assert found["c_f"] == pytest.approx(20e-12, rel=1e-6)
+    assert found["gain"] == pytest.approx(60.0, rel=1e-6)
+    assert (found["trip_p"], found["trip_n"]) == (pytest.approx(-0.001), pytest.approx(0.002))
+
+
+def test_sample_hold_parameters_known_answer():
+    measures = {"tracked_1": "123.4e-9", "trk_off1": "124e-9", "held_1": "128.75e-9",
+                "tracked_2": "223.4e-9", "trk_off2": "224e-9", "held_2": "228.75e-9",
+                "t_p1": "1.2", "t_n1": "0.6", "h_p1": "1.2012", "h_n1": "0.6006",
+                "t_p2": "0.6", "t_n2": "1.2", "h_p2": "0.6006", "h_n2": "1.2012"}
+    found = fa_model.sample_hold_parameters(measures)
+    assert found["hold_error"] == pytest.approx(0.0006 / 0.6, rel=1e-6)
+    assert found["hold_pedestal"] == pytest.approx(0.0009, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def good_parameters():
+    values = {name: 1.0 for name in fa_model.NAMES}
+    values |= {"g_unit": 2e-5, "c_f": 20e-12, "gain": 60.0, "z_vg": 290.0, "r_source": 500.0}
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.txt"
+    fa_model.write_parameters(path, good_parameters(), "tt")
+    assert fa_model.read_parameters(path) == pytest.approx(good_parameters())
+
+
+@pytest.mark.parametrize("edit", ["drop", "repeat", "unknown", "garble", "extra"])
+def test_parameter_file_garbled_fails(tmp_path, edit):
+    path = tmp_path / "parameters.txt"
+    fa_model.write_parameters(path, good_parameters(), "tt")
+    lines = path.read_text().splitlines()
+    if edit == "drop":
+        lines.pop(3)
+    elif edit == "repeat":
+        lines.append(lines[3])
+    elif edit == "unknown":
+        lines.append("c_g 1.0")
+    elif edit == "garble":
+        lines[3] = lines[3].split()[0] + " 2.0e-1x"
+    else:
+        lines[3] += " 5"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fa_model.ModelError):
+        fa_model.read_parameters(path)
+
+
+def test_parameter_file_missing_fails(tmp_path):
+    with pytest.raises(fa_model.ModelError, match="cannot read"):
+        fa_model.read_parameters(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------------------
+# The model itself on a bad parameter file
+# ------------------------------------------------------------------------------
+
+
+
+@pytest.fixture(scope="module")
+def sweep_program(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed, so the model cannot be checked")
+    program = tmp_path_factory.mktemp("model") / "sweep.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program),
+                    *(str(ROOT / source) for source in fa_model.MODEL_SOURCES)], check=True)
+    return program
+
+
+@pytest.mark.parametrize("edit", ["absent", "drop", "garble", "unknown"])
+def test_model_stops_on_bad_parameter_file(tmp_path, sweep_program, edit):
+    path = tmp_path / "parameters.txt"
+    fa_model.write_parameters(path, good_parameters(), "tt")
+    lines = path.read_text().splitlines()
+    if edit == "absent":
+        path.unlink()
+    else:
+        if edit == "drop":
+            lines.pop(5)
+        elif edit == "garble":
+            lines[5] = lines[5].split()[0] + " one"
+        else:
+            lines.append("c_g 1.0")
+        path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["vvp", "-n", str(sweep_program), f"+params={path}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "fa_channel_model: error" in done.stdout
+    assert "sample" not in done.stdout
