@@ -142,13 +142,125 @@ The plot below shows the difference between each recovered weight and its binary
 
 ## 3. Electrical characteristics
 
-Tables follow from the sign-off run.
+The corners are tt (1.80 V, 27 C, typical passives), ss_cold (ss devices, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff devices, 1.98 V, 85 C, low resistance and capacitance), with vddd equal to vdda. fa_dac is simulated as its extracted layout (capacitance only) in every bench that holds it, and the integrators, sample-and-hold, reference and drivers as schematics with junction areas and estimated wire loads. Rows with mismatch use fixed seeds, five samples a corner (twenty for the offset).
+
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
+
+The passband gain follows the product of the poly resistance and the MIM capacitance, so only its typical value is held to 0 dB. The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench combines .noise at held codes with the sampled kT/C terms.
+
+The short block benches also run at fourteen crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. The least rejection at a crossing is 45.8 dB, with ss devices at -20 C, 1.62 V and low passives, and Z_vg stays within 219 to 423 ohm (clean-clone CI run of commit 19d7690, whose circuits are those of this datasheet).
 
 ## 4. Model and sweep
 
 The real-number model (model/fa_channel_model.sv) integrates each half's branch current, (v_x - v_vg) / (R_s + Z_vg + 1/G(code)), onto C_f, with the virtual ground following the output by the inverter's gain. It adds each bit's switched charge at its edges, the charge through the DAC's input-to-virtual-ground capacitance, the trip point of each half and the track gate's turn-off step. Every parameter comes from block decks that the model bench runs at the corner being judged, with fa_dac as its extracted layout. The same bench runs the whole channel on transistors with a 312.5 kHz and a 20.625 MHz tone and compares the two rejections.
 
 <!-- sweep table: begin -->
+The table was written by tools/fa_sweep.py from make sweep on commit cad7497. Rejection is in dB against the 312.5 kHz tone. The model column comes from the model bench at that corner, and the transistor column from the tones bench (whole channel, extracted fa_dac, no mismatch) where it has a tone. A figure under the 40 dB limit is marked as a miss.
+
+| MHz | tt model | ss_cold model | ff_hot model | tt transistors | ss_cold transistors | ff_hot transistors |
+|---|---|---|---|---|---|---|
+| 15.0000 | 56.1 | 55.6 | 60.5 | 50.2 | 47.8 | 51.9 |
+| 15.3125 | 55.8 | 54.6 | 58.7 | 49.7 | 47.5 | 51.0 |
+| 15.6250 | 55.2 | 53.9 | 57.5 | 49.4 | 47.1 | 50.7 |
+| 15.9375 | 54.7 | 53.7 | 56.9 | 49.5 | 47.4 | 50.6 |
+| 16.2500 | 54.4 | 53.6 | 56.5 | 49.8 | 47.8 | 51.0 |
+| 16.5625 | 54.0 | 53.6 | 56.0 | 50.3 | 48.3 | 51.5 |
+| 16.8750 | 53.7 | 53.6 | 55.5 | 50.8 | 49.1 | 52.1 |
+| 17.1875 | 53.5 | 53.6 | 54.9 | 51.2 | 49.7 | 52.5 |
+| 17.5000 | 53.3 | 53.6 | 54.4 | 51.7 | 50.6 | 53.0 |
+| 17.8125 | 53.2 | 53.7 | 54.1 | 52.1 | 51.3 | 53.4 |
+| 18.1250 | 53.3 | 53.8 | 53.9 | 52.6 | 52.2 | 53.7 |
+| 18.4375 | 53.5 | 54.1 | 54.0 | 53.1 | 52.6 | 54.1 |
+| 18.7500 | 53.9 | 54.6 | 54.2 | 53.6 | 53.7 | 54.5 |
+| 19.0625 | 54.6 | 55.3 | 54.7 | 54.2 | 53.8 | 55.1 |
+| 19.3750 | 55.5 | 56.1 | 55.5 | 54.9 | 55.3 | 55.8 |
+| 19.6875 | 56.6 | 57.3 | 56.5 |  |  |  |
+| 20.0000 | 58.0 | 58.7 | 57.9 |  |  |  |
+| 20.3125 | 59.7 | 60.3 | 59.5 |  |  |  |
+| 20.6250 | 61.5 | 62.1 | 61.5 |  |  |  |
+| 20.9375 | 63.3 | 63.8 | 63.7 |  |  |  |
+| 21.2500 | 64.4 | 64.9 | 65.6 |  |  |  |
+| 21.5625 | 64.5 | 65.0 | 66.4 |  |  |  |
+| 21.8750 | 63.8 | 64.4 | 65.9 |  |  |  |
+| 22.1875 | 63.0 | 63.7 | 64.8 |  |  |  |
+| 22.5000 | 62.4 | 63.1 | 63.9 |  |  |  |
+| 22.8125 | 62.0 | 62.8 | 63.3 |  |  |  |
+| 23.1250 | 61.9 | 62.7 | 63.1 |  |  |  |
+| 23.4375 | 62.1 | 62.9 | 63.2 |  |  |  |
+| 23.7500 | 62.6 | 63.3 | 63.7 |  |  |  |
+| 24.0625 | 63.3 | 63.7 | 64.5 |  |  |  |
+| 24.3750 | 64.2 | 64.0 | 65.4 |  |  |  |
+| 24.6875 | 64.9 | 63.9 | 66.3 |  |  |  |
+| 25.0000 | 65.2 | 63.4 | 66.7 |  |  |  |
+| 25.3125 | 64.9 | 62.6 | 66.3 |  |  |  |
+| 25.6250 | 64.1 | 61.6 | 65.3 |  |  |  |
+| 25.9375 | 63.1 | 60.6 | 64.1 |  |  |  |
+| 26.2500 | 62.1 | 59.8 | 62.9 |  |  |  |
+| 26.5625 | 61.3 | 59.2 | 61.9 |  |  |  |
+| 26.8750 | 60.7 | 58.7 | 61.2 |  |  |  |
+| 27.1875 | 60.3 | 58.4 | 60.7 |  |  |  |
+| 27.5000 | 60.2 | 58.4 | 60.4 |  |  |  |
+| 27.8125 | 60.3 | 58.5 | 60.4 |  |  |  |
+| 28.1250 | 60.7 | 58.9 | 60.7 |  |  |  |
+| 28.4375 | 61.4 | 59.6 | 61.2 |  |  |  |
+| 28.7500 | 62.4 | 60.6 | 62.1 |  |  |  |
+| 29.0625 | 64.0 | 61.9 | 63.3 |  |  |  |
+| 29.3750 | 66.2 | 63.9 | 65.0 |  |  |  |
+| 29.6875 | 69.6 | 66.7 | 67.3 |  |  |  |
+| 30.0000 | 76.0 | 71.4 | 70.5 |  |  |  |
+| 30.3125 | 89.8 | 82.4 | 73.5 |  |  |  |
+| 30.6250 | 73.5 | 76.4 | 72.3 |  |  |  |
+| 30.9375 | 68.1 | 69.0 | 68.8 |  |  |  |
+| 31.2500 | 64.8 | 65.1 | 65.9 |  |  |  |
+| 31.5625 | 62.6 | 62.6 | 63.6 |  |  |  |
+| 31.8750 | 60.9 | 60.7 | 61.9 |  |  |  |
+| 32.1875 | 59.7 | 59.3 | 60.7 |  |  |  |
+| 32.5000 | 58.7 | 58.3 | 59.7 |  |  |  |
+| 32.8125 | 58.0 | 57.5 | 58.9 |  |  |  |
+| 33.1250 | 57.4 | 56.9 | 58.4 |  |  |  |
+| 33.4375 | 57.1 | 56.5 | 58.1 |  |  |  |
+| 33.7500 | 56.9 | 56.3 | 57.9 |  |  |  |
+| 34.0625 | 56.8 | 56.2 | 57.8 |  |  |  |
+| 34.3750 | 56.8 | 56.2 | 57.9 |  |  |  |
+| 34.6875 | 56.9 | 56.3 | 58.1 |  |  |  |
+| 35.0000 | 57.1 | 56.5 | 58.3 |  |  |  |
+| 35.3125 | 57.4 | 56.8 | 58.7 |  |  |  |
+| 35.6250 | 57.7 | 57.1 | 59.2 |  |  |  |
+| 35.9375 | 58.0 | 57.6 | 59.7 |  |  |  |
+| 36.2500 | 58.4 | 58.0 | 60.2 |  |  |  |
+| 36.5625 | 58.8 | 58.5 | 60.7 |  |  |  |
+| 36.8750 | 59.1 | 58.9 | 61.3 |  |  |  |
+| 37.1875 | 59.5 | 59.3 | 61.8 |  |  |  |
+| 37.5000 | 59.8 | 59.8 | 62.2 |  |  |  |
+| 37.8125 | 60.2 | 60.2 | 62.6 |  |  |  |
+| 38.1250 | 60.5 | 60.6 | 63.0 |  |  |  |
+| 38.4375 | 61.0 | 61.0 | 63.4 |  |  |  |
+| 38.7500 | 61.5 | 61.5 | 63.8 |  |  |  |
+| 39.0625 | 62.1 | 62.1 | 64.3 |  |  |  |
+| 39.3750 | 62.9 | 62.8 | 65.0 |  |  |  |
+| 39.6875 | 63.8 | 63.7 | 65.7 |  |  |  |
+| 40.0000 | 64.9 | 64.9 | 66.8 |  |  |  |
+
+The least figures of the same runs are these.
+
+| Corner | Model least | At MHz | Transistors least | At MHz | Model gain dB | Transistor gain dB |
+|---|---|---|---|---|---|---|
+| tt | 53.2 | 17.8125 | 49.4 | 15.6250 | -0.07 | -0.05 |
+| ss_cold | 53.6 | 16.2500 | 47.1 | 15.6250 | -1.84 | -1.83 |
+| ff_hot | 53.9 | 18.1250 | 50.6 | 15.9375 | 1.64 | 1.73 |
 <!-- sweep table: end -->
 
 ![Model response with the transistor tones](model_response.png)
+
+## 5. Sequencer
+
+The sequencer (rtl/fa_sequencer.sv with its generated table package) is checked in Icarus by two testbenches, both run by the bench "sequencer". The reset test drives unknown inputs, resets with and without a clock and counts unknown outputs. The self-checking testbench (tb/fa_sequencer_tb.sv) puts the sequencer around the model with the typical-corner parameters of tests/cases/model_parameters_tt.txt and checks the following:
+
+- the table in slot order, on the sequencer's outputs and on the codes that the model's retiming hands to the DAC
+- reset in slot 0 and track in slot 15, with frame retimed as fa_drivers retimes it, high exactly in slot 0 and never with track
+- the test pin holding a tester-driven code for exactly one window, then the table, and no effect of test_en outside the end of slot 15
+- held samples of DC inputs and of a 312.5 kHz tone against the window's FIR sum of the table, within 3 % of the input level (finite gain costs about 2 % at tt)
+- release from reset in the middle of a window, and no unknown output after reset
+
+The sequencer also goes through the stock OpenROAD flow on sky130hd (tools/fa_flow.sh, flow/) at an 80 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a derate of 5 % on cell and net delays, and the flow's own make lvs left out. The script also proves the routed netlist equal to the RTL for 40 clocks from reset in Yosys.

@@ -105,3 +105,22 @@ The locked corners stay tt, ss_cold and ff_hot. Each short block bench was also 
 | fs_hot_high_supply | fs, 1.98 V, 85 C, typical | 287 | 27.33 | 0.60 | 773 | 5834 | 10.0 | -0.061 | 261 | not run |
 
 The passband gain moves with the passives, from -1.83 dB at ss_cold to +2.24 dB at ss_cold_fast_passives and +2.26 dB at ff_cold_high_supply (same run). One tones run took 63 s at its slowest crossing, and the whole configuration 2 min on 8 cores.
+
+## 19. Switched charge and feedthrough in the model
+
+The model's agreement with the transistors at 20.625 MHz took four tries, each a `signoff sim signoff/channel.toml model` run with the extracted fa_dac. The transistor record gave 59.0 dB at tt, 59.1 dB at ss_cold and 60.5 dB at ff_hot throughout, and 59.2, 58.6 and 59.4 dB with gear integration.
+
+| Try | Switched charge and feedthrough in the model | Model at 20.625 MHz, tt / ss_cold / ff_hot | Error |
+|---|---|---|---|
+| 1 | Each bit's charge from one pass with +0.1 V across the DAC | 46.6 dB at tt | 12.5 dB at tt |
+| 2 | Half the difference of two passes with opposite signs | 62.7 dB at tt | 3.7 dB at tt |
+| 3 | As 2, with the DAC's input-to-virtual-ground feedthrough of 4.6 fF | 58.7 / 51.4 / 70.2 dB | 0.35 / 7.7 / 9.7 dB |
+| 4 | As 3, with gear integration in the block decks (note 20) | 61.5 / 62.1 / 61.5 dB | 2.48 / 2.98 / 1.01 dB |
+
+The one-pass charge of try 1 held the drawn DAC's unequal coupling of the gate and clock lines into the two virtual grounds (4.2 fF from g0 and 4.3 fF from g4 to vgp, 4.1 fF from gb3 to vgn in the extracted netlist), a kick that does not follow the signal. Try 2 keeps only the part that changes sign with the input. The feedthrough of try 3 is the charge that the flip of the input moves into the virtual grounds with every bit off. A first-order lag of each switch node, with the time constant q_on,b / G_b of its branch, was also tried, and gave errors of 2.8 to 8.6 dB with the parameters of try 3 and 6.0 to 25 dB with those of try 4, so it was dropped. On the schematic DAC (`--schematic`, tt) the model of try 2 agreed within 1.27 dB and gave 55.18 dB of least rejection, where the tones bench gives 55.3 dB.
+
+The model of try 4 is the one in model/ and meets model_agreement (3 dB), with 0.02 dB to spare at ss_cold. It stays 1 to 3.5 dB optimistic at every corner. The transistors' residual at 20.625 MHz is about 1.1e-3 of the wanted gain at every corner and with either integration method, and the model misses it by a vector of 2e-4 to 5e-4 at 20 to 60 degrees, whose cause was not found. The model's least rejection over the 81 tones is also 3.3 to 6.5 dB above the tones bench's least figure at the three corners (datasheet, section 4, from `make sweep` on commit cad7497), against the 1 dB that the design review set for the sweep, and stands on the pending list.
+
+## 20. Trapezoidal ringing in the block decks
+
+In the DAC block deck at ss_cold, bit 7's turn-on charge read 3.5 fF with 0.1 V across the DAC and -37 fF with 0.03 V, against 31 to 34 fF at tt, and bit 0's turn-off charge read 26.8 fF at ff_hot. The differential current of the 0 V sources that hold the virtual grounds showed 30 to 55 uA of false current after a gate edge, which stopped at the next clock edge, where ngspice takes a backward-Euler step. This is the ringing of trapezoidal integration on the ideal sources' currents. The block decks of the model bench now run with gear integration, which gives 27.7 fF for bit 7 at ss_cold and turn-off charges within 1.6 fF of zero at every corner. The transistor record of the same bench keeps the configured method, which moved its 20.625 MHz figure by at most 1.1 dB against gear (note 19).
