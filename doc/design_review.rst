@@ -190,6 +190,18 @@ under "Covered by" are part of ``.ci/run`` unless they say otherwise.
        older. ``make`` simulates every built bench at tt, runs the reset
        test and prints the pending list, and exits 0 when all of it works.
      - ``make`` on a fresh clone with an empty HOME (outside CI).
+   * - C7
+     - The CI run of commit 458ef7c, the first with the model bench, the
+       sequencer's testbench and the flow, took 55 min 33 s against its
+       30-minute aim.
+     - medium
+     - None in the design. The same tones run took 300 to 400 s there
+       against 51 s in the CI run of commit 19d7690, with the deck
+       unchanged, and the model bench and the flow add 1037 s of
+       simulation to the channel's rows. No row was eased and no sample or
+       record shortened.
+     - The time tables of the README and the datasheet, from
+       ``tools/fa_times.py`` on the run folders of that run.
    * - X1
      - Z_vg fell to 177 ohm with fast devices at -20 C and 1.98 V, and to
        193 ohm with fs devices there, against its 200 ohm floor.

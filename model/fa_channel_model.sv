@@ -13,8 +13,8 @@
 // gain (v_vg = -u / A, so u = -Q / (C_f (1 + 1 / A))). A bit that turns on
 // or off adds its switched charge, q_on,b (v_x - v_vg) or q_off,b (v_x - v_vg),
 // at the edge. The DAC's feedthrough capacitance adds c_through d(v_x - v_vg)
-// all the time, and the track gate adds its turn-off step to the held value. Voltages are against vcm, and
-// outputs against ground.
+// all the time, and the track gate adds its turn-off step to the held value.
+// Voltages are against vcm, and outputs against ground.
 //
 // The parameter file holds one "name value" line for each parameter, in SI
 // units. The file is named by the plusarg +params=FILE. A missing file, an

@@ -57,3 +57,14 @@ def test_missing_folder_fails(tmp_path):
     with pytest.raises(fa_times.TimesError):
         fa_times.bench_times(tmp_path / "none")
     assert fa_times.main([str(tmp_path)]) == 2
+
+
+def test_decks_inside_a_command_run_are_its_own(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    (run / "dac").mkdir(parents=True)
+    for name in ("command.log.cmd", "command.log"):
+        (run / name).write_text("")
+    (run / "dac" / "run.log").write_text("")
+    times = fa_times.bench_times(tmp_path)
+    assert list(times) == ["spec model"]
+    assert times["spec model"][0] == 1

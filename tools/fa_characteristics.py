@@ -57,9 +57,9 @@ class CharacteristicsError(Exception):
 
 def read_rows(config):
     """Every [[spec]] row of the configuration and the files that it includes."""
-    rows, todo, seen = {}, [ROOT / config], set()
-    while todo:
-        path = todo.pop()
+    rows, queue, seen = {}, [ROOT / config], set()
+    while queue:
+        path = queue.pop()
         if path in seen:
             continue
         seen.add(path)
@@ -68,7 +68,7 @@ def read_rows(config):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise CharacteristicsError(f"cannot read {path}: {error}") from None
         included = data.get("include", [])
-        todo += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
+        queue += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
         for row in data.get("spec", []):
             rows[row["name"]] = row
     return rows

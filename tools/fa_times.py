@@ -36,6 +36,10 @@ def bench_times(folder):
         parts = log.relative_to(folder).parts
         if len(parts) < 4:
             continue
+        # a command bench's own decks run inside its folder, within its time
+        if any((parent / "command.log").exists() for parent in log.parent.parents
+               if folder in parent.parents):
+            continue
         if parts[0] == "faults":
             key = f"fault {parts[1]}"
         else:

@@ -2,7 +2,9 @@
 
 hackle-sieve is a filtering-by-aliasing (FA) baseband channel for a software-defined radio receiver in SKY130. One pseudo-differential channel samples at 5 MHz. Each output sample is an analog FIR filter over one 200 ns window, formed by a periodically time-varying resistor (an 8-bit conductance DAC of res_high_po units, drawn as a common-centroid array) feeding a self-biased inverter integrator. Blockers from 15 to 40 MHz are rejected ahead of the ADC, so none aliases onto the wanted signal.
 
-An 80 MHz clock divides each window into sixteen 12.5 ns slots. Slot 0 resets the integrators, slots 1 to 14 apply the coefficient codes, and slot 15 tracks the integrator outputs onto the 1 pF ADC loads. A SystemVerilog sequencer steps the coefficient table, and transistor-level drivers retime every code, phase and frame edge.
+An 80 MHz clock divides each window into sixteen 12.5 ns slots. Slot 0 resets the integrators, slots 1 to 14 apply the coefficient codes, and slot 15 tracks the integrator outputs onto the 1 pF ADC loads. A SystemVerilog sequencer steps the coefficient table, and transistor-level drivers retime every code, phase and frame edge. A real-number SystemVerilog model of the channel takes its parameters from block simulations at each corner and sweeps 0.1 to 40 MHz.
+
+The datasheet, doc/datasheet.md, gives the pins, the operation, the electrical characteristics at each corner, the model's sweep and every row that is still unmet.
 
 ## 1. Block diagram
 
@@ -22,23 +24,28 @@ The half fed by inn drives outp, so the channel is non-inverting.
 
 ## 2. Results
 
-The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from `signoff run signoff/channel.toml` in the clean-clone CI run of commit 19d7690 (section 6). fa_dac is simulated as its extracted layout (capacitance only) in every bench that contains it. The integrator, sample-and-hold, reference and drivers are not drawn yet and are simulated as schematics with junction areas and estimated wire loads.
+The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from `signoff run signoff/channel.toml` in the clean-clone CI run of commit 458ef7c (section 7), which ended in SIGNOFF PASS. fa_dac is simulated as its extracted layout (capacitance only) in every bench that contains it. The integrator, sample-and-hold, reference and drivers are not drawn yet and are simulated as schematics with junction areas and estimated wire loads. The datasheet gives each row at each corner.
 
-| Row | Limit | Worst | Where | fa_dac |
+| Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Rejection of 15 to 40 MHz against 312.5 kHz, typical | at least 40 dB | 49.4 dB | tt | extracted |
-| Rejection, every corner | at least 40 dB | 47.1 dB | ss_cold | extracted |
-| Rejection with mismatch (5 samples a corner) | at least 40 dB | 46.3 dB | ss_cold, sample 2 | extracted |
-| Droop at 937.5 kHz | at most 1 dB | 0.13 dB | ss_cold | extracted |
-| Output offset, 3 sigma of 20 samples | at most 12 mV | 4.8 mV | tt (4.3 mV at ss_cold) | extracted |
-| Bit weights against binary (5 samples a corner) | at most 0.75 LSB | 0.25 LSB | ff_hot, sample 5 | extracted |
-| Recovered weights against the DAC's conductances | at most 0.1 LSB | 0.091 LSB | ss_cold, sample 2 | extracted |
-| HD3 at 0.6 Vpp output | at most -45 dBc | -69.6 dBc | ff_hot | extracted |
-| Analog supply power | at most 3.6 mW | 2.47 mW | tt | extracted |
-| Phase margin, least of three loops | at least 60 deg | 79.2 deg | tt | extracted |
-| Start-up, ramp end to settled samples | at most 1000 ns | 261 ns | tt | extracted |
-| Input noise 0.1 to 2.5 MHz, estimate (stretch) | at most 150 uV | 105 uV | ss_cold | extracted |
-| Sequencer outputs unknown after reset | 0 | 0 | Icarus | none |
+| Rejection of 15 to 40 MHz against 312.5 kHz, typical | at least 40 dB | 49.4 dB | tt | transistors |
+| Rejection, every corner | at least 40 dB | 47.1 dB | ss_cold | transistors |
+| Rejection with mismatch (5 samples a corner) | at least 40 dB | 46.3 dB | ss_cold, sample 2 | transistors |
+| Droop at 937.5 kHz | at most 1 dB | 0.13 dB | ss_cold | transistors |
+| Output offset, 3 sigma of 20 samples | at most 12 mV | 4.8 mV | tt (4.3 mV at ss_cold) | transistors |
+| Bit weights against binary (5 samples a corner) | at most 0.75 LSB | 0.25 LSB | ff_hot, sample 5 | transistors |
+| HD3 at 0.6 Vpp output | at most -45 dBc | -69.6 dBc | ff_hot | transistors |
+| Analog supply power | at most 3.6 mW | 2.47 mW | tt | transistors |
+| Model rejection at 20.625 MHz against the transistors | within 3 dB | 2.98 dB | ss_cold | model and transistors |
+| Phase margin, least of three loops | at least 60 deg | 79.2 deg | tt | transistors |
+| Start-up, ramp end to settled samples | at most 1000 ns | 261 ns | tt | transistors |
+| Sequencer outputs unknown after reset | 0 | 0 | Icarus | RTL |
+| Failed checks of the sequencer's testbench around the model | 0 | 0 | Icarus | RTL and model |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 7.67 ns | slow | routed sequencer |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns | fast | routed sequencer |
+| Detailed-route and antenna violations | 0 | 0 | | routed sequencer |
+| Model rejection of 15 to 40 MHz (stretch) | at least 46 dB | 53.2 dB | tt | model |
+| Input noise 0.1 to 2.5 MHz, estimate (stretch) | at most 150 uV | 105 uV | ss_cold | transistors, .noise |
 
 The project's own rows are listed below from the same run. They hold the integrator, the sample-and-hold, the drivers and the passband gain to the figures that the design relies on.
 
@@ -49,20 +56,22 @@ The project's own rows are listed below from the same run. They hold the integra
 | Track-gate turn-off error | within 1 % | 0.39 % (0.44 % with mismatch) | ff_hot |
 | Common-mode step at track-off | within 3 mV | 1.54 mV | ff_hot |
 | Passband gain at 312.5 kHz, tt | within 0.2 dB of 0 dB | -0.05 dB | tt |
+| Model passband gain at 312.5 kHz, tt | within 0.2 dB of 0 dB | -0.07 dB | tt |
 | Track off to reset on | at least 200 ps | 674 ps | ff_hot |
 | Reset off to first bit on | at least 100 ps | 5815 ps | ss_cold |
 | Spread of the bit edges | at most 20 ps | 16.3 ps | ff_hot |
 | Each recovered weight against the DAC's conductances | at most 0.1 LSB | 0.091 LSB | ss_cold, sample 2 |
 
-The passband gain at 312.5 kHz follows the product of the poly resistance and the MIM capacitance. The same run gives the following gain at each corner.
+The passband gain at 312.5 kHz follows the product of the poly resistance and the MIM capacitance. The same run gives the following gain at each corner, on transistors and in the model.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Passband gain | -0.05 dB | -1.83 dB | +1.73 dB |
+| Passband gain, transistors | -0.05 dB | -1.83 dB | +1.73 dB |
+| Passband gain, model | -0.07 dB | -1.84 dB | +1.64 dB |
 
-signoff/fa_dac.toml signs off the drawn DAC alone. It gives zero DRC errors in KLayout and Magic, an LVS match of 166 devices and 22 ports, and a worst DC bit weight of 0.30 LSB against binary over ten mismatch samples a corner, against a limit of 0.75 LSB. The block measures 84.76 um by 83.02 um (7037 um2). The short block benches also run at fourteen crossings of supply, temperature, process and passives in signoff/crossings.toml, where every row holds (doc/design_notes.md, note 18).
+signoff/fa_dac.toml signs off the drawn DAC alone. It gives zero DRC errors in KLayout and Magic, an LVS match of 166 devices and 22 ports, and a worst DC bit weight of 0.30 LSB against binary over ten mismatch samples a corner, against a limit of 0.75 LSB. The block measures 84.76 um by 83.02 um (7037 um2). The short block benches also run at fourteen crossings of supply, temperature, process and passives in signoff/crossings.toml, where every row holds (Design notes, section 18).
 
-The model rows, the sequencer's bench around the model and the OpenROAD flow are not built yet and stand in signoff/pending with the parts that are still to come.
+The model meets its 3 dB agreement with 0.02 dB to spare at ss_cold, and its least rejection over the 81 grid tones is 3.3 to 6.5 dB above the tones bench's least figure, against the 1 dB that the design review set for the sweep. That second figure stands in signoff/pending (Design notes, section 19).
 
 ## 3. Rejection and bit weights over 30 samples
 
@@ -82,59 +91,74 @@ Both halves are one row of 94 res_high_po units (90 live, a ring of dummies arou
 
 ![fa_dac layout](doc/fa_dac_layout.png)
 
-## 5. Use
+## 5. Model
+
+model/fa_channel_model.sv is a real-number SystemVerilog model of the whole channel. Each half integrates (v_x - v_vg) / (R_s + Z_vg + 1/G(code)) onto C_f, with the virtual ground following the output by the inverter's gain, each bit's switched charge at its edges, the DAC's input-to-virtual-ground feedthrough, each half's trip point and the track gate's turn-off step. The model bench (tools/fa_model.py, the decks in benches/model/) simulates the DAC, integrator and track-gate blocks at the corner being judged, with the extracted fa_dac, writes the model's parameters from them, sweeps 0.1 to 40 MHz in Icarus and runs one transistor record with a 312.5 kHz and a 20.625 MHz tone for the agreement row. It took 4 min 30 s to 4 min 55 s a corner in the CI run of commit 458ef7c, 61 to 77 s of it in the block decks, 8 s in Icarus and about 205 s in the transistor record. The picture below comes from `make sweep` on commit cad7497, whose model and benches are those of 458ef7c.
+
+![Model response with the transistor tones](doc/model_response.png)
+
+## 6. Use
 
 Two commands cover a fresh machine of this project's kind (sky130A under `PDK_ROOT`, ngspice, Icarus, Magic, Netgen, KLayout with its Python module in `PYTHON_EXE`, and the sign-off tool installed). Both make `.venv` with the pinned packages of requirements.txt when it is missing.
 
 | Command | What it does |
 |---|---|
-| `make` | Checks that the committed table package is the table script's output, builds the sequencer for d_cosim and the fa_dac layout, runs every built bench of the channel at the typical corner and prints its figures, runs the sequencer's reset test, and prints the pending list. It exits 0 when everything that is built works |
+| `make` | Checks that the committed table package is the table script's output, builds the sequencer for d_cosim and the fa_dac layout, runs every bench of the channel at the typical corner (the model bench with it) and prints its figures, runs the sequencer's reset test and self-checking testbench, and prints the pending list. It exits 0 when everything that is built works |
 | `make test` | Runs what CI runs: the build from source, the project's own tests, `signoff run` on each configuration in signoff/, and then the pending list |
 | `make mismatch` | Rejection and bit weights at ss_cold over 30 samples (section 3), outside CI |
-| `make plots` | Redraws doc/fa_dac_layout.png from the GDS |
+| `make sweep` | The model bench and the tones bench at tt, ss_cold and ff_hot, and the table of the model's 81 stopband tones beside the transistors' 15 in the datasheet with doc/model_response.png, misses too, outside CI |
+| `make flow` | The sequencer through the stock OpenROAD flow, with its slack and violation figures (also run by `make test`) |
+| `make common-mode` | Tones at tt with the source common mode 50 mV above and below vcm, outside CI |
+| `make plot-runs` | The weights run (tt, ss_cold and ff_hot, 5 samples) and the offset run (tt and ss_cold, 20 samples) that the plots read, outside CI |
+| `make plots` | Redraws doc/fa_dac_layout.png from the GDS, and doc/fa_weights.png and doc/fa_offset.png from the run folders of `make plot-runs` |
 
 `.ci/run` installs the Debian package of any command that the build calls and that the machine lacks, checks for the tools that no package gives, and calls `make test`.
 
-## 6. Sign-off and run time
+## 7. Sign-off and run time
 
 The project needs `signoff`, the sign-off tool installed on this machine. It runs the benches at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where the specification asks for them, and holds every figure to the locked limits in signoff/channel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints at the end of every run.
 
-The whole CI run, `.ci/run` on a fresh clone of commit 19d7690 with `shared/` beside it, an empty HOME and 8 cores, took 7 min 36 s and ended in SIGNOFF OPEN on the channel (every failing row on the pending list), SIGNOFF PASS on signoff/crossings.toml and SIGNOFF PASS on signoff/fa_dac.toml. The table below splits it by stage, as each stage reported its own time.
+The whole CI run, `.ci/run` on a fresh clone of commit 458ef7c with `shared/` beside it, an empty HOME and 8 cores, took 55 min 33 s and ended in SIGNOFF PASS on all three configurations: the channel (27 of 27 rows, 5 of 5 planted faults), signoff/crossings.toml and signoff/fa_dac.toml. The table below splits it by stage, as each stage reported its own time.
 
 | Stage | Time |
 |---|---|
-| Python environment, table check, sequencer and fa_dac builds, unit tests | the rest, about 10 s |
-| Channel rows, signoff/channel.toml | 272 s |
-| Three planted faults of the channel | 49 s |
-| Crossings, signoff/crossings.toml | 119 s |
-| fa_dac: DRC, LVS, extraction, DC weights and the layout fault | 6 s |
+| Python environment, table check, sequencer and fa_dac builds, unit tests | the rest, about 45 s |
+| Channel rows, signoff/channel.toml, with the model bench and the flow | 1966 s |
+| Five planted faults of the channel | 313 s |
+| Crossings, signoff/crossings.toml | 979 s |
+| fa_dac: DRC, LVS, extraction, DC weights and the layout fault | 31 s |
 
-The benches add up to 45 min of simulation, which `tools/fa_times.py` reads from the run folders of the same run (wall time of each run, several at once on 8 cores). The table below gives the largest shares.
+The benches add up to 5 h 58 min of simulation, which `tools/fa_times.py` reads from the run folders of the same run (wall time of each run, several at once on 8 cores). The table below gives the largest shares.
 
 | Bench | Runs | Total | Longest run |
 |---|---|---|---|
-| channel tones | 18 | 877 s | 51 s |
-| channel weights | 15 | 573 s | 39 s |
-| channel offset | 40 | 201 s | 5 s |
-| crossings startup | 14 | 198 s | 18 s |
-| crossings tones | 3 | 158 s | 63 s |
-| channel linearity | 3 | 144 s | 50 s |
-| channel sample_hold | 18 | 90 s | 5 s |
-| channel passband | 3 | 80 s | 28 s |
-| every other bench and fault | 125 | 386 s | 48 s |
+| channel tones | 18 | 6262 s | 400 s |
+| channel weights | 15 | 3983 s | 278 s |
+| crossings startup | 14 | 1781 s | 154 s |
+| channel offset | 40 | 1457 s | 44 s |
+| crossings tones | 3 | 1168 s | 477 s |
+| channel linearity | 3 | 1037 s | 363 s |
+| channel model | 3 | 843 s | 295 s |
+| channel sample_hold, passband and the other benches | 41 | 1831 s | 220 s |
+| flow (ORFS, 178 s on two cores, and the figures) | 1 | 194 s | 194 s |
+| crossings offset, sample_hold, bias, drivers and integrator | 70 | 2139 s | 60 s |
+| faults of the channel | 7 | 692 s | 304 s |
+| fa_dac DC weights | 30 | 85 s | 5 s |
 
-One tones run at ss_cold with the extracted fa_dac took 48 s on one core of an otherwise idle machine (`signoff sim signoff/channel.toml tones --corner ss_cold --samples 0 -j 1`). The two CI runs of the first-cut channel took 31 min 36 s and 33 min 47 s with other simulations sharing the machine. Their run logs are not kept, so the difference cannot be split between load and machine. No row was eased and no sample or record was shortened to reach the present time.
+The run misses the 30-minute aim. The machine ran each ngspice job five to seven times slower than the one on which the CI run of commit 19d7690 took 7 min 36 s (a tones run took 300 to 400 s against 51 s there), with circuits, benches and samples unchanged but for the new model bench and flow, which add 1037 s of simulation to the channel's rows and 258 s to its faults. The harness change that adds the source common-mode parameter is not the cause: one tones run at tt took 352 s with the present harness and 357 s with that of commit 29dc8dc, side by side on an otherwise idle machine (`signoff sim signoff/channel.toml tones --corner tt --samples 0`). No row was eased and no sample or record was shortened.
 
-## 7. Repository
+## 8. Repository
 
 | Folder | Contents |
 |---|---|
 | cir/ | One hand-written SPICE subcircuit a block, and the top level fa_channel |
 | layout/ | The klayout.db script that draws fa_dac, and the script that draws its picture |
-| benches/ | ngspice benches, one a row or block |
+| benches/ | ngspice benches, one a row or block, and the block decks of the model bench in benches/model/ |
 | rtl/ | The sequencer and its generated table package |
-| tb/ | The sequencer's reset test |
-| tools/ | Table design, tones analysis, weight solver, sample spread, run times and other bench measurements |
-| tests/ | Tests of the tools, and planted faults in tests/faults/ |
+| model/ | The real-number SystemVerilog model of the channel |
+| tb/ | The sequencer's reset test, its self-checking testbench around the model, and the model's sweep testbench |
+| flow/ | The OpenROAD flow settings and constraints of the sequencer |
+| tools/ | Table design, tones analysis, weight solver, model bench, flow script, sweep and datasheet tables, plots, sample spread and run times |
+| tests/ | Tests of the tools and the model, test inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | The channel, fa_dac and crossings configurations, the cells and benches that the channel and crossings share (signoff/common/), the locked limits and the pending list |
-| doc/ | Design review, design notes, fa_dac layout |
+| doc/ | Datasheet, design review, design notes, fa_dac layout, and the plots of the documents |

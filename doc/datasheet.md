@@ -145,11 +145,54 @@ The plot below shows the difference between each recovered weight and its binary
 The corners are tt (1.80 V, 27 C, typical passives), ss_cold (ss devices, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff devices, 1.98 V, 85 C, low resistance and capacitance), with vddd equal to vdda. fa_dac is simulated as its extracted layout (capacitance only) in every bench that holds it, and the integrators, sample-and-hold, reference and drivers as schematics with junction areas and estimated wire loads. Rows with mismatch use fixed seeds, five samples a corner (twenty for the offset).
 
 <!-- characteristics: begin -->
+The table below was written by tools/fa_characteristics.py from the clean-clone CI run of commit 458ef7c (`signoff run signoff/channel.toml`). Each cell is the worst figure of its row at that corner, over the mismatch samples where the row has them (a statistic where the row names one). A dash marks a corner at which the row is not judged.
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| In-band 312.5 kHz tone separated from 15 to 40 MHz tones, typical corner | at least 40 dB | 49.43 | - | - | transistors |
+| In-band 312.5 kHz tone separated from 15 to 40 MHz tones, every corner | at least 40 dB | 49.43 | 47.15 | 50.65 | transistors |
+| Rejection of 15 to 40 MHz tones against 312.5 kHz, extracted DAC with mismatch | at least 40 dB | 48.91 | 46.34 | 50.01 | transistors, mismatch |
+| Droop at 937.5 kHz against 312.5 kHz | at most 1 dB | 0.1284 | 0.1312 | 0.1281 | transistors |
+| Untrimmed differential output offset at 3 sigma | -12 to 12 mV | -4.789 | -4.285 | - | transistors, mismatch |
+| Worst recovered bit weight against binary, 255 LSB sum, extracted DAC with mismatch | at most 0.75 LSB | 0.2292 | 0.1767 | 0.2525 | transistors, mismatch |
+| Recovered bit weights against the DAC's own conductances, same run | at most 0.1 LSB | 0.0853 | 0.0909 | 0.072 | transistors, mismatch |
+| HD3 at 0.6 Vpp differential output and 312.5 kHz | at most -45 dBc | -80.9 | -75.14 | -69.62 | transistors |
+| Analog supply power | at most 3.6 mW | 2.471 | - | - | transistors |
+| Passband gain at 312.5 kHz | -0.2 to 0.2 dB | -0.052 | - | - | transistors |
+| Least phase margin of the integrator and reference loops | at least 60 deg | 79.2 | 79.49 | 79.24 | transistors |
+| Supply ramp end to settled reference and output samples | at most 1000 ns | 261.4 | 261.4 | 261.3 | transistors |
+| Input noise 0.1 to 2.5 MHz, estimated from .noise and sampled kT/C (stretch) | at most 150 uV | 97.48 | 104.5 | 93.48 | transistors, .noise estimate |
+| Virtual-ground impedance, which the coefficient table corrects for | 200 to 600 ohm | 300.8 | 408.2 | 261.7 | integrator schematic |
+| Inverter bias over the peak DAC leg current at 0.6 Vpp output, both from one channel run | at least 5 | 16.23 | 5.272 | 32.05 | transistors |
+| Turn-off error of the track gate, held over tracked differential value | -1 to 1 % | 0.03527 | 0.07076 | 0.3945 | transistors |
+| Turn-off error of the track gate with mismatch | -1 to 1 % | 0.0551 | 0.1091 | 0.4419 | transistors, mismatch |
+| Common-mode step of the held outputs at track-off | -3 to 3 mV | 0.09281 | 0.1248 | 1.537 | transistors |
+| Track gate off to reset gate on | at least 200 ps | 834.6 | 1147 | 673.8 | drivers schematic |
+| Reset gate off to the first DAC bit on | at least 100 ps | 5910 | 5815 | 5904 | drivers schematic |
+| Spread of the DAC bit edges at one slot boundary | at most 20 ps | 6.596 | 11.14 | 16.29 | drivers schematic, extracted fa_dac load |
+| Model rejection at 20.625 MHz against the transistor result | at most 3 dB | 2.479 | 2.976 | 1.01 | model against transistors |
+| Model rejection from 15 to 40 MHz (stretch) | at least 46 dB | 53.19 | 53.58 | 53.91 | model |
+| Model passband gain at 312.5 kHz, from the block simulations' C_f and DAC | -0.2 to 0.2 dB | -0.0686 | - | - | model |
+| Sequencer outputs unknown after reset in Icarus | at most 0 | 0 | - | - | RTL in Icarus |
+| Self-checking sequencer bench around the model, failed checks | at most 0 | 0 | - | - | RTL and model in Icarus |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 7.675 | - | - | routed sequencer, OpenSTA |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1202 | - | - | routed sequencer, OpenSTA |
+| Detailed-route and antenna violations of the routed sequencer | at most 0 | 0 | - | - | routed sequencer |
 <!-- characteristics: end -->
 
-The passband gain follows the product of the poly resistance and the MIM capacitance, so only its typical value is held to 0 dB. The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench combines .noise at held codes with the sampled kT/C terms.
+The plot below shows the output offset of each of the twenty mismatch samples at tt and ss_cold, from the run that its footnote names, whose 3-sigma bounds equal those of the CI run above.
 
-The short block benches also run at fourteen crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. The least rejection at a crossing is 45.8 dB, with ss devices at -20 C, 1.62 V and low passives, and Z_vg stays within 219 to 423 ohm (clean-clone CI run of commit 19d7690, whose circuits are those of this datasheet).
+![Output offset of the mismatch samples](fa_offset.png)
+
+The passband gain follows the product of the poly resistance and the MIM capacitance, so only its typical value is held to 0 dB. The same CI run gives the gain at 312.5 kHz at each corner below, from the tones bench without mismatch and from the model bench.
+
+| Corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Passband gain, transistors | -0.05 dB | -1.83 dB | +1.73 dB |
+| Passband gain, model | -0.07 dB | -1.84 dB | +1.64 dB |
+| Droop at 937.5 kHz, model | 0.127 dB | 0.127 dB | 0.127 dB | The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench combines .noise at held codes with the sampled kT/C terms.
+
+The short block benches also run at fourteen crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. The least rejection at a crossing is 45.8 dB, with ss devices at -20 C, 1.62 V and low passives, and Z_vg stays within 219 to 423 ohm (the same CI run of commit 458ef7c, `signoff run signoff/crossings.toml`, SIGNOFF PASS).
 
 ## 4. Model and sweep
 
@@ -253,7 +296,13 @@ The least figures of the same runs are these.
 
 ![Model response with the transistor tones](model_response.png)
 
-## 5. Sequencer
+## 5. Layout
+
+fa_dac is drawn by layout/fa_dac.py as one row of 94 res_high_po units (90 live, a ring of dummies around them), mirrored about the centre, with the unit gates of bits 4 to 7 in a row above and the string gates in a row below. It measures 84.76 um by 83.02 um, and its own configuration (signoff/fa_dac.toml) gives zero DRC errors in KLayout and Magic and an LVS match of 166 devices in the CI run of commit 458ef7c. The picture below is drawn from the GDS by `make plots`.
+
+![fa_dac layout](fa_dac_layout.png)
+
+## 6. Sequencer
 
 The sequencer (rtl/fa_sequencer.sv with its generated table package) is checked in Icarus by two testbenches, both run by the bench "sequencer". The reset test drives unknown inputs, resets with and without a clock and counts unknown outputs. The self-checking testbench (tb/fa_sequencer_tb.sv) puts the sequencer around the model with the typical-corner parameters of tests/cases/model_parameters_tt.txt and checks the following:
 
@@ -263,4 +312,43 @@ The sequencer (rtl/fa_sequencer.sv with its generated table package) is checked 
 - held samples of DC inputs and of a 312.5 kHz tone against the window's FIR sum of the table, within 3 % of the input level (finite gain costs about 2 % at tt)
 - release from reset in the middle of a window, and no unknown output after reset
 
-The sequencer also goes through the stock OpenROAD flow on sky130hd (tools/fa_flow.sh, flow/) at an 80 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a derate of 5 % on cell and net delays, and the flow's own make lvs left out. The script also proves the routed netlist equal to the RTL for 40 clocks from reset in Yosys.
+The sequencer also goes through the stock OpenROAD flow on sky130hd (tools/fa_flow.sh, flow/) at an 80 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a derate of 5 % on cell and net delays, and the flow's own make lvs left out. The script also proves the routed netlist equal to the RTL for 40 clocks from reset in Yosys. In the CI run of section 3 the flow took 178 s on two cores, and the routed sequencer gave the figures below.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Worst setup slack, 5 % derate | 7.67 ns | slow |
+| Worst hold slack, 5 % derate | 0.12 ns | fast |
+| Detailed-route DRC and antenna violations | 0 | |
+
+## 7. Verification
+
+Every row above is judged by `signoff run` on signoff/channel.toml, which CI runs on a clean clone with the crossings configuration (signoff/crossings.toml) and the drawn DAC's own configuration (signoff/fa_dac.toml). The planted faults below are patches that CI applies to a copy of the project, and each must turn its row from met to missed.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| table_series_switch | The table mapped through a series term that holds the unit switch | function_typical |
+| integrator_standard_vt | Standard-Vt inverter devices in the integrator | integrator_bias |
+| integrator_half_feedback | C_f built of six MIM units in place of twelve | model_passband_gain |
+| sequencer_code_no_reset | The code register left out of the sequencer's reset branch | sequencer_reset |
+| sequencer_track_late | Track decoded from the present slot, so it rises one slot late | sequencer_bench |
+| dac_dummy_tie_live_column | The substrate tie of the dummies drawn one column early, over a live unit | LVS of fa_dac |
+
+The CI run of commit 458ef7c (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 55 min 33 s, over the 30-minute aim, on a machine that ran each ngspice job five to seven times slower than the one where the CI run of commit 19d7690 took 7 min 36 s. The table below splits it by stage.
+
+| Stage | Time |
+|---|---|
+| Build from source and the project's tests | about 45 s |
+| Channel rows, with the model bench (three corners, 4 min 30 s to 4 min 55 s each) and the flow (194 s) | 1966 s |
+| Five planted faults of the channel | 313 s |
+| Crossings | 979 s |
+| fa_dac sign-off | 31 s |
+
+## 8. Open items
+
+Every binding row, stretch row and planted fault of the specification is built and met in the run of section 3. One figure that the design review set stays open on the pending list, which CI prints after every run.
+
+| Item | Best figure | Target | Reason |
+|---|---|---|---|
+| Model sweep against the tones bench | the model's least rejection over the 81 grid tones is 3.8, 6.5 and 3.3 dB above the tones bench's least figure at tt, ss_cold and ff_hot | within 1 dB | The model leaves out a part of the transistors' residual of about 1e-3 of the wanted gain, which also keeps it 1 to 3 dB optimistic at 20.625 MHz, and whose cause was not found (Design notes, section 19) |
+
+The model's agreement row at 20.625 MHz holds with 0.02 dB to spare at ss_cold, so a change to the DAC, its layout or the table can tip it. The integrators, sample-and-hold, reference and drivers are not drawn, so their figures come from schematics with estimated wire loads.
