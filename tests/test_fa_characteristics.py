@@ -41,3 +41,13 @@ def test_missing_row_fails(tmp_path):
 def test_every_row_is_in_the_configuration():
     rows = fa_characteristics.read_rows("signoff/channel.toml")
     assert set(fa_characteristics.SOURCES) <= set(rows)
+
+
+def test_block_needs_exactly_one_pair_of_markers(tmp_path):
+    path = tmp_path / "datasheet.md"
+    path.write_text(f"a\n{fa_characteristics.BEGIN}\nold\n{fa_characteristics.END}\nb\n")
+    fa_characteristics.fa_runs.write_block(path, fa_characteristics.BEGIN, fa_characteristics.END, "new")
+    assert path.read_text() == f"a\n{fa_characteristics.BEGIN}\nnew\n{fa_characteristics.END}\nb\n"
+    path.write_text("no markers\n")
+    with pytest.raises(fa_characteristics.fa_runs.RunError):
+        fa_characteristics.fa_runs.write_block(path, fa_characteristics.BEGIN, fa_characteristics.END, "new")

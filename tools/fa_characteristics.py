@@ -123,15 +123,6 @@ def table(values, rows, label):
     return "\n".join(lines)
 
 
-def write_into(datasheet, text):
-    path = Path(datasheet)
-    content = path.read_text()
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.DOTALL)
-    if len(pattern.findall(content)) != 1:
-        raise CharacteristicsError(f"{path} must hold exactly one '{BEGIN}' ... '{END}' block")
-    path.write_text(pattern.sub(lambda _: f"{BEGIN}\n{text}\n{END}", content))
-
-
 def main():
     parser = argparse.ArgumentParser(description="Datasheet table of a sign-off run, per corner.")
     parser.add_argument("values", help="spec/values.csv of a signoff run of the channel")
@@ -142,7 +133,7 @@ def main():
     try:
         text = table(fa_runs.read_values(args.values), read_rows(args.config), args.label)
         if args.datasheet:
-            write_into(args.datasheet, text)
+            fa_runs.write_block(args.datasheet, BEGIN, END, text)
         else:
             print(text)
     except (CharacteristicsError, fa_runs.RunError) as error:

@@ -127,3 +127,20 @@ def netlist_note(run):
     if schematic:
         parts.append(", ".join(schematic) + " schematic")
     return "; ".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Generated blocks of a document
+# ------------------------------------------------------------------------------
+
+def write_block(path, begin, end, text):
+    """Replace the one block between the begin and end markers of a document."""
+    path = Path(path)
+    try:
+        content = path.read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error.strerror}") from None
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.DOTALL)
+    if len(pattern.findall(content)) != 1:
+        raise RunError(f"{path} must hold exactly one '{begin}' ... '{end}' block")
+    path.write_text(pattern.sub(lambda _: f"{begin}\n{text}\n{end}", content))

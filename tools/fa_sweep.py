@@ -5,12 +5,12 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fa_model  # noqa: E402
+import fa_runs   # noqa: E402
 import fa_tones  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,18 +107,6 @@ def table(folder, runs, label):
     return "\n".join(lines)
 
 
-def write_into(datasheet, text):
-    path = Path(datasheet)
-    try:
-        content = path.read_text()
-    except OSError as error:
-        raise SweepError(f"cannot read {path}: {error.strerror}") from None
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.DOTALL)
-    if len(pattern.findall(content)) != 1:
-        raise SweepError(f"{path} must hold exactly one '{BEGIN}' ... '{END}' block")
-    path.write_text(pattern.sub(lambda _: f"{BEGIN}\n{text}\n{END}", content))
-
-
 # ------------------------------------------------------------------------------
 # Plot
 # ------------------------------------------------------------------------------
@@ -169,12 +157,12 @@ def main():
             runs[corner] = (gains, figures, read_tones(args.folder, corner))
         text = table(args.folder, runs, args.label)
         if args.datasheet:
-            write_into(args.datasheet, text)
+            fa_runs.write_block(args.datasheet, BEGIN, END, text)
         else:
             print(text)
         if args.plot:
             plot(runs, args.label, args.plot)
-    except SweepError as error:
+    except (SweepError, fa_runs.RunError) as error:
         print(f"fa_sweep: error: {error}", file=sys.stderr)
         return 1
     return 0
