@@ -294,3 +294,14 @@ def test_model_stops_on_bad_parameter_file(tmp_path, sweep_program, edit):
     assert done.returncode != 0
     assert "fa_channel_model: error" in done.stdout
     assert "sample" not in done.stdout
+
+
+def test_source_resistance_of_the_record():
+    assert fa_model.source_resistance(ROOT / "benches" / "model" / "channel.sp") == 500.0
+
+
+def test_source_resistance_missing_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\nr1 a b 500\n.end\n")
+    with pytest.raises(fa_model.ModelError, match="0 source resistors"):
+        fa_model.source_resistance(deck)

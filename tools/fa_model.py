@@ -129,6 +129,15 @@ def run_deck(name, body, header, netlist, folder, extra=""):
     return fa_record.read_measures(log)
 
 
+def source_resistance(body):
+    """One leg of the source, as the transistor record's harness draws it."""
+    lines = _inline(Path(body).resolve(), set(CELLS), set())
+    found = [match[1] for match in (re.match(r"(?i)^rsp\s+\S+\s+\S+\s+(\S+)\s*$", line) for line in lines) if match]
+    if len(found) != 1:
+        raise ModelError(f"{body}: {len(found)} source resistors rsp, one expected")
+    return fa_record.value({"r": found[0]}, "r")
+
+
 def unit_line(netlist):
     """A lone copy of the DAC's unit resistor, as the netlist holds it."""
     text = Path(netlist).read_text()
@@ -404,11 +413,7 @@ def bench(args):
     parameters |= dac_parameters(dac)
     parameters |= integrator_parameters(run_deck("integrator", decks / "integrator.sp", header, netlist, folder))
     parameters |= sample_hold_parameters(run_deck("sample_hold", decks / "sample_hold.sp", header, netlist, folder))
-    channel_deck = assemble(decks / "channel.sp", header, netlist, folder)
-    source = re.search(r"(?im)^rsp\s+\S+\s+\S+\s+(\S+)\s*$", channel_deck)
-    if not source:
-        raise ModelError("the channel deck has no source resistor rsp")
-    parameters["r_source"] = float(fa_record.value({"r": source[1]}, "r"))
+    parameters["r_source"] = source_resistance(decks / "channel.sp")
     blocks_done = time.monotonic()
 
     parameters_path = folder / "parameters.txt"
