@@ -20,7 +20,7 @@ OFFSET_SIM  := signoff sim signoff/channel.toml offset --corner tt,ss_cold --sam
 # goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv table rtl gds reset-test sequencer-test unit flow signoff pending test mismatch sweep common-mode plot-runs plots clean
+.PHONY: all build venv table rtl gds reset-test sequencer-test unit flow signoff pending test mismatch sweep step-response common-mode plot-runs plots clean
 
 # ------------------------------------------------------------------------------
 # Whole channel at the typical corner
@@ -131,11 +131,19 @@ mismatch: build
 	-signoff sim signoff/channel.toml tones weights --corner ss_cold --samples 30 --out $(BUILD)/mismatch
 	$(PYTHON) tools/fa_spread.py $(BUILD)/mismatch/spec/values.csv rejection=min bit_weights=max weight_recovery=max
 
-# Model over the 81 stopband tones beside the transistor tones bench, at each
-# corner without mismatch. The table goes into the datasheet, misses too.
+# Model and transistors over the 81 stopband tones at each corner without
+# mismatch: the model bench, then the ten runs of the transistor sweep. The
+# tables and the transistor figures that the table script picks record C's
+# tones from are written, misses too; run the table script after it.
+SWEEP_SETS := 0,1,2,3,4,5,6,7,8,9
 sweep: build
-	-signoff sim signoff/channel.toml model tones --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out $(BUILD)/sweep
-	$(PYTHON) tools/fa_sweep.py $(BUILD)/sweep --label "$(SWEEP_LABEL)" --datasheet doc/datasheet.md --plot doc/model_response.png
+	-signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/sweep_model
+	-signoff sim signoff/channel.toml sweep --corner tt,ss_cold,ff_hot --samples 0 --at sweep_set=$(SWEEP_SETS) -j 8 --out $(BUILD)/sweep_transistors
+	$(PYTHON) tools/fa_sweep.py --model $(BUILD)/sweep_model --transistors $(BUILD)/sweep_transistors --label "$(SWEEP_LABEL)" --datasheet doc/datasheet.md --plot doc/model_response.png --picks benches/sweep_transistors.txt
+
+# Step response at each code edge of the window, at tt and ss_cold.
+step-response: build
+	signoff sim signoff/channel.toml step --corner tt,ss_cold --samples 0 -j 2 --out $(BUILD)/step
 
 # Tones at tt with the source common mode 50 mV above and below vcm. Only
 # these runs set source_cm, which the harness adds to both source legs.

@@ -102,6 +102,10 @@ btemp temp_c 0 v = temper
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
+* KLU, which the configuration sets for the transient benches, has no noise
+* analysis, so this deck takes the Sparse solver back.
+.option sparse
+
 .control
 set num_threads = 1
 set wr_vecnames

@@ -123,38 +123,82 @@ def test_codes_stay_in_range():
 # Tone picks
 # ------------------------------------------------------------------------------
 
-def test_worst_in_bins_both_orders():
-    frequencies = np.array([15.625e6, 19.375e6, 20.625e6, 24.375e6])
-    first = fa_table.worst_in_bins(frequencies, [40.0, 60.0, 61.0, 62.0], bins=[2])
-    last = fa_table.worst_in_bins(frequencies, [62.0, 61.0, 60.0, 40.0], bins=[2])
-    middle = fa_table.worst_in_bins(frequencies, [62.0, 41.0, 60.0, 70.0], bins=[2])
-    assert first == {2: 15.625e6}
-    assert last == {2: 24.375e6}
-    assert middle == {2: 19.375e6}
+def measured_grid(low=None):
+    """A flat transistor sweep at 55 dB with the given {frequency: rejection} below it."""
+    measured = {float(f): 55.0 for f in fa_table.tone_grid()}
+    measured.update(low or {})
+    return measured
 
 
-def test_worst_in_bins_needs_a_member():
-    with pytest.raises(ValueError):
-        fa_table.worst_in_bins(np.array([15.0e6]), [50.0], bins=[3])
+@pytest.mark.parametrize("order", [0, -1])
+def test_picks_take_the_measured_worst_both_orders(order):
+    grid = [f for f in fa_table.tone_grid() if f not in fa_table.RECORD_B]
+    chosen = {}
+    for number in fa_table.PICKED_BINS:
+        members = sorted(f for f in grid if fa_table.alias_bin(f) == number)
+        chosen[number] = float(members[order])
+    picks = fa_table.pick_tones(np.array(CODES), measured_grid({f: 50.0 for f in chosen.values()}))
+    assert picks == chosen
 
 
-def test_picks_are_worst_over_corner_spread():
+def test_picks_skip_record_b():
+    # the band edge is worst on transistors, but record B holds it already
+    low = {float(f): 45.0 for f in fa_table.RECORD_B}
+    low[28125000.0] = 50.0
+    picks = fa_table.pick_tones(np.array(CODES), measured_grid(low))
+    assert picks[6] == 28125000.0
+    assert not set(picks.values()) & set(fa_table.RECORD_B)
+
+
+def test_even_bin_falls_back_to_the_filter_model():
     codes = np.array(CODES)
-    picks = fa_table.pick_tones(codes)
-    grid = fa_table.tone_grid()
+    members = [f for f in fa_table.tone_grid()
+               if fa_table.alias_bin(f) == 3 and f not in fa_table.RECORD_B]
+    model = fa_table.corner_rejection(codes, np.array(members))
+    picks = fa_table.pick_tones(codes, measured_grid())
+    assert picks[3] == members[int(np.argmin(model))]
 
-    worst = np.full(len(grid), np.inf)
-    for scale in (0.85, 1.0, 1.15):
-        for series in (500.0, 750.0, 1000.0, 1250.0, 1500.0):
-            taps = fa_table.conductances(codes, series, 50e3 * scale)
-            worst = np.minimum(worst, fa_table.rejection(taps, grid))
+    pair = sorted(members, key=lambda f: model[members.index(f)])[-2:]
+    picks = fa_table.pick_tones(codes, measured_grid({pair[0]: 50.0, pair[1]: 50.02}))
+    assert picks[3] == pair[0]
 
-    assert sorted(picks) == [2, 3, 4, 5, 6, 7]
-    for number, frequency in picks.items():
-        members = [i for i, f in enumerate(grid)
-                   if fa_table.alias_bin(f) == number and f not in fa_table.RECORD_B]
-        assert fa_table.alias_bin(frequency) == number
-        assert frequency == grid[min(members, key=lambda i: worst[i])]
+
+def write_measured(path, rows):
+    path.write_text("# frequency_hz  tt_db  ss_cold_db  ff_hot_db\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_read_measured_takes_the_least_corner(tmp_path):
+    rows = [f"{int(f)}  55.0  52.5  56.0" for f in fa_table.tone_grid()]
+    rows[3] = f"{int(fa_table.tone_grid()[3])}  49.0  52.5  48.5"
+    measured = fa_table.read_measured(write_measured(tmp_path / "sweep.txt", rows))
+    assert measured[fa_table.tone_grid()[0]] == 52.5
+    assert measured[fa_table.tone_grid()[3]] == 48.5
+
+
+def test_read_measured_refuses_bad_files(tmp_path):
+    rows = [f"{int(f)}  55.0  52.5  56.0" for f in fa_table.tone_grid()]
+    with pytest.raises(ValueError):
+        fa_table.read_measured(write_measured(tmp_path / "short.txt", rows[:-1]))
+    with pytest.raises(ValueError):
+        fa_table.read_measured(write_measured(tmp_path / "twice.txt", rows + rows[:1]))
+    with pytest.raises(ValueError):
+        fa_table.read_measured(write_measured(tmp_path / "text.txt", rows[:5] + ["15000000 abc"] + rows[6:]))
+    with pytest.raises(ValueError):
+        fa_table.read_measured(write_measured(tmp_path / "lonely.txt", rows[:5] + ["15000000"] + rows[6:]))
+    with pytest.raises(ValueError):
+        fa_table.read_measured(tmp_path / "missing.txt")
+
+
+def test_sweep_sets_cover_the_grid():
+    sets = fa_table.sweep_sets()
+    held = set()
+    for record_b, picks in sets:
+        assert [fa_table.alias_bin(f) for f in record_b] == list(range(9))
+        assert sorted(fa_table.alias_bin(f) for f in picks.values()) == list(fa_table.PICKED_BINS)
+        assert not set(picks.values()) & set(record_b)
+        held |= set(record_b) | set(picks.values())
+    assert held == set(float(f) for f in fa_table.tone_grid())
 
 
 # ------------------------------------------------------------------------------
@@ -213,6 +257,8 @@ def test_check_sees_a_changed_table(tmp_path, monkeypatch):
     monkeypatch.setattr(fa_table, "PACKAGE_PATH", package)
     monkeypatch.setattr(fa_table, "STIMULUS_PATH", stimulus)
     monkeypatch.setattr(fa_table, "TONES_PATH", tmp_path / "tones_list.txt")
+    monkeypatch.setattr(fa_table, "SWEEP_STIMULUS_PATH", tmp_path / "sweep_stimulus.inc")
+    monkeypatch.setattr(fa_table, "SWEEP_TONES_PATH", tmp_path / "sweep_list.txt")
     monkeypatch.setattr(fa_table, "ROOT", tmp_path)
 
     assert fa_table.main([]) == 0

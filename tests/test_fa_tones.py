@@ -313,3 +313,59 @@ def test_garbled_tone_line_fails(good_files):
     tones_path.write_text(tones_path.read_text().replace("B 15000000.0 0.1 cos",
                                                          "B 15000000.0 0.1"))
     assert_refused(run(samples_path, tones_path), "expected 'record")
+
+
+# ------------------------------------------------------------------------------
+# Sweep lists
+# ------------------------------------------------------------------------------
+
+def sweep_list(path, sets):
+    # each set holds the tones bench's own tones
+    lines = ["# set record hz volts phase"]
+    for number in range(sets):
+        lines += [f"{number} {line}" for line in tone_lines(bench_tones())]
+    return write(path, lines)
+
+
+def run_set(samples_path, tones_path, number):
+    return subprocess.run([sys.executable, str(TOOLS / "fa_tones.py"),
+                           str(samples_path), str(tones_path), "--set", number],
+                          capture_output=True, text=True)
+
+
+def test_sweep_set_is_read(tmp_path):
+    samples = known_samples([61.0] * 7, [70.0, 71.0, 72.0, 73.0, 74.0, 48.0])
+    samples_path = write(tmp_path / "samples.txt", [f"{value:.12e}" for value in samples])
+    tones_path = sweep_list(tmp_path / "sweep.txt", 2)
+    for number in ("1", "1.0"):
+        completed = run_set(samples_path, tones_path, number)
+        assert completed.returncode == 0, completed.stderr
+        assert figures(completed.stdout)["rejection_db"] == pytest.approx(48.0, abs=0.01)
+
+
+def test_sweep_set_only_takes_its_own_tones(tmp_path):
+    path = write(tmp_path / "sweep.txt", ["0 " + line for line in tone_lines(bench_tones())]
+                 + ["1 B 15000000.0 0.1 cos"])
+    assert len(fa_tones.read_tones(path, 0)) == 18
+    assert len(fa_tones.read_tones(path, 1)) == 1
+
+
+def test_missing_sweep_set_fails(good_files):
+    folder, lines, _ = good_files
+    samples_path = write(folder / "samples.txt", lines)
+    tones_path = sweep_list(folder / "sweep.txt", 2)
+    assert_refused(run_set(samples_path, tones_path, "2"), "no tones in set 2")
+
+
+def test_sweep_set_that_is_no_whole_number_fails(good_files):
+    folder, lines, _ = good_files
+    samples_path = write(folder / "samples.txt", lines)
+    tones_path = sweep_list(folder / "sweep.txt", 2)
+    for number in ("1.5", "one", "-1", "nan"):
+        assert_refused(run_set(samples_path, tones_path, number), "whole number")
+
+
+def test_sweep_line_without_set_fails(good_files):
+    folder, lines, tones_path = good_files
+    samples_path = write(folder / "samples.txt", lines)
+    assert_refused(run_set(samples_path, tones_path, "0"), "expected 'set record")

@@ -409,7 +409,10 @@ def bench(args):
     started = time.monotonic()
 
     parameters = {}
-    dac = run_deck("dac", decks / "dac.sp", header, netlist, folder, unit_line(netlist))
+    # The DAC deck's operating point does not converge with KLU, which the
+    # configuration sets for the transient benches, and an option after the
+    # corner's header is the one that holds, so Sparse is set here.
+    dac = run_deck("dac", decks / "dac.sp", header, netlist, folder, unit_line(netlist) + "\n.option sparse")
     parameters |= dac_parameters(dac)
     parameters |= integrator_parameters(run_deck("integrator", decks / "integrator.sp", header, netlist, folder))
     parameters |= sample_hold_parameters(run_deck("sample_hold", decks / "sample_hold.sp", header, netlist, folder))

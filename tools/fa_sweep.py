@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# fa_sweep.py   model sweep beside the transistor tones, per corner
+# fa_sweep.py   model sweep beside the transistor sweep, per corner
 # ==============================================================================
 
 import argparse
 import math
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fa_model  # noqa: E402
@@ -18,6 +20,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- sweep table: begin -->"
 END = "<!-- sweep table: end -->"
 LIMIT_DB = 40.0
+SWEEP_SETS = 10
+SWEEP_LIST = ROOT / "benches" / "sweep_list.txt"
+GRID = fa_model.STOPBAND_HZ[0] + 312.5e3 * np.arange(fa_model.STOPBAND_TONES)
+BANDS = tuple((low * 1e6, (low + 5) * 1e6) for low in range(15, 40, 5))
 
 
 class SweepError(Exception):
@@ -53,14 +59,38 @@ def read_model(folder, corner):
     return gains, figures
 
 
-def read_tones(folder, corner):
-    path = Path(folder) / "spec" / "tones" / corner / "samples.txt"
-    try:
-        result = fa_tones.analyse(fa_tones.read_samples(path),
-                                  fa_tones.read_tones(ROOT / "benches" / "tones_list.txt"))
-    except fa_tones.AnalysisError as error:
-        raise SweepError(str(error)) from None
-    return result
+def merge(results):
+    """{frequency: worst rejection} and the mean gain of several tones analyses.
+
+    A tone that two records or two runs hold is measured more than once, and
+    its worst figure is kept. The largest spread between repeats is returned
+    too, as a check of the records against each other.
+    """
+    found, gains = {}, []
+    for result in results:
+        for tone in result.stopband:
+            found.setdefault(int(round(tone.frequency)), []).append(tone.rejection_db)
+        gains.append(result.gain_db)
+    if not gains:
+        raise SweepError("no sweep run to merge")
+    spread = max((max(values) - min(values) for values in found.values()), default=0.0)
+    return {frequency: min(values) for frequency, values in found.items()}, float(np.mean(gains)), spread
+
+
+def read_transistors(folder, corner, sets=SWEEP_SETS):
+    results = []
+    for number in range(sets):
+        path = Path(folder) / "spec" / "sweep" / f"{corner}_sweep_set_{number}.0" / "samples.txt"
+        try:
+            results.append(fa_tones.analyse(fa_tones.read_samples(path), fa_tones.read_tones(SWEEP_LIST, number)))
+        except fa_tones.AnalysisError as error:
+            raise SweepError(str(error)) from None
+    rejections, gain, spread = merge(results)
+    missing = sorted({int(round(f)) for f in GRID} - set(rejections))
+    if missing:
+        raise SweepError(f"the transistor sweep at {corner} lacks {len(missing)} grid tones, "
+                         f"first {missing[0] / 1e6:g} MHz")
+    return rejections, gain, spread
 
 
 def rejection(gains, frequency):
@@ -68,70 +98,117 @@ def rejection(gains, frequency):
     return 20 * math.log10(wanted / fa_model._at(gains, frequency))
 
 
+def band_least(rejections):
+    """Least rejection and its frequency in each 5 MHz band, the top band with 40 MHz."""
+    least = []
+    for low, high in BANDS:
+        top = high == fa_model.STOPBAND_HZ[1]
+        inside = {f: r for f, r in rejections.items()
+                  if low - 1 <= f and (f < high - 1 or (top and f <= high + 1))}
+        if not inside:
+            raise SweepError(f"no tone from {low / 1e6:g} to {high / 1e6:g} MHz")
+        worst = min(inside, key=inside.get)
+        least.append((inside[worst], worst))
+    return least
+
+
 # ------------------------------------------------------------------------------
-# Table
+# Tables
 # ------------------------------------------------------------------------------
 
 def mark(value, limit):
     return f"{value:.1f}" + (" (miss)" if value < limit else "")
 
 
-def table(folder, runs, label):
+def model_rejections(gains):
+    return {int(round(f)): rejection(gains, f) for f in GRID}
+
+
+def table(runs, label):
     corners = [corner for corner in CORNERS if corner in runs]
     header = ["MHz"] + [f"{corner} model" for corner in corners] + [f"{corner} transistors" for corner in corners]
     lines = [
-        f"The table was written by tools/fa_sweep.py from {label}. Rejection is in dB against the "
-        "312.5 kHz tone. The model column comes from the model bench at that corner, and the transistor "
-        "column from the tones bench (whole channel, extracted fa_dac, no mismatch) where it has a tone. "
-        f"A figure under the {LIMIT_DB:.0f} dB limit is marked as a miss.",
+        f"The tables were written by tools/fa_sweep.py from {label}. Rejection is in dB against the "
+        "312.5 kHz tone. The model columns come from the model bench at each corner, and the transistor "
+        "columns from the transistor sweep (bench sweep, ten runs of the tones bench's records a corner, "
+        "whole channel, extracted fa_dac, no mismatch), which holds every grid tone. Where a tone lies in "
+        f"two records, the worse figure is given. A figure under the {LIMIT_DB:.0f} dB limit is marked as a miss.",
         "",
         "| " + " | ".join(header) + " |",
         "|" + "---|" * len(header),
     ]
-    frequencies = sorted(f for f in runs[corners[0]][0] if fa_model.STOPBAND_HZ[0] - 1 <= f <= fa_model.STOPBAND_HZ[1] + 1)
-    measured = {corner: {round(tone.frequency): tone.rejection_db for tone in runs[corner][2].stopband}
-                for corner in corners}
-    for frequency in frequencies:
+    for frequency in sorted(int(round(f)) for f in GRID):
         cells = [f"{frequency / 1e6:.4f}"]
-        cells += [mark(rejection(runs[corner][0], frequency), LIMIT_DB) for corner in corners]
-        cells += [mark(measured[corner][round(frequency)], LIMIT_DB) if round(frequency) in measured[corner] else ""
-                  for corner in corners]
+        cells += [mark(runs[corner]["model"][frequency], LIMIT_DB) for corner in corners]
+        cells += [mark(runs[corner]["transistors"][frequency], LIMIT_DB) for corner in corners]
         lines.append("| " + " | ".join(cells) + " |")
-    lines += ["", "The least figures of the same runs are these.", "",
-              "| Corner | Model least | At MHz | Transistors least | At MHz | Model gain dB | Transistor gain dB |",
+
+    lines += ["", "The least figure in each 5 MHz band of the same runs is given below, model against "
+              "transistors, with the frequency in MHz and the model's error (model less transistors).", "",
+              "| Corner | Band MHz | Model least | At | Transistors least | At | Error dB |",
               "|---|---|---|---|---|---|---|"]
     for corner in corners:
-        _, figures, tones = runs[corner]
-        lines.append(f"| {corner} | {figures['rejection_db']:.1f} | {figures['worst_mhz']:.4f} | "
-                     f"{tones.rejection_db:.1f} | {tones.worst_mhz:.4f} | {figures['gain_db']:.2f} | {tones.gain_db:.2f} |")
+        model = band_least(runs[corner]["model"])
+        measured = band_least(runs[corner]["transistors"])
+        for (low, high), (m_value, m_at), (t_value, t_at) in zip(BANDS, model, measured):
+            lines.append(f"| {corner} | {low / 1e6:.0f} to {high / 1e6:.0f} | {m_value:.1f} | {m_at / 1e6:.4f} | "
+                         f"{t_value:.1f} | {t_at / 1e6:.4f} | {m_value - t_value:+.1f} |")
+
+    lines += ["", "The least figures over all 81 tones and the passband gain of the same runs are these.", "",
+              "| Corner | Model least | At MHz | Transistors least | At MHz | Error dB | Model gain dB | Transistor gain dB | Repeat spread dB |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        run = runs[corner]
+        model_at = min(run["model"], key=run["model"].get)
+        measured_at = min(run["transistors"], key=run["transistors"].get)
+        error = run["model"][model_at] - run["transistors"][measured_at]
+        lines.append(f"| {corner} | {run['model'][model_at]:.1f} | {model_at / 1e6:.4f} | "
+                     f"{run['transistors'][measured_at]:.1f} | {measured_at / 1e6:.4f} | {error:+.1f} | "
+                     f"{run['figures']['gain_db']:.2f} | {run['gain_db']:.2f} | {run['spread']:.2f} |")
     return "\n".join(lines)
+
+
+def render_picks(runs, label):
+    """The transistor sweep's rejection of each grid tone, for the table script's picks."""
+    corners = [corner for corner in CORNERS if corner in runs]
+    lines = [
+        "# ==============================================================================",
+        "# sweep_transistors.txt   transistor sweep of the grid tones, for tools/fa_table.py",
+        "# ==============================================================================",
+        f"# Generated by tools/fa_sweep.py from {label}; do not edit.",
+        "# frequency_hz  " + "  ".join(f"{corner}_db" for corner in corners),
+    ]
+    for frequency in sorted(int(round(f)) for f in GRID):
+        lines.append(f"{frequency}  " + "  ".join(f"{runs[corner]['transistors'][frequency]:.2f}" for corner in corners))
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
 # Plot
 # ------------------------------------------------------------------------------
 
-def plot(runs, label, output):
+def plot(runs, model_gains, label, output):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(7.0, 4.0), dpi=110)
     colours = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
-    for corner, (gains, _, tones) in runs.items():
+    for corner, run in runs.items():
+        gains = model_gains[corner]
         frequencies = sorted(gains)
         axis.plot([f / 1e6 for f in frequencies], [20 * math.log10(gains[f]) for f in frequencies],
                   color=colours[corner], label=f"{corner} model")
-        axis.plot([tone.frequency / 1e6 for tone in tones.stopband],
-                  [tones.gain_db - tone.rejection_db for tone in tones.stopband],
-                  "o", color=colours[corner], markersize=4, label=f"{corner} transistors")
+        tones = sorted(run["transistors"])
+        axis.plot([f / 1e6 for f in tones], [run["gain_db"] - run["transistors"][f] for f in tones],
+                  "o", color=colours[corner], markersize=3, label=f"{corner} transistors")
     axis.axhline(-LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
     axis.axvspan(15, 40, color="grey", alpha=0.08)
     axis.set_xlim(0, 40)
     axis.set_ylim(-90, 5)
     axis.set_xlabel("Input frequency (MHz)")
     axis.set_ylabel("Gain (dB)")
-    axis.set_title("Channel response, model and transistors", fontsize=10)
+    axis.set_title("Channel response, model and transistor sweep", fontsize=10)
     axis.legend(fontsize=7, ncol=2, loc="upper right")
     axis.grid(alpha=0.3)
     figure.text(0.01, 0.01, label, fontsize=6, color="grey")
@@ -143,25 +220,32 @@ def plot(runs, label, output):
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
-    parser = argparse.ArgumentParser(description="Model sweep beside the transistor tones at each corner.")
-    parser.add_argument("folder", help="the signoff sim output folder of the model and tones benches")
-    parser.add_argument("--label", required=True, help="the run, as the table and plot name it")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model sweep beside the transistor sweep at each corner.")
+    parser.add_argument("--model", required=True, help="signoff sim output folder of the model bench")
+    parser.add_argument("--transistors", required=True, help="signoff sim output folder of the sweep bench")
+    parser.add_argument("--label", required=True, help="the run, as the tables and plot name it")
     parser.add_argument("--datasheet", help="datasheet whose sweep table block is rewritten")
     parser.add_argument("--plot", help="PNG of the response")
-    args = parser.parse_args()
+    parser.add_argument("--picks", help="file of the transistor figures for the table script's tone picks")
+    args = parser.parse_args(argv)
     try:
-        runs = {}
+        runs, model_gains = {}, {}
         for corner in CORNERS:
-            gains, figures = read_model(args.folder, corner)
-            runs[corner] = (gains, figures, read_tones(args.folder, corner))
-        text = table(args.folder, runs, args.label)
+            gains, figures = read_model(args.model, corner)
+            measured, gain_db, spread = read_transistors(args.transistors, corner)
+            model_gains[corner] = gains
+            runs[corner] = {"model": model_rejections(gains), "figures": figures,
+                            "transistors": measured, "gain_db": gain_db, "spread": spread}
+        text = table(runs, args.label)
         if args.datasheet:
             fa_runs.write_block(args.datasheet, BEGIN, END, text)
         else:
             print(text)
+        if args.picks:
+            Path(args.picks).write_text(render_picks(runs, args.label))
         if args.plot:
-            plot(runs, args.label, args.plot)
+            plot(runs, model_gains, args.label, args.plot)
     except (SweepError, fa_runs.RunError) as error:
         print(f"fa_sweep: error: {error}", file=sys.stderr)
         return 1

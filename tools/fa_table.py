@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PACKAGE_PATH = ROOT / "rtl" / "fa_table_pkg.sv"
 STIMULUS_PATH = ROOT / "benches" / "tones_stimulus.inc"
 TONES_PATH = ROOT / "benches" / "tones_list.txt"
+SWEEP_STIMULUS_PATH = ROOT / "benches" / "sweep_stimulus.inc"
+SWEEP_TONES_PATH = ROOT / "benches" / "sweep_list.txt"
+MEASURED_PATH = ROOT / "benches" / "sweep_transistors.txt"
 
 # ------------------------------------------------------------------------------
 # Window and DAC
@@ -42,12 +45,17 @@ SERIES = SOURCE_RESISTANCE + VIRTUAL_GROUND
 UNIT_SCALES = (0.85, 1.0, 1.15)
 SERIES_SPREAD = (500.0, 750.0, 1000.0, 1250.0, 1500.0)
 PICKED_BINS = range(2, 8)
+TIE_DB = 0.05                  # measured figures this close leave a bin even
 
 # tones bench stimulus, differential peak volts
 WANTED = 312.5e3               # Hz, bin 1
 RECORD_B = tuple(15e6 + n * GRID for n in range(9))   # band edge, bins 0 to 8
 STOP_AMPLITUDE = 0.1
 WANTED_AMPLITUDE = 0.03        # 0.06 Vpp at the output
+
+# transistor sweep: bin 1 holds ten grid tones and only record B can take
+# them, so ten runs of the tones bench's form cover the grid
+SWEEP_SETS = 10
 
 
 # ------------------------------------------------------------------------------
@@ -169,21 +177,49 @@ def corner_rejection(codes, frequencies):
     return worst
 
 
-def worst_in_bins(frequencies, rejections, bins=PICKED_BINS):
+def read_measured(path=MEASURED_PATH):
+    """{frequency: least rejection over the corners} of the transistor sweep."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
+    measured = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: '{line}' is not a row of numbers") from None
+        if len(values) < 2 or not all(np.isfinite(values)):
+            raise ValueError(f"{path}:{number}: expected a frequency and at least one rejection")
+        frequency = values[0]
+        if frequency in measured:
+            raise ValueError(f"{path}:{number}: {frequency:g} Hz given twice")
+        measured[frequency] = min(values[1:])
+    grid = set(tone_grid())
+    if set(measured) != grid:
+        raise ValueError(f"{path}: {len(set(measured) & grid)} of the {len(grid)} grid tones")
+    return measured
+
+
+def pick_tones(codes, measured):
+    # Record B already holds the band edge, where every bin is at its worst,
+    # so record C takes the worst of the rest of the grid on transistors. A
+    # bin whose worst tones the sweep leaves even takes the one the filter
+    # model rejects least over the corner spread.
+    grid = np.array([f for f in tone_grid() if min(abs(f - b) for b in RECORD_B) > 1.0])
+    model = dict(zip(grid, corner_rejection(codes, grid)))
     picks = {}
-    for number in bins:
-        members = [i for i, f in enumerate(frequencies) if alias_bin(f) == number]
+    for number in PICKED_BINS:
+        members = [f for f in grid if alias_bin(f) == number]
         if not members:
             raise ValueError(f"no grid frequency in bin {number}")
-        picks[number] = float(frequencies[min(members, key=lambda i: rejections[i])])
+        least = min(measured[f] for f in members)
+        even = [f for f in members if measured[f] <= least + TIE_DB]
+        picks[number] = float(min(even, key=lambda f: model[f]))
     return picks
-
-
-def pick_tones(codes):
-    # Record B already holds the band edge, where every bin is at its worst,
-    # so record C takes the worst of the rest of the grid.
-    grid = np.array([f for f in tone_grid() if min(abs(f - b) for b in RECORD_B) > 1.0])
-    return worst_in_bins(grid, corner_rejection(codes, grid))
 
 
 # ------------------------------------------------------------------------------
@@ -204,15 +240,31 @@ def render_package(codes):
     )
 
 
-def stimulus_tones(picks):
+def stimulus_tones(picks, record_b=RECORD_B):
     """(record, frequency, amplitude, phase) in the order of the bench's source."""
-    tones = [("B", frequency, STOP_AMPLITUDE, ("cos", "sin")[n % 2]) for n, frequency in enumerate(RECORD_B)]
-    tones[-1] = ("B", RECORD_B[-1], STOP_AMPLITUDE, "cos")
+    tones = [("B", frequency, STOP_AMPLITUDE, ("cos", "sin")[n % 2]) for n, frequency in enumerate(record_b)]
+    tones[-1] = ("B", record_b[-1], STOP_AMPLITUDE, "cos")
     tones.append(("C", WANTED, WANTED_AMPLITUDE, "cos"))
-    tones.append(("C", RECORD_B[0], STOP_AMPLITUDE, "sin"))
+    tones.append(("C", record_b[0], STOP_AMPLITUDE, "sin"))
     tones += [("C", picks[number], STOP_AMPLITUDE, ("cos", "sin")[number % 2]) for number in sorted(picks)]
-    tones.append(("C", RECORD_B[-1], STOP_AMPLITUDE, "sin"))
+    tones.append(("C", record_b[-1], STOP_AMPLITUDE, "sin"))
     return tones
+
+
+def sweep_sets(count=SWEEP_SETS):
+    """Record B and record C tones of each run of the transistor sweep.
+
+    Run s takes the s-th grid tone of each bin, in frequency order and
+    cycling, into record B, and the tone half a bin's list further on into
+    record C, so every grid tone lies in at least one run.
+    """
+    members = {number: [f for f in tone_grid() if alias_bin(f) == number] for number in range(RECORD // 2 + 1)}
+    sets = []
+    for index in range(count):
+        record_b = tuple(float(members[n][index % len(members[n])]) for n in range(RECORD // 2 + 1))
+        picks = {n: float(members[n][(index + len(members[n]) // 2) % len(members[n])]) for n in PICKED_BINS}
+        sets.append((record_b, picks))
+    return sets
 
 
 def render_stimulus(picks):
@@ -228,6 +280,45 @@ def render_stimulus(picks):
     lines += [f".param fb{n} = {int(round(frequency))}" for n, frequency in enumerate(RECORD_B)]
     for number in sorted(picks):
         lines.append(f".param fc{number} = {int(round(picks[number]))}")
+    return "\n".join(lines) + "\n"
+
+
+def render_sweep_stimulus(sets):
+    lines = [
+        "* ==============================================================================",
+        "* sweep_stimulus.inc   tones of each run of the transistor sweep",
+        "* ==============================================================================",
+        "* Generated by tools/fa_table.py; do not edit. sweep_set selects the run.",
+        ".param sweep_set = 0",
+        f".param ab = {STOP_AMPLITUDE:g}",
+        f".param aw = {WANTED_AMPLITUDE:g}",
+        f".param fwanted = {int(round(WANTED))}",
+    ]
+
+    def chain(values):
+        text = f"{int(round(values[-1]))}"
+        for index in range(len(values) - 2, -1, -1):
+            text = f"sweep_set == {index} ? {int(round(values[index]))} : {text}"
+        return "{" + text + "}"
+
+    for n in range(RECORD // 2 + 1):
+        lines.append(f".param fb{n} = {chain([record_b[n] for record_b, _ in sets])}")
+    for number in PICKED_BINS:
+        lines.append(f".param fc{number} = {chain([picks[number] for _, picks in sets])}")
+    return "\n".join(lines) + "\n"
+
+
+def render_sweep_tones(sets):
+    lines = [
+        "# ==============================================================================",
+        "# sweep_list.txt   tones of each run of the transistor sweep, for tools/fa_tones.py",
+        "# ==============================================================================",
+        "# Generated by tools/fa_table.py; do not edit.",
+        "# set  record  frequency_hz  amplitude_v  phase",
+    ]
+    for index, (record_b, picks) in enumerate(sets):
+        lines += [f"{index}  {record}  {int(round(frequency))}  {amplitude:g}  {phase}"
+                  for record, frequency, amplitude, phase in stimulus_tones(picks, record_b)]
     return "\n".join(lines) + "\n"
 
 
@@ -268,7 +359,11 @@ def main(argv=None):
     dense = stopband_grid()
     rejections = rejection(quantised, dense)
     worst = int(np.argmin(rejections))
-    picks = pick_tones(codes)
+    try:
+        picks = pick_tones(codes, read_measured())
+    except ValueError as error:
+        print(f"fa_table: error: {error}", file=sys.stderr)
+        return 2
 
     print("taps      " + " ".join(f"{tap:.4f}" for tap in taps))
     print("codes     " + " ".join(str(code) for code in codes))
@@ -280,8 +375,10 @@ def main(argv=None):
     print("picks     " + " ".join(f"bin {number} {picks[number] / 1e6:.4f} MHz"
                                   for number in sorted(picks)))
 
+    sets = sweep_sets()
     outputs = {PACKAGE_PATH: render_package(codes), STIMULUS_PATH: render_stimulus(picks),
-               TONES_PATH: render_tones(picks)}
+               TONES_PATH: render_tones(picks), SWEEP_STIMULUS_PATH: render_sweep_stimulus(sets),
+               SWEEP_TONES_PATH: render_sweep_tones(sets)}
     if arguments.check:
         stale = [path for path, text in outputs.items()
                  if not path.exists() or path.read_text() != text]

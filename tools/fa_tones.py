@@ -87,10 +87,18 @@ def read_samples(path):
     return np.array(values)
 
 
-def read_tones(path):
+def read_tones(path, sweep_set=None):
+    """The tones of a list, or of one set of a sweep list, whose lines start
+    with the set number."""
     tones = []
     for number, line in _lines(path):
         fields = line.split()
+        if sweep_set is not None:
+            if len(fields) != 5 or not fields[0].isdigit():
+                raise AnalysisError(f"{path}:{number}: expected 'set record frequency amplitude phase'")
+            if int(fields[0]) != sweep_set:
+                continue
+            fields = fields[1:]
         if len(fields) != 4:
             raise AnalysisError(f"{path}:{number}: expected 'record frequency amplitude phase'")
         record, phase = fields[0].upper(), fields[3].lower()
@@ -103,6 +111,8 @@ def read_tones(path):
         if frequency <= 0 or amplitude <= 0:
             raise AnalysisError(f"{path}:{number}: frequency and amplitude must be positive")
         tones.append(Tone(record, frequency, amplitude, phase))
+    if not tones:
+        raise AnalysisError(f"{path}: no tones" + ("" if sweep_set is None else f" in set {sweep_set}"))
     return tones
 
 
@@ -215,10 +225,21 @@ def main(argv=None):
                "or sin. Lines starting with # are ignored in both.")
     parser.add_argument("samples", metavar="SAMPLES_FILE")
     parser.add_argument("tones", metavar="TONES_FILE")
+    parser.add_argument("--set", dest="sweep_set", metavar="N",
+                        help="read set N of a sweep list, whose lines start with the set number")
     arguments = parser.parse_args(argv)
+    if arguments.sweep_set is not None:
+        # sign-off passes a swept parameter as a number such as 3.0
+        try:
+            number = float(arguments.sweep_set)
+        except ValueError:
+            number = math.nan
+        if not (number.is_integer() and number >= 0):
+            parser.error(f"--set takes a whole number, not '{arguments.sweep_set}'")
+        arguments.sweep_set = int(number)
 
     try:
-        result = analyse(read_samples(arguments.samples), read_tones(arguments.tones))
+        result = analyse(read_samples(arguments.samples), read_tones(arguments.tones, arguments.sweep_set))
     except AnalysisError as error:
         print(f"fa_tones: error: {error}", file=sys.stderr)
         return 2

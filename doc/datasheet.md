@@ -190,7 +190,9 @@ The passband gain follows the product of the poly resistance and the MIM capacit
 |---|---|---|---|
 | Passband gain, transistors | -0.05 dB | -1.83 dB | +1.73 dB |
 | Passband gain, model | -0.07 dB | -1.84 dB | +1.64 dB |
-| Droop at 937.5 kHz, model | 0.127 dB | 0.127 dB | 0.127 dB | The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench combines .noise at held codes with the sampled kT/C terms.
+| Droop at 937.5 kHz, model | 0.127 dB | 0.127 dB | 0.127 dB |
+
+The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench combines .noise at held codes with the sampled kT/C terms.
 
 The short block benches also run at fourteen crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. The least rejection at a crossing is 45.8 dB, with ss devices at -20 C, 1.62 V and low passives, and Z_vg stays within 219 to 423 ohm (the same CI run of commit 458ef7c, `signoff run signoff/crossings.toml`, SIGNOFF PASS).
 
