@@ -37,8 +37,9 @@ unless named otherwise.
        case ``table_series_switch`` (a table mapped through a series term
        that holds the unit switch) must fail function_typical. The model
        bench sweeps all 81 grid tones at every corner (stretch row
-       model_rejection), and ``make sweep`` sets them beside the tones
-       bench's 15 in the datasheet, outside CI.
+       model_rejection), and ``make sweep`` sets them beside a transistor
+       sweep of the same 81 tones in the datasheet, outside CI. Record C
+       now takes its tones from that sweep (finding F1).
    * - R2
      - Standard-Vt inverters run below threshold at ss_cold (about 9 uA,
        1/g_m near 1.8 kOhm), costing rejection and HD3.
@@ -224,3 +225,75 @@ under "Covered by" are part of ``.ci/run`` unless they say otherwise.
        within 0.086 LSB at tt. The rest of the loss is left to the model.
      - Rows rejection, bit_weights and weight_recovery on the extracted
        fa_dac with mismatch at every corner.
+
+3. Findings on the drawn DAC's stopband floor and the run time
+--------------------------------------------------------------
+
+These cases were seen in runs of the channel with the extracted fa_dac and
+no mismatch, at commit 68574c6, and a transistor sweep of the 81 grid tones
+outside the project. The runs named under "Covered by" are part of
+``.ci/run`` unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Above 25 MHz the transistors sit on a floor near 52 dB at tt and
+       50.5 dB at ss_cold, 2.5 to 3.2 dB above the band edge, but no tone
+       of the tones bench lay above 19.4 MHz, because record C's tones came
+       from a filter model without switched charge. CI would pass a change
+       that lowered that floor below the band edge.
+     - high
+     - A transistor sweep of all 81 grid tones (bench sweep, ten runs of
+       the tones bench's records a corner) writes each tone's figure, and
+       the table script takes record C's six tones where that sweep is
+       worst over the corners, now 37.8 to 39.4 MHz. The filter model only
+       breaks a tie.
+     - Rows function_typical, function_corners and rejection through the
+       new record C. ``make sweep`` (outside CI) renews the sweep, and the
+       table script's check in CI holds the committed tones to it.
+   * - F2
+     - The model's response in the datasheet overstated the rejection
+       above 20 MHz by up to 23 dB, and its least rejection was 3.3 to
+       6.5 dB above the transistors'.
+     - medium
+     - The datasheet sets the model beside the transistor sweep at every
+       tone and in every 5 MHz band. A step-response bench, a complex
+       comparison of the two sweeps and three changes to the model were
+       tried (Design notes, section 22); none met 1 dB overall and 2 dB a
+       band without losing the agreement row, so the model is unchanged
+       and the figures stand on the pending list.
+     - ``make sweep`` and ``make step-response`` (outside CI). Pending
+       rows model_sweep_least, model_sweep_bands and
+       model_agreement_margin.
+   * - F3
+     - A single-tone record gave the same figure at the band edge as the
+       nine-tone record, so the floor is linear, but the model's
+       window function differs from the transistors'.
+     - medium
+     - The step-response bench reads the integral of g(tau) on either side
+       of every code edge. It gives each slot's conductance within 1 % and
+       shows that a string's turn-on charge depends on the input over the
+       ns before its edge, which the model takes at the edge alone.
+     - ``make step-response`` at tt and ss_cold (outside CI), Design
+       notes, section 22.
+   * - F4
+     - The whole CI run of commit 68574c6 took 57 min 37 s with 22,803 s
+       of simulation, which would take over three hours on a 2-core
+       machine, past CI's 120 minutes.
+     - high
+     - The transient benches use KLU, which cut a tones run from 373 s to
+       268 s with every tone's figure unchanged. Device bypass, a longer
+       maximum step, gear integration and a looser XSPICE trtol each moved
+       a tone by more than 0.3 dB and were not taken. The crossing of ss
+       devices, 1.62 V, -20 C and high passives, which is the channel's
+       own ss_cold corner, is no longer run twice. No row was eased and no
+       sample or record shortened.
+     - The time tables of the README, from ``tools/fa_times.py`` on the
+       run folders of a whole CI run. Design notes, section 24.

@@ -24,7 +24,7 @@ The half fed by inn drives outp, so the channel is non-inverting.
 
 ## 2. Results
 
-The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from `signoff run signoff/channel.toml` in the clean-clone CI run of commit 458ef7c (section 7), which ended in SIGNOFF PASS. fa_dac is simulated as its extracted layout (capacitance only) in every bench that contains it. The integrator, sample-and-hold, reference and drivers are not drawn yet and are simulated as schematics with junction areas and estimated wire loads. The datasheet gives each row at each corner.
+The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from `signoff run signoff/channel.toml` in the clean-clone CI run of commit 53a8ad1 (section 7), which ended in SIGNOFF PASS. fa_dac is simulated as its extracted layout (capacitance only) in every bench that contains it. The integrator, sample-and-hold, reference and drivers are not drawn yet and are simulated as schematics with junction areas and estimated wire loads. The datasheet gives each row at each corner.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The passband gain at 312.5 kHz follows the product of the poly resistance and th
 
 signoff/fa_dac.toml signs off the drawn DAC alone. It gives zero DRC errors in KLayout and Magic, an LVS match of 166 devices and 22 ports, and a worst DC bit weight of 0.30 LSB against binary over ten mismatch samples a corner, against a limit of 0.75 LSB. The block measures 84.76 um by 83.02 um (7037 um2). The short block benches also run at fourteen crossings of supply, temperature, process and passives in signoff/crossings.toml, where every row holds (Design notes, section 18).
 
-The model meets its 3 dB agreement with 0.02 dB to spare at ss_cold, and its least rejection over the 81 grid tones is 3.3 to 6.5 dB above the tones bench's least figure, against the 1 dB that the design review set for the sweep. That second figure stands in signoff/pending (Design notes, section 19).
+The model meets its 3 dB agreement with 0.02 dB to spare at ss_cold. A transistor sweep of all 81 grid tones (`make sweep`, outside CI) shows that the drawn DAC holds a second floor above 25 MHz, about 52 dB at tt and 50.5 dB at ss_cold, 2.4 to 3.3 dB above the band edge. Record C of the tones bench now takes its six tones where that sweep is worst over the corners (37.8 to 39.4 MHz), so CI watches that floor too. The model is 3.3 to 6.4 dB optimistic against the sweep's least figure and up to 8.4 dB in a 5 MHz band, against the 1 and 2 dB that the design review set, and these figures stand on the pending list (Design notes, sections 21 and 22).
 
 ## 3. Rejection and bit weights over 30 samples
 
@@ -93,9 +93,9 @@ Both halves are one row of 94 res_high_po units (90 live, a ring of dummies arou
 
 ## 5. Model
 
-model/fa_channel_model.sv is a real-number SystemVerilog model of the whole channel. Each half integrates (v_x - v_vg) / (R_s + Z_vg + 1/G(code)) onto C_f, with the virtual ground following the output by the inverter's gain, each bit's switched charge at its edges, the DAC's input-to-virtual-ground feedthrough, each half's trip point and the track gate's turn-off step. The model bench (tools/fa_model.py, the decks in benches/model/) simulates the DAC, integrator and track-gate blocks at the corner being judged, with the extracted fa_dac, writes the model's parameters from them, sweeps 0.1 to 40 MHz in Icarus and runs one transistor record with a 312.5 kHz and a 20.625 MHz tone for the agreement row. It took 4 min 30 s to 4 min 55 s a corner in the CI run of commit 458ef7c, 61 to 77 s of it in the block decks, 8 s in Icarus and about 205 s in the transistor record. The picture below comes from `make sweep` on commit cad7497, whose model and benches are those of 458ef7c.
+model/fa_channel_model.sv is a real-number SystemVerilog model of the whole channel. Each half integrates (v_x - v_vg) / (R_s + Z_vg + 1/G(code)) onto C_f, with the virtual ground following the output by the inverter's gain, each bit's switched charge at its edges, the DAC's input-to-virtual-ground feedthrough, each half's trip point and the track gate's turn-off step. The model bench (tools/fa_model.py, the decks in benches/model/) simulates the DAC, integrator and track-gate blocks at the corner being judged, with the extracted fa_dac, writes the model's parameters from them, sweeps 0.1 to 40 MHz in Icarus and runs one transistor record with a 312.5 kHz and a 20.625 MHz tone for the agreement row. It took 3 min 52 s to 3 min 57 s a corner in the CI run of commit 53a8ad1, 85 to 89 s of it in the block decks, 8 s in Icarus and 136 to 144 s in the transistor record. The picture below comes from `make sweep` on commit 53a8ad1 and sets the model beside the transistor sweep of the 81 grid tones at each corner.
 
-![Model response with the transistor tones](doc/model_response.png)
+![Model response with the transistor sweep](doc/model_response.png)
 
 ## 6. Use
 
@@ -106,7 +106,8 @@ Two commands cover a fresh machine of this project's kind (sky130A under `PDK_RO
 | `make` | Checks that the committed table package is the table script's output, builds the sequencer for d_cosim and the fa_dac layout, runs every bench of the channel at the typical corner (the model bench with it) and prints its figures, runs the sequencer's reset test and self-checking testbench, and prints the pending list. It exits 0 when everything that is built works |
 | `make test` | Runs what CI runs: the build from source, the project's own tests, `signoff run` on each configuration in signoff/, and then the pending list |
 | `make mismatch` | Rejection and bit weights at ss_cold over 30 samples (section 3), outside CI |
-| `make sweep` | The model bench and the tones bench at tt, ss_cold and ff_hot, and the table of the model's 81 stopband tones beside the transistors' 15 in the datasheet with doc/model_response.png, misses too, outside CI |
+| `make sweep` | The model bench and the transistor sweep of all 81 grid tones (bench sweep, ten runs a corner) at tt, ss_cold and ff_hot, the tables of both in the datasheet with doc/model_response.png, misses too, and the transistor figures from which the table script picks record C's tones, outside CI. Run `python3 tools/fa_table.py` after it to renew the tones |
+| `make step-response` | The step response of the window at every code edge (bench step) at tt and ss_cold, outside CI |
 | `make flow` | The sequencer through the stock OpenROAD flow, with its slack and violation figures (also run by `make test`) |
 | `make common-mode` | Tones at tt with the source common mode 50 mV above and below vcm, outside CI |
 | `make plot-runs` | The weights run (tt, ss_cold and ff_hot, 5 samples) and the offset run (tt and ss_cold, 20 samples) that the plots read, outside CI |
@@ -118,34 +119,38 @@ Two commands cover a fresh machine of this project's kind (sky130A under `PDK_RO
 
 The project needs `signoff`, the sign-off tool installed on this machine. It runs the benches at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where the specification asks for them, and holds every figure to the locked limits in signoff/channel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints at the end of every run.
 
-The whole CI run, `.ci/run` on a fresh clone of commit 458ef7c with `shared/` beside it, an empty HOME and 8 cores, took 55 min 33 s and ended in SIGNOFF PASS on all three configurations: the channel (27 of 27 rows, 5 of 5 planted faults), signoff/crossings.toml and signoff/fa_dac.toml. The table below splits it by stage, as each stage reported its own time.
+The whole CI run, `.ci/run` on a fresh clone of commit 53a8ad1 with `shared/` beside it, an empty HOME and 8 cores, took 36 min 21 s and ended in SIGNOFF PASS on all three configurations: the channel (27 of 27 rows, 5 of 5 planted faults), signoff/crossings.toml and signoff/fa_dac.toml, with 190 of the project's tests passed and the one listed miss. The same run of commit 68574c6 took 57 min 37 s. The table below splits both by stage, as each stage reported its own time.
 
-| Stage | Time |
-|---|---|
-| Python environment, table check, sequencer and fa_dac builds, unit tests | the rest, about 45 s |
-| Channel rows, signoff/channel.toml, with the model bench and the flow | 1966 s |
-| Five planted faults of the channel | 313 s |
-| Crossings, signoff/crossings.toml | 979 s |
-| fa_dac: DRC, LVS, extraction, DC weights and the layout fault | 31 s |
+| Stage | Commit 68574c6 | Commit 53a8ad1 |
+|---|---|---|
+| Python environment, table check, sequencer and fa_dac builds, unit tests | about 45 s | about 37 s |
+| Channel rows, signoff/channel.toml, with the model bench and the flow | 1966 s | 1347 s |
+| Five planted faults of the channel | 313 s | 236 s |
+| Crossings, signoff/crossings.toml | 979 s | 534 s |
+| fa_dac: DRC, LVS, extraction, DC weights and the layout fault | 31 s | 27 s |
 
-The benches add up to 5 h 58 min of simulation, which `tools/fa_times.py` reads from the run folders of the same run (wall time of each run, several at once on 8 cores). The table below gives the largest shares.
+The benches held 22,803 s of simulation in the first run and 13,986 s in the second, which `tools/fa_times.py` reads from the run folders (wall time of each run, eight at once on 8 cores). The table below gives them bench by bench.
 
-| Bench | Runs | Total | Longest run |
-|---|---|---|---|
-| channel tones | 18 | 6262 s | 400 s |
-| channel weights | 15 | 3983 s | 278 s |
-| crossings startup | 14 | 1781 s | 154 s |
-| channel offset | 40 | 1457 s | 44 s |
-| crossings tones | 3 | 1168 s | 477 s |
-| channel linearity | 3 | 1037 s | 363 s |
-| channel model | 3 | 843 s | 295 s |
-| channel sample_hold, passband and the other benches | 41 | 1831 s | 220 s |
-| flow (ORFS, 178 s on two cores, and the figures) | 1 | 194 s | 194 s |
-| crossings offset, sample_hold, bias, drivers and integrator | 70 | 2139 s | 60 s |
-| faults of the channel | 7 | 692 s | 304 s |
-| fa_dac DC weights | 30 | 85 s | 5 s |
+| Bench | Runs | Total, 68574c6 | Total, 53a8ad1 | Longest run, 53a8ad1 |
+|---|---|---|---|---|
+| channel tones | 18 | 6262 s | 3572 s | 283 s |
+| channel weights | 15 | 3983 s | 3125 s | 221 s |
+| channel offset | 40 | 1457 s | 1047 s | 32 s |
+| channel linearity | 3 | 1037 s | 792 s | 265 s |
+| channel model | 3 | 843 s | 703 s | 237 s |
+| channel sample_hold, passband, startup, power, bias, drivers and the rest | 41 | 1831 s | 1247 s | 144 s |
+| flow (ORFS on two cores, and the figures) | 1 | 194 s | 174 s | 174 s |
+| crossings startup | 14, then 13 | 1781 s | 1005 s | 100 s |
+| crossings tones | 3, then 2 | 1168 s | 509 s | 283 s |
+| crossings offset, sample_hold, bias, drivers and integrator | 70, then 65 | 2139 s | 1228 s | 36 s |
+| faults of the channel | 7 | 692 s | 513 s | 228 s |
+| fa_dac DC weights | 30 | 85 s | 69 s | 3 s |
 
-The run misses the 30-minute aim. The machine ran each ngspice job five to seven times slower than the one on which the CI run of commit 19d7690 took 7 min 36 s (a tones run took 300 to 400 s against 51 s there), with circuits, benches and samples unchanged but for the new model bench and flow, which add 1037 s of simulation to the channel's rows and 258 s to its faults. The harness change that adds the source common-mode parameter is not the cause: one tones run at tt took 352 s with the present harness and 357 s with that of commit 29dc8dc, side by side on an otherwise idle machine (`signoff sim signoff/channel.toml tones --corner tt --samples 0`). No row was eased and no sample or record was shortened.
+Two changes made the difference, and neither eases a row, removes a sample or shortens a record. The transient benches use the KLU solver (signoff/common/blocks.toml), which gives every tone of a tones run the same figure to 0.001 dB. The noise bench and the model bench's DAC deck keep Sparse, because KLU has no noise analysis and that deck's operating point does not converge with it (Design notes, section 23). The crossings no longer run the crossing of ss devices, 1.62 V, -20 C and high passives, which is the channel's own ss_cold corner, with the same benches and limits.
+
+One tones run at tt was profiled with `.option acct`, seven runs sharing the 8 cores (Design notes, section 24). It takes 24,579 time points, 567 of them rejected, and 108,308 Newton iterations. With Sparse 1.3 it took 373 s, of which 241 s device load and 81 s factorisation. With KLU it takes 268 s, 10.9 ms a point, of which 197 s device load, 32 s factorisation, 8 s solve, 10 s truncation and 20 s for events, the co-simulated sequencer and the rest. The drivers hold 184 of the 278 MOSFETs that each iteration evaluates, fa_dac 76 and the integrators, sample-and-holds and reference 18. The schematic fa_dac takes about as many points (25,151). Device bypass, a longer maximum step, gear integration and a looser XSPICE trtol each moved a tone by 0.31 to 3.47 dB and were not taken, and trtol, vntol and abstol changed nothing, because the points are set by the clock's and the sequencer's breakpoints and the drivers' edges, about 43 a clock period.
+
+The run still holds 1,986 s more than the 12,000 s that would let it finish on a 2-core machine within CI's 120 minutes, and this stands on the pending list. The channel's locked rows hold about 10,100 s on their own, mostly the 18 tones runs and 15 weights runs of about 200 s each, and each crossing adds about 172 s of short whole-channel runs. One change to the benches' structure would close about half the gap: one whole-channel run a crossing that gives the start-up, offset, sample-and-hold, bias and driver figures together, about 100 s in place of 172 s, some 950 s in all, with a check that each figure equals that of its own bench. No change was found for the rest that keeps every locked row, sample and record. A 2-core run also pays less for runs sharing the memory: one offset run took 18.3 s alone against 26 s in the CI run.
 
 ## 8. Repository
 

@@ -145,7 +145,7 @@ The plot below shows the difference between each recovered weight and its binary
 The corners are tt (1.80 V, 27 C, typical passives), ss_cold (ss devices, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff devices, 1.98 V, 85 C, low resistance and capacitance), with vddd equal to vdda. fa_dac is simulated as its extracted layout (capacitance only) in every bench that holds it, and the integrators, sample-and-hold, reference and drivers as schematics with junction areas and estimated wire loads. Rows with mismatch use fixed seeds, five samples a corner (twenty for the offset).
 
 <!-- characteristics: begin -->
-The table below was written by tools/fa_characteristics.py from the clean-clone CI run of commit 458ef7c (`signoff run signoff/channel.toml`). Each cell is the worst figure of its row at that corner, over the mismatch samples where the row has them (a statistic where the row names one). A dash marks a corner at which the row is not judged.
+The table below was written by tools/fa_characteristics.py from the clean-clone CI run of commit 53a8ad1 (`signoff run signoff/channel.toml`). Each cell is the worst figure of its row at that corner, over the mismatch samples where the row has them (a statistic where the row names one). A dash marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -194,14 +194,14 @@ The passband gain follows the product of the poly resistance and the MIM capacit
 
 The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench combines .noise at held codes with the sampled kT/C terms.
 
-The short block benches also run at fourteen crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. The least rejection at a crossing is 45.8 dB, with ss devices at -20 C, 1.62 V and low passives, and Z_vg stays within 219 to 423 ohm (the same CI run of commit 458ef7c, `signoff run signoff/crossings.toml`, SIGNOFF PASS).
+The short block benches also run at the crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. Thirteen crossings are run there, and the fourteenth, ss devices at -20 C, 1.62 V and high passives, is the ss_cold corner above. The least rejection at a crossing is 45.8 dB, with ss devices at -20 C, 1.62 V and low passives, and Z_vg stays within 219 to 423 ohm (the same CI run of commit 53a8ad1, `signoff run signoff/crossings.toml`, SIGNOFF PASS).
 
 ## 4. Model and sweep
 
 The real-number model (model/fa_channel_model.sv) integrates each half's branch current, (v_x - v_vg) / (R_s + Z_vg + 1/G(code)), onto C_f, with the virtual ground following the output by the inverter's gain. It adds each bit's switched charge at its edges, the charge through the DAC's input-to-virtual-ground capacitance, the trip point of each half and the track gate's turn-off step. Every parameter comes from block decks that the model bench runs at the corner being judged, with fa_dac as its extracted layout. The same bench runs the whole channel on transistors with a 312.5 kHz and a 20.625 MHz tone and compares the two rejections.
 
 <!-- sweep table: begin -->
-The table was written by tools/fa_sweep.py from make sweep on commit cad7497. Rejection is in dB against the 312.5 kHz tone. The model column comes from the model bench at that corner, and the transistor column from the tones bench (whole channel, extracted fa_dac, no mismatch) where it has a tone. A figure under the 40 dB limit is marked as a miss.
+The tables were written by tools/fa_sweep.py from the model and sweep benches of make sweep on commit 53a8ad1. Rejection is in dB against the 312.5 kHz tone. The model columns come from the model bench at each corner, and the transistor columns from the transistor sweep (bench sweep, ten runs of the tones bench's records a corner, whole channel, extracted fa_dac, no mismatch), which holds every grid tone. Where a tone lies in two records, the worse figure is given. A figure under the 40 dB limit is marked as a miss.
 
 | MHz | tt model | ss_cold model | ff_hot model | tt transistors | ss_cold transistors | ff_hot transistors |
 |---|---|---|---|---|---|---|
@@ -209,98 +209,122 @@ The table was written by tools/fa_sweep.py from make sweep on commit cad7497. Re
 | 15.3125 | 55.8 | 54.6 | 58.7 | 49.7 | 47.5 | 51.0 |
 | 15.6250 | 55.2 | 53.9 | 57.5 | 49.4 | 47.1 | 50.7 |
 | 15.9375 | 54.7 | 53.7 | 56.9 | 49.5 | 47.4 | 50.6 |
-| 16.2500 | 54.4 | 53.6 | 56.5 | 49.8 | 47.8 | 51.0 |
-| 16.5625 | 54.0 | 53.6 | 56.0 | 50.3 | 48.3 | 51.5 |
-| 16.8750 | 53.7 | 53.6 | 55.5 | 50.8 | 49.1 | 52.1 |
-| 17.1875 | 53.5 | 53.6 | 54.9 | 51.2 | 49.7 | 52.5 |
-| 17.5000 | 53.3 | 53.6 | 54.4 | 51.7 | 50.6 | 53.0 |
-| 17.8125 | 53.2 | 53.7 | 54.1 | 52.1 | 51.3 | 53.4 |
-| 18.1250 | 53.3 | 53.8 | 53.9 | 52.6 | 52.2 | 53.7 |
-| 18.4375 | 53.5 | 54.1 | 54.0 | 53.1 | 52.6 | 54.1 |
-| 18.7500 | 53.9 | 54.6 | 54.2 | 53.6 | 53.7 | 54.5 |
-| 19.0625 | 54.6 | 55.3 | 54.7 | 54.2 | 53.8 | 55.1 |
-| 19.3750 | 55.5 | 56.1 | 55.5 | 54.9 | 55.3 | 55.8 |
-| 19.6875 | 56.6 | 57.3 | 56.5 |  |  |  |
-| 20.0000 | 58.0 | 58.7 | 57.9 |  |  |  |
-| 20.3125 | 59.7 | 60.3 | 59.5 |  |  |  |
-| 20.6250 | 61.5 | 62.1 | 61.5 |  |  |  |
-| 20.9375 | 63.3 | 63.8 | 63.7 |  |  |  |
-| 21.2500 | 64.4 | 64.9 | 65.6 |  |  |  |
-| 21.5625 | 64.5 | 65.0 | 66.4 |  |  |  |
-| 21.8750 | 63.8 | 64.4 | 65.9 |  |  |  |
-| 22.1875 | 63.0 | 63.7 | 64.8 |  |  |  |
-| 22.5000 | 62.4 | 63.1 | 63.9 |  |  |  |
-| 22.8125 | 62.0 | 62.8 | 63.3 |  |  |  |
-| 23.1250 | 61.9 | 62.7 | 63.1 |  |  |  |
-| 23.4375 | 62.1 | 62.9 | 63.2 |  |  |  |
-| 23.7500 | 62.6 | 63.3 | 63.7 |  |  |  |
-| 24.0625 | 63.3 | 63.7 | 64.5 |  |  |  |
-| 24.3750 | 64.2 | 64.0 | 65.4 |  |  |  |
-| 24.6875 | 64.9 | 63.9 | 66.3 |  |  |  |
-| 25.0000 | 65.2 | 63.4 | 66.7 |  |  |  |
-| 25.3125 | 64.9 | 62.6 | 66.3 |  |  |  |
-| 25.6250 | 64.1 | 61.6 | 65.3 |  |  |  |
-| 25.9375 | 63.1 | 60.6 | 64.1 |  |  |  |
-| 26.2500 | 62.1 | 59.8 | 62.9 |  |  |  |
-| 26.5625 | 61.3 | 59.2 | 61.9 |  |  |  |
-| 26.8750 | 60.7 | 58.7 | 61.2 |  |  |  |
-| 27.1875 | 60.3 | 58.4 | 60.7 |  |  |  |
-| 27.5000 | 60.2 | 58.4 | 60.4 |  |  |  |
-| 27.8125 | 60.3 | 58.5 | 60.4 |  |  |  |
-| 28.1250 | 60.7 | 58.9 | 60.7 |  |  |  |
-| 28.4375 | 61.4 | 59.6 | 61.2 |  |  |  |
-| 28.7500 | 62.4 | 60.6 | 62.1 |  |  |  |
-| 29.0625 | 64.0 | 61.9 | 63.3 |  |  |  |
-| 29.3750 | 66.2 | 63.9 | 65.0 |  |  |  |
-| 29.6875 | 69.6 | 66.7 | 67.3 |  |  |  |
-| 30.0000 | 76.0 | 71.4 | 70.5 |  |  |  |
-| 30.3125 | 89.8 | 82.4 | 73.5 |  |  |  |
-| 30.6250 | 73.5 | 76.4 | 72.3 |  |  |  |
-| 30.9375 | 68.1 | 69.0 | 68.8 |  |  |  |
-| 31.2500 | 64.8 | 65.1 | 65.9 |  |  |  |
-| 31.5625 | 62.6 | 62.6 | 63.6 |  |  |  |
-| 31.8750 | 60.9 | 60.7 | 61.9 |  |  |  |
-| 32.1875 | 59.7 | 59.3 | 60.7 |  |  |  |
-| 32.5000 | 58.7 | 58.3 | 59.7 |  |  |  |
-| 32.8125 | 58.0 | 57.5 | 58.9 |  |  |  |
-| 33.1250 | 57.4 | 56.9 | 58.4 |  |  |  |
-| 33.4375 | 57.1 | 56.5 | 58.1 |  |  |  |
-| 33.7500 | 56.9 | 56.3 | 57.9 |  |  |  |
-| 34.0625 | 56.8 | 56.2 | 57.8 |  |  |  |
-| 34.3750 | 56.8 | 56.2 | 57.9 |  |  |  |
-| 34.6875 | 56.9 | 56.3 | 58.1 |  |  |  |
-| 35.0000 | 57.1 | 56.5 | 58.3 |  |  |  |
-| 35.3125 | 57.4 | 56.8 | 58.7 |  |  |  |
-| 35.6250 | 57.7 | 57.1 | 59.2 |  |  |  |
-| 35.9375 | 58.0 | 57.6 | 59.7 |  |  |  |
-| 36.2500 | 58.4 | 58.0 | 60.2 |  |  |  |
-| 36.5625 | 58.8 | 58.5 | 60.7 |  |  |  |
-| 36.8750 | 59.1 | 58.9 | 61.3 |  |  |  |
-| 37.1875 | 59.5 | 59.3 | 61.8 |  |  |  |
-| 37.5000 | 59.8 | 59.8 | 62.2 |  |  |  |
-| 37.8125 | 60.2 | 60.2 | 62.6 |  |  |  |
-| 38.1250 | 60.5 | 60.6 | 63.0 |  |  |  |
-| 38.4375 | 61.0 | 61.0 | 63.4 |  |  |  |
-| 38.7500 | 61.5 | 61.5 | 63.8 |  |  |  |
-| 39.0625 | 62.1 | 62.1 | 64.3 |  |  |  |
-| 39.3750 | 62.9 | 62.8 | 65.0 |  |  |  |
-| 39.6875 | 63.8 | 63.7 | 65.7 |  |  |  |
-| 40.0000 | 64.9 | 64.9 | 66.8 |  |  |  |
+| 16.2500 | 54.4 | 53.6 | 56.5 | 49.7 | 47.8 | 51.0 |
+| 16.5625 | 54.0 | 53.6 | 56.0 | 50.2 | 48.3 | 51.5 |
+| 16.8750 | 53.7 | 53.6 | 55.5 | 50.6 | 49.1 | 52.1 |
+| 17.1875 | 53.5 | 53.6 | 54.9 | 51.1 | 49.7 | 52.5 |
+| 17.5000 | 53.3 | 53.6 | 54.4 | 51.7 | 50.5 | 52.9 |
+| 17.8125 | 53.2 | 53.7 | 54.1 | 52.1 | 51.3 | 53.3 |
+| 18.1250 | 53.3 | 53.8 | 53.9 | 52.6 | 52.1 | 53.7 |
+| 18.4375 | 53.5 | 54.1 | 54.0 | 53.1 | 52.8 | 54.0 |
+| 18.7500 | 53.9 | 54.6 | 54.2 | 53.6 | 53.5 | 54.5 |
+| 19.0625 | 54.6 | 55.3 | 54.7 | 54.2 | 54.0 | 54.9 |
+| 19.3750 | 55.5 | 56.1 | 55.5 | 54.9 | 54.9 | 55.8 |
+| 19.6875 | 56.6 | 57.3 | 56.5 | 55.8 | 56.0 | 56.5 |
+| 20.0000 | 58.0 | 58.7 | 57.9 | 56.9 | 57.2 | 57.7 |
+| 20.3125 | 59.7 | 60.3 | 59.5 | 57.8 | 58.0 | 58.7 |
+| 20.6250 | 61.5 | 62.1 | 61.5 | 59.0 | 59.0 | 60.0 |
+| 20.9375 | 63.3 | 63.8 | 63.6 | 60.4 | 59.9 | 62.2 |
+| 21.2500 | 64.4 | 64.9 | 65.6 | 62.0 | 61.5 | 63.6 |
+| 21.5625 | 64.5 | 65.0 | 66.4 | 63.1 | 62.7 | 66.8 |
+| 21.8750 | 63.8 | 64.4 | 65.9 | 65.1 | 63.6 | 68.0 |
+| 22.1875 | 63.0 | 63.7 | 64.8 | 66.7 | 64.5 | 71.4 |
+| 22.5000 | 62.4 | 63.1 | 63.9 | 67.0 | 63.8 | 71.6 |
+| 22.8125 | 62.0 | 62.8 | 63.3 | 66.1 | 62.4 | 69.1 |
+| 23.1250 | 61.9 | 62.7 | 63.1 | 64.5 | 61.0 | 66.7 |
+| 23.4375 | 62.1 | 62.9 | 63.2 | 62.7 | 59.8 | 64.6 |
+| 23.7500 | 62.6 | 63.3 | 63.7 | 60.8 | 58.1 | 62.6 |
+| 24.0625 | 63.3 | 63.7 | 64.5 | 59.5 | 57.1 | 61.0 |
+| 24.3750 | 64.2 | 64.0 | 65.4 | 58.0 | 55.8 | 59.6 |
+| 24.6875 | 64.9 | 63.9 | 66.3 | 56.9 | 55.0 | 58.2 |
+| 25.0000 | 65.2 | 63.4 | 66.7 | 56.4 | 54.4 | 57.3 |
+| 25.3125 | 64.9 | 62.6 | 66.3 | 55.0 | 53.5 | 56.3 |
+| 25.6250 | 64.1 | 61.6 | 65.3 | 54.1 | 52.5 | 55.3 |
+| 25.9375 | 63.1 | 60.6 | 64.1 | 53.6 | 51.9 | 54.7 |
+| 26.2500 | 62.1 | 59.8 | 62.9 | 53.0 | 51.5 | 54.1 |
+| 26.5625 | 61.3 | 59.2 | 61.9 | 52.7 | 51.1 | 53.7 |
+| 26.8750 | 60.7 | 58.7 | 61.2 | 52.3 | 51.1 | 53.4 |
+| 27.1875 | 60.3 | 58.4 | 60.7 | 52.1 | 50.7 | 53.1 |
+| 27.5000 | 60.2 | 58.4 | 60.4 | 52.0 | 50.8 | 53.0 |
+| 27.8125 | 60.3 | 58.5 | 60.4 | 52.0 | 50.9 | 53.1 |
+| 28.1250 | 60.7 | 58.9 | 60.7 | 51.8 | 50.8 | 53.1 |
+| 28.4375 | 61.4 | 59.6 | 61.2 | 52.1 | 51.0 | 53.2 |
+| 28.7500 | 62.4 | 60.6 | 62.1 | 52.1 | 51.2 | 53.5 |
+| 29.0625 | 64.0 | 61.9 | 63.3 | 52.4 | 51.3 | 53.7 |
+| 29.3750 | 66.2 | 63.9 | 65.0 | 52.7 | 51.8 | 54.1 |
+| 29.6875 | 69.6 | 66.7 | 67.3 | 53.1 | 52.0 | 54.4 |
+| 30.0000 | 76.0 | 71.4 | 70.5 | 53.0 | 52.2 | 55.0 |
+| 30.3125 | 89.8 | 82.4 | 73.5 | 54.0 | 52.8 | 55.4 |
+| 30.6250 | 73.5 | 76.4 | 72.4 | 54.5 | 53.4 | 56.3 |
+| 30.9375 | 68.1 | 69.0 | 68.8 | 55.1 | 54.5 | 56.7 |
+| 31.2500 | 64.8 | 65.1 | 65.9 | 55.9 | 55.4 | 57.8 |
+| 31.5625 | 62.6 | 62.6 | 63.6 | 56.8 | 56.6 | 58.5 |
+| 31.8750 | 60.9 | 60.7 | 61.9 | 57.8 | 57.8 | 59.6 |
+| 32.1875 | 59.7 | 59.3 | 60.7 | 59.1 | 60.0 | 61.0 |
+| 32.5000 | 58.7 | 58.3 | 59.7 | 60.6 | 62.3 | 62.0 |
+| 32.8125 | 58.0 | 57.5 | 58.9 | 62.2 | 64.9 | 63.1 |
+| 33.1250 | 57.4 | 56.9 | 58.4 | 63.9 | 68.6 | 63.7 |
+| 33.4375 | 57.1 | 56.5 | 58.1 | 64.6 | 68.2 | 63.9 |
+| 33.7500 | 56.9 | 56.3 | 57.9 | 64.6 | 65.7 | 63.0 |
+| 34.0625 | 56.8 | 56.2 | 57.8 | 62.9 | 62.8 | 62.0 |
+| 34.3750 | 56.8 | 56.2 | 57.9 | 61.1 | 59.8 | 60.3 |
+| 34.6875 | 56.9 | 56.3 | 58.1 | 59.3 | 58.1 | 59.4 |
+| 35.0000 | 57.1 | 56.5 | 58.3 | 57.2 | 56.4 | 58.0 |
+| 35.3125 | 57.4 | 56.8 | 58.7 | 56.2 | 55.3 | 57.3 |
+| 35.6250 | 57.7 | 57.1 | 59.2 | 55.3 | 53.9 | 55.9 |
+| 35.9375 | 58.0 | 57.6 | 59.7 | 54.5 | 53.3 | 55.1 |
+| 36.2500 | 58.4 | 58.0 | 60.2 | 53.7 | 52.3 | 54.4 |
+| 36.5625 | 58.8 | 58.5 | 60.8 | 53.1 | 52.0 | 53.9 |
+| 36.8750 | 59.1 | 58.9 | 61.3 | 52.6 | 51.3 | 53.5 |
+| 37.1875 | 59.5 | 59.3 | 61.8 | 52.2 | 51.1 | 53.1 |
+| 37.5000 | 59.8 | 59.8 | 62.2 | 52.0 | 50.8 | 53.0 |
+| 37.8125 | 60.2 | 60.2 | 62.6 | 51.9 | 50.5 | 52.9 |
+| 38.1250 | 60.5 | 60.6 | 63.0 | 51.8 | 50.5 | 52.9 |
+| 38.4375 | 61.0 | 61.0 | 63.4 | 51.8 | 50.3 | 53.0 |
+| 38.7500 | 61.5 | 61.5 | 63.8 | 52.0 | 50.6 | 53.2 |
+| 39.0625 | 62.1 | 62.1 | 64.3 | 52.4 | 50.5 | 53.6 |
+| 39.3750 | 62.9 | 62.8 | 65.0 | 52.8 | 51.0 | 54.0 |
+| 39.6875 | 63.8 | 63.7 | 65.8 | 53.2 | 51.3 | 54.6 |
+| 40.0000 | 64.9 | 64.9 | 66.8 | 54.3 | 51.9 | 55.3 |
 
-The least figures of the same runs are these.
+The least figure in each 5 MHz band of the same runs is given below, model against transistors, with the frequency in MHz and the model's error (model less transistors).
 
-| Corner | Model least | At MHz | Transistors least | At MHz | Model gain dB | Transistor gain dB |
+| Corner | Band MHz | Model least | At | Transistors least | At | Error dB |
 |---|---|---|---|---|---|---|
-| tt | 53.2 | 17.8125 | 49.4 | 15.6250 | -0.07 | -0.05 |
-| ss_cold | 53.6 | 16.2500 | 47.1 | 15.6250 | -1.84 | -1.83 |
-| ff_hot | 53.9 | 18.1250 | 50.6 | 15.9375 | 1.64 | 1.73 |
+| tt | 15 to 20 | 53.2 | 17.8125 | 49.4 | 15.6250 | +3.8 |
+| tt | 20 to 25 | 58.0 | 20.0000 | 56.9 | 24.6875 | +1.1 |
+| tt | 25 to 30 | 60.2 | 27.5000 | 51.8 | 28.1250 | +8.4 |
+| tt | 30 to 35 | 56.8 | 34.0625 | 53.0 | 30.0000 | +3.8 |
+| tt | 35 to 40 | 57.1 | 35.0000 | 51.8 | 38.4375 | +5.3 |
+| ss_cold | 15 to 20 | 53.6 | 16.2500 | 47.1 | 15.6250 | +6.4 |
+| ss_cold | 20 to 25 | 58.7 | 20.0000 | 55.0 | 24.6875 | +3.6 |
+| ss_cold | 25 to 30 | 58.4 | 27.5000 | 50.7 | 27.1875 | +7.7 |
+| ss_cold | 30 to 35 | 56.2 | 34.0625 | 52.2 | 30.0000 | +3.9 |
+| ss_cold | 35 to 40 | 56.5 | 35.0000 | 50.3 | 38.4375 | +6.2 |
+| ff_hot | 15 to 20 | 53.9 | 18.1250 | 50.6 | 15.9375 | +3.3 |
+| ff_hot | 20 to 25 | 57.9 | 20.0000 | 57.7 | 20.0000 | +0.2 |
+| ff_hot | 25 to 30 | 60.4 | 27.5000 | 53.0 | 27.5000 | +7.4 |
+| ff_hot | 30 to 35 | 57.8 | 34.0625 | 55.0 | 30.0000 | +2.8 |
+| ff_hot | 35 to 40 | 58.3 | 35.0000 | 52.9 | 38.1250 | +5.5 |
+
+The least figures over all 81 tones and the passband gain of the same runs are these.
+
+| Corner | Model least | At MHz | Transistors least | At MHz | Error dB | Model gain dB | Transistor gain dB | Repeat spread dB |
+|---|---|---|---|---|---|---|---|---|
+| tt | 53.2 | 17.8125 | 49.4 | 15.6250 | +3.8 | -0.07 | -0.05 | 0.72 |
+| ss_cold | 53.6 | 16.2500 | 47.1 | 15.6250 | +6.4 | -1.84 | -1.83 | 3.44 |
+| ff_hot | 53.9 | 18.1250 | 50.6 | 15.9375 | +3.3 | 1.64 | 1.73 | 1.99 |
 <!-- sweep table: end -->
 
-![Model response with the transistor tones](model_response.png)
+The plot below shows the same runs, each model as a line and each transistor tone as a point. The ff_hot model run of `make sweep` ran its DAC block deck with KLU, which converged there, and its figures equal those of the model bench in CI.
+
+![Model response with the transistor sweep](model_response.png)
+
+The model follows the transistors near 20 to 25 MHz and is optimistic elsewhere, by 3.3 to 6.4 dB at the band edge and by up to 8.4 dB between 25 and 30 MHz. The transistors keep a floor of about 52 dB at tt and 50.5 dB at ss_cold above 25 MHz, where the model's response falls to a null near 30.3 MHz. Set side by side as complex gains, the two differ by 1.2e-3 to 2.4e-3 of the wanted gain, centred on the middle of the window, a charge at the code edges that the model does not hold. A string charges from the input over several ns before its gate turns on (about 22 ns for the bit 0 string), and each gate turns off 0.12 to 0.24 ns later after its clock edge than it turns on, while the model switches at the clock edge with each bit's charge taken from the input at that instant. Three changes to the model along these lines were tried and none met the design review's 1 dB without losing the agreement row (Design notes, section 22), so record C of the tones bench takes its tones from the transistor sweep, not from the model.
 
 ## 5. Layout
 
-fa_dac is drawn by layout/fa_dac.py as one row of 94 res_high_po units (90 live, a ring of dummies around them), mirrored about the centre, with the unit gates of bits 4 to 7 in a row above and the string gates in a row below. It measures 84.76 um by 83.02 um, and its own configuration (signoff/fa_dac.toml) gives zero DRC errors in KLayout and Magic and an LVS match of 166 devices in the CI run of commit 458ef7c. The picture below is drawn from the GDS by `make plots`.
+fa_dac is drawn by layout/fa_dac.py as one row of 94 res_high_po units (90 live, a ring of dummies around them), mirrored about the centre, with the unit gates of bits 4 to 7 in a row above and the string gates in a row below. It measures 84.76 um by 83.02 um, and its own configuration (signoff/fa_dac.toml) gives zero DRC errors in KLayout and Magic and an LVS match of 166 devices in the CI run of commit 53a8ad1. The picture below is drawn from the GDS by `make plots`.
 
 ![fa_dac layout](fa_dac_layout.png)
 
@@ -314,7 +338,7 @@ The sequencer (rtl/fa_sequencer.sv with its generated table package) is checked 
 - held samples of DC inputs and of a 312.5 kHz tone against the window's FIR sum of the table, within 3 % of the input level (finite gain costs about 2 % at tt)
 - release from reset in the middle of a window, and no unknown output after reset
 
-The sequencer also goes through the stock OpenROAD flow on sky130hd (tools/fa_flow.sh, flow/) at an 80 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a derate of 5 % on cell and net delays, and the flow's own make lvs left out. The script also proves the routed netlist equal to the RTL for 40 clocks from reset in Yosys. In the CI run of section 3 the flow took 178 s on two cores, and the routed sequencer gave the figures below.
+The sequencer also goes through the stock OpenROAD flow on sky130hd (tools/fa_flow.sh, flow/) at an 80 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a derate of 5 % on cell and net delays, and the flow's own make lvs left out. The script also proves the routed netlist equal to the RTL for 40 clocks from reset in Yosys. In the CI run of section 3 the flow took 174 s on two cores, and the routed sequencer gave the figures below.
 
 | Figure | Value | Corner |
 |---|---|---|
@@ -335,22 +359,27 @@ Every row above is judged by `signoff run` on signoff/channel.toml, which CI run
 | sequencer_track_late | Track decoded from the present slot, so it rises one slot late | sequencer_bench |
 | dac_dummy_tie_live_column | The substrate tie of the dummies drawn one column early, over a live unit | LVS of fa_dac |
 
-The CI run of commit 458ef7c (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 55 min 33 s, over the 30-minute aim, on a machine that ran each ngspice job five to seven times slower than the one where the CI run of commit 19d7690 took 7 min 36 s. The table below splits it by stage.
+The CI run of commit 53a8ad1 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 36 min 21 s, against 57 min 37 s for commit 68574c6, and held 13,986 s of simulation against 22,803 s. The transient benches now use KLU, which gives the same figures, and the crossings no longer repeat the ss_cold corner. The table below splits the run by stage. README section 7 gives it bench by bench and the profile of one tones run.
 
 | Stage | Time |
 |---|---|
-| Build from source and the project's tests | about 45 s |
-| Channel rows, with the model bench (three corners, 4 min 30 s to 4 min 55 s each) and the flow (194 s) | 1966 s |
-| Five planted faults of the channel | 313 s |
-| Crossings | 979 s |
-| fa_dac sign-off | 31 s |
+| Build from source and the project's tests | about 37 s |
+| Channel rows, with the model bench (three corners, 3 min 52 s to 3 min 57 s a corner) and the flow (174 s) | 1347 s |
+| Five planted faults of the channel | 236 s |
+| Crossings | 534 s |
+| fa_dac sign-off | 27 s |
+
+The 13,986 s are more than the 12,000 s that let a CI run finish on a 2-core machine within its 120 minutes, and the item stays on the pending list (section 8).
 
 ## 8. Open items
 
-Every binding row, stretch row and planted fault of the specification is built and met in the run of section 3. One figure that the design review set stays open on the pending list, which CI prints after every run.
+Every binding row, stretch row and planted fault of the specification is built and met in the run of section 3. Four figures that the design review or the CI time budget set stay open on the pending list, which CI prints after every run.
 
 | Item | Best figure | Target | Reason |
 |---|---|---|---|
-| Model sweep against the tones bench | the model's least rejection over the 81 grid tones is 3.8, 6.5 and 3.3 dB above the tones bench's least figure at tt, ss_cold and ff_hot | within 1 dB | The model leaves out a part of the transistors' residual of about 1e-3 of the wanted gain, which also keeps it 1 to 3 dB optimistic at 20.625 MHz, and whose cause was not found (Design notes, section 19) |
+| Model against the transistor sweep, least over 81 tones | 3.8, 6.4 and 3.3 dB optimistic at tt, ss_cold and ff_hot | within 1 dB | The model takes each bit's switched charge from the input at the clock edge, while a string charges from the input over several ns before its edge and each gate turns off later after its clock edge than it turns on. Three changes along these lines were tried and each lost the agreement row (Design notes, section 22) |
+| Model against the transistor sweep, least in each 5 MHz band | up to 8.4 dB optimistic (25 to 30 MHz, tt) | within 2 dB | As above |
+| Model agreement at 20.625 MHz with margin | 2.48, 2.98 and 1.01 dB at tt, ss_cold and ff_hot | within 2 dB | Within the specification's 3 dB, but with 0.02 dB to spare at ss_cold |
+| Simulation of a whole CI run | 13,986 s | 12,000 s | The locked rows of the channel hold about 10,100 s on their own, mostly 18 tones runs and 15 weights runs of about 200 s each, and the time points of a run are set by the clock edges. One run a crossing for its short benches would save about 950 s (README, section 7) |
 
 The model's agreement row at 20.625 MHz holds with 0.02 dB to spare at ss_cold, so a change to the DAC, its layout or the table can tip it. The integrators, sample-and-hold, reference and drivers are not drawn, so their figures come from schematics with estimated wire loads.

@@ -104,6 +104,8 @@ The locked corners stay tt, ss_cold and ff_hot. Each short block bench was also 
 | fs_cold_high_supply | fs, 1.98 V, -20 C, typical | 242 | 27.46 | 0.48 | 639 | 5922 | 8.6 | -0.073 | 261 | not run |
 | fs_hot_high_supply | fs, 1.98 V, 85 C, typical | 287 | 27.33 | 0.60 | 773 | 5834 | 10.0 | -0.061 | 261 | not run |
 
+The crossing of ss devices, 1.62 V, -20 C and high passives equals the channel's ss_cold corner, where signoff/channel.toml runs the same benches with the same limits, so signoff/crossings.toml no longer runs it (note 24). Its row above comes from the run of commit 19d7690. The channel's own figures at ss_cold in the CI run of commit 53a8ad1 equal it, but for the offset, which the channel gives as the 3-sigma spread of 20 samples.
+
 The passband gain moves with the passives, from -1.83 dB at ss_cold to +2.24 dB at ss_cold_fast_passives and +2.26 dB at ff_cold_high_supply (same run). One tones run took 63 s at its slowest crossing, and the whole configuration 2 min on 8 cores.
 
 ## 19. Switched charge and feedthrough in the model
@@ -124,3 +126,64 @@ The model of try 4 is the one in model/ and meets model_agreement (3 dB), with 0
 ## 20. Trapezoidal ringing in the block decks
 
 In the DAC block deck at ss_cold, bit 7's turn-on charge read 3.5 fF with 0.1 V across the DAC and -37 fF with 0.03 V, against 31 to 34 fF at tt, and bit 0's turn-off charge read 26.8 fF at ff_hot. The differential current of the 0 V sources that hold the virtual grounds showed 30 to 55 uA of false current after a gate edge, which stopped at the next clock edge, where ngspice takes a backward-Euler step. This is the ringing of trapezoidal integration on the ideal sources' currents. The block decks of the model bench now run with gear integration, which gives 27.7 fF for bit 7 at ss_cold and turn-off charges within 1.6 fF of zero at every corner. The transistor record of the same bench keeps the configured method, which moved its 20.625 MHz figure by at most 1.1 dB against gear (note 19).
+
+## 21. Record C missed the stopband floor of the drawn DAC
+
+The table script picked record C's six tones from its filter model, which has no switched charge, so they fell at 17.8 to 19.4 MHz, and no tone of the tones bench lay above 19.4 MHz. The transistor sweep of all 81 grid tones (bench sweep, `make sweep`, extracted fa_dac, no mismatch) shows a second floor there. Its least figure in each 5 MHz band is given below, from the sweep run on commit 53a8ad1.
+
+| Band | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 15 to 20 MHz | 49.4 dB at 15.625 MHz | 47.1 dB at 15.625 MHz | 50.6 dB at 15.9375 MHz |
+| 20 to 25 MHz | 56.9 dB at 24.6875 MHz | 55.0 dB at 24.6875 MHz | 57.7 dB at 20.0 MHz |
+| 25 to 30 MHz | 51.8 dB at 28.125 MHz | 50.7 dB at 27.1875 MHz | 53.0 dB at 27.5 MHz |
+| 30 to 35 MHz | 53.0 dB at 30.0 MHz | 52.2 dB at 30.0 MHz | 55.0 dB at 30.0 MHz |
+| 35 to 40 MHz | 51.8 dB at 38.4375 MHz | 50.3 dB at 38.4375 MHz | 52.9 dB at 38.125 MHz |
+
+The table script now reads the sweep's figures (benches/sweep_transistors.txt, written by tools/fa_sweep.py) and takes, in each of bins 2 to 7, the grid tone off record B with the least rejection over the three corners. The filter model only breaks a tie within 0.05 dB. The picks are 37.8125 to 39.375 MHz, where the floor is lowest at ss_cold. A tones run at each corner with the new picks (`signoff sim signoff/channel.toml tones`, commit 53a8ad1) read them at 51.8 to 52.8 dB at tt, 50.4 to 50.8 dB at ss_cold and 52.9 to 54.1 dB at ff_hot, 2.4 to 3.3 dB above the band edge, which still sets the least figure (49.43, 47.15 and 50.65 dB, unchanged).
+
+A tone that lies in two records of the sweep reads alike in both within 0.72 dB at tt, 1.99 dB at ff_hot and 3.44 dB at ss_cold, the larger spreads on tones near 65 dB where the residual is smallest. The tables keep the worse reading.
+
+## 22. The window function of the drawn DAC against the model
+
+Over the 81 grid tones the model is optimistic by 3.8, 6.4 and 3.3 dB in least rejection at tt, ss_cold and ff_hot, and by up to 8.4 dB in the 25 to 30 MHz band (datasheet, section 4). The following was run to find the cause.
+
+- Complex residual. Each tone's complex gain was read from the sweep's records (its bin, with the known phase of the tone) and set beside the model's (its cosine and sine windows), after a common time shift of 7.3 ns, the code edges' place in the model's window. The difference is 1.2e-3 to 2.4e-3 of the wanted gain over the stopband, with dips near 20 and 34 MHz, and its phase slope puts its centroid at 111 ns, the middle of slots 1 to 14. A fit with one real impulse at each code edge (ridge-regularised, because 81 tones from 15 to 40 MHz cannot resolve 15 edges on their own) leaves 10 % of it, with charge missing at the rising edges of the window and extra charge at the falling edges, a pattern close to a shift of the turn-off edges against the turn-on edges.
+- Step response. Bench step (`make step-response`, tt and ss_cold, commit 53a8ad1) steps a DC input at 0.25 to 3 ns on either side of every code edge. Between the edges the slope of the integral gives each slot's conductance within 1 % of the model's, but for slot 1, which reads 30 % high because the strings that turn on at the next edge are still charging. Across an edge the jumps do not follow the model's turn-on charges: a string charges from the input with a time constant of several ns (about 22 ns for bit 0 from the extracted capacitances), so a step 1.5 ns ahead of an edge leaves most of a string's charge out. The run is too short on either side of an edge to give each bit's charge and its time constant on its own.
+- The DAC block deck gives each gate's crossing 0.19 ns after the clock edge at turn-on and 0.31 ns at turn-off at tt (0.25 and 0.48 ns at ss_cold), while the model switches the code at the clock edge. Turn-off therefore lags turn-on by 0.12 to 0.24 ns in the transistors, a term the model leaves out.
+
+Three changes to the model were tried, each in a copy of model/fa_channel_model.sv, with the parameters of the model bench at each corner (commit 53a8ad1) and the sweep of the same commit. The error is the model's least rejection less the transistors', overall and in the five bands from 15 to 40 MHz, and the agreement is the locked row at 20.625 MHz.
+
+| Try | Change | Least, tt / ss_cold / ff_hot | Worst band error | Agreement at 20.625 MHz |
+|---|---|---|---|---|
+| Model as committed | | +3.8 / +6.4 / +3.3 dB | +8.4 dB (25 to 30 MHz, tt) | 2.48 / 2.98 / 1.01 dB |
+| 1 | Each bit's charge corrected for its gate crossings, 0.19 ns late at turn-on and 0.31 ns late at turn-off at tt, from the DAC deck's own edge times | +5.1 / +4.3 / +4.4 dB | +5.4 dB (25 to 30 MHz, tt) | 3.75 / 4.69 / 1.30 dB |
+| 2 | As 1, with each string's turn-on charge taken from its voltage low-pass filtered while the bit is off, with the string's first time constant from the extracted capacitances (21.8, 4.6, 1.2 and 0.3 ns for bits 0 to 3, 0.18 ns for a unit) | +4.6 / +2.5 / +3.6 dB | +5.2 dB (15 to 20 MHz, tt) | 10.58 / 6.65 / 4.32 dB |
+| 3 | As 2, with the turn-on charge delivered over the string's discharge time (3.6, 0.75, 0.19 and 0.05 ns) | +4.6 / +2.5 / +3.6 dB | +5.2 dB (15 to 20 MHz, tt) | 10.58 / 6.65 / 4.32 dB |
+
+Tries 1 and 2 close part of the error above 25 MHz and at ss_cold, but both lose the agreement row, which the committed model meets, and none reaches 1 dB in least rejection, 2 dB in every band or 2 dB of agreement. The committed model is unchanged, and the open figures stand on the pending list. What is left is a charge at the code edges that depends on the input over the ns before the edge, which a step run a few ns long cannot separate bit by bit, and a block deck that measures it needs each bit's string charged for a set time before its edge, at several times.
+
+## 23. KLU and the operating point of the DAC deck
+
+With `.option klu` in the configuration, the model bench's DAC block deck, the one deck that starts from a DC operating point with fa_dac and the drivers, failed at tt and ss_cold with gmin and source stepping both failing, while it converged at ff_hot. The model bench now runs that deck with the Sparse solver, set after the corner's header so that it holds, and the noise bench likewise, because KLU has no noise analysis. Every other bench runs its transient with KLU.
+
+## 24. Where a tones run spends its time
+
+One tones run at tt (35 windows, 7.08 us, extracted fa_dac) was profiled with `.option acct` on copies of the deck that `signoff sim` wrote, each with ngspice's sign-off start-up file, seven runs sharing the 8 cores (commit 68574c6). It takes 24,579 time points, 567 of them rejected, and 108,308 Newton iterations, 4.4 a point. With Sparse 1.3 the analysis took 373 s (device load 241 s, factor 81 s, solve 20 s, truncation 12 s). With KLU it took 268 s (load 197 s, factor 32 s, solve 8 s, truncation 10 s, 20 s for events, the co-simulated sequencer and the rest), 10.9 ms a point, and every tone's figure was the same to 0.001 dB. Of the 278 MOSFETs that each iteration evaluates, 184 are in the drivers, 76 in fa_dac and 18 in the integrators, sample-and-holds and reference, so the drivers take about two thirds of the load time. A copy of the deck with only the sequencer and the drivers hung in ngspice and was not repeated, so the sequencer's share is not measured on its own. With the schematic fa_dac the run takes 25,151 points and 110,881 iterations, about as many.
+
+The other choices that leave the circuit alone were run on the same deck with KLU. None was taken, because each either saves little or moves a tone by more than 0.3 dB.
+
+| Choice | Time points | Iterations | Least rejection | Largest move of a tone |
+|---|---|---|---|---|
+| KLU, configured options | 24,579 | 108,308 | 49.427 dB | |
+| Device bypass | 24,560 | 108,333 | 48.285 dB | 3.47 dB (18.4375 MHz) |
+| Gear integration | 27,218 | 118,225 | 49.341 dB | 0.31 dB (15.0 MHz) |
+| Maximum step 2.5 ns | 22,239 | 101,306 | 49.349 dB | 0.53 dB (19.375 MHz) |
+| trtol = 10 | 24,579 | 108,308 | 49.427 dB | none |
+| XSPICE trtol 7 (`set xtrtol=7`) | 21,558 | 99,770 | 49.222 dB | 0.83 dB (15.3125 MHz) |
+| XSPICE trtol 3 | 22,376 | 101,494 | 49.460 dB | 0.47 dB (15.0 MHz) |
+| vntol = 1e-5 | 24,579 | 107,494 | 49.427 dB | none |
+| abstol = 1e-10 or 1e-9 | 24,579 | 108,110 to 108,212 | not read | |
+
+A trtol of 10 changed nothing, because ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE devices (here the sequencer's bridges and d_cosim), which `set xtrtol` overrides. The points are set by the breakpoints of the clock and of the sequencer's outputs and by the drivers' edges, about 43 a clock period, not by truncation error. A clock drawn as a smooth behavioural source in place of the pulse halved the points (12,904), but the channel then gave a wanted gain of -42.5 dB, so it did not run as designed with that clock, and the change was dropped.
+
+The clean-clone CI run of commit 53a8ad1, with KLU in the transient benches and without the crossings' copy of the ss_cold corner (note 18), took 36 min 21 s and held 13,986 s of simulation, against 57 min 37 s and 22,803 s for commit 68574c6, with every figure of the three configurations unchanged. That is still 1,986 s over the 12,000 s that let CI finish on a 2-core machine (README, section 7).
