@@ -160,6 +160,8 @@ Three changes to the model were tried, each in a copy of model/fa_channel_model.
 | 2 | As 1, with each string's turn-on charge taken from its voltage low-pass filtered while the bit is off, with the string's first time constant from the extracted capacitances (21.8, 4.6, 1.2 and 0.3 ns for bits 0 to 3, 0.18 ns for a unit) | +4.6 / +2.5 / +3.6 dB | +5.2 dB (15 to 20 MHz, tt) | 10.58 / 6.65 / 4.32 dB |
 | 3 | As 2, with the turn-on charge delivered over the string's discharge time (3.6, 0.75, 0.19 and 0.05 ns) | +4.6 / +2.5 / +3.6 dB | +5.2 dB (15 to 20 MHz, tt) | 10.58 / 6.65 / 4.32 dB |
 
+Before these tries, a numpy evaluation of the model's equations with the same parameters (not the SV model) moved the common series term from 500 to 1500 ohm and scaled the turn-on charges by 0.5 to 3 with a delay of up to 4 ns. It came no closer than 5.5 dB rms to the transistors over the 81 tones at tt, against 7.7 dB for the same evaluation with the parameters as they are, so none of these was taken into the model. Not run: the turn-on charge with the virtual ground behind 300 ohm in place of the block deck's ideal 0 V, and the coupling of each gate line into the virtual grounds bit by bit.
+
 Tries 1 and 2 close part of the error above 25 MHz and at ss_cold, but both lose the agreement row, which the committed model meets, and none reaches 1 dB in least rejection, 2 dB in every band or 2 dB of agreement. The committed model is unchanged, and the open figures stand on the pending list. What is left is a charge at the code edges that depends on the input over the ns before the edge, which a step run a few ns long cannot separate bit by bit, and a block deck that measures it needs each bit's string charged for a set time before its edge, at several times.
 
 ## 23. KLU and the operating point of the DAC deck
