@@ -163,7 +163,7 @@ The run still holds 1,986 s more than the 12,000 s that would let it finish on a
 | model/ | The real-number SystemVerilog model of the channel |
 | tb/ | The sequencer's reset test, its self-checking testbench around the model, and the model's sweep testbench |
 | flow/ | The OpenROAD flow settings and constraints of the sequencer |
-| tools/ | Table design, tones analysis, weight solver, model bench, flow script, sweep and datasheet tables, plots, sample spread and run times |
+| tools/ | Table design, tones analysis, weight solver, model bench, flow script, sweep and datasheet tables, step-response analysis, plots, sample spread and run times |
 | tests/ | Tests of the tools and the model, test inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | The channel, fa_dac and crossings configurations, the cells and benches that the channel and crossings share (signoff/common/), the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes, fa_dac layout, and the plots of the documents |
