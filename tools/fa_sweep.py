@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fa_model  # noqa: E402
 import fa_runs   # noqa: E402
+import fa_table  # noqa: E402
 import fa_tones  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +23,7 @@ END = "<!-- sweep table: end -->"
 LIMIT_DB = 40.0
 SWEEP_SETS = 10
 SWEEP_LIST = ROOT / "benches" / "sweep_list.txt"
-GRID = fa_model.STOPBAND_HZ[0] + 312.5e3 * np.arange(fa_model.STOPBAND_TONES)
+GRID = fa_table.tone_grid()
 BANDS = tuple((low * 1e6, (low + 5) * 1e6) for low in range(15, 40, 5))
 
 
