@@ -80,3 +80,7 @@ def test_log_without_a_sample_fails(tmp_path):
                                capture_output=True, text=True)
     assert completed.returncode != 0
     assert "no measure" in completed.stderr
+
+
+def test_committed_stimulus_is_the_scripts():
+    assert fa_step.STIMULUS_PATH.read_text() == fa_step.render()
