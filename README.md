@@ -71,7 +71,7 @@ The passband gain at 312.5 kHz follows the product of the poly resistance and th
 
 signoff/fa_dac.toml signs off the drawn DAC alone. It gives zero DRC errors in KLayout and Magic, an LVS match of 166 devices and 22 ports, and a worst DC bit weight of 0.30 LSB against binary over ten mismatch samples a corner, against a limit of 0.75 LSB. The block measures 84.76 um by 83.02 um (7037 um2). The short block benches also run at fourteen crossings of supply, temperature, process and passives in signoff/crossings.toml, where every row holds (Design notes, section 18).
 
-The model meets its 3 dB agreement with 0.02 dB to spare at ss_cold. A transistor sweep of all 81 grid tones (`make sweep`, outside CI) shows that the drawn DAC holds a second floor above 25 MHz, about 52 dB at tt and 50.5 dB at ss_cold, 2.4 to 3.3 dB above the band edge. Record C of the tones bench now takes its six tones where that sweep is worst over the corners (37.8 to 39.4 MHz), so CI watches that floor too. The model is 3.3 to 6.4 dB optimistic against the sweep's least figure and up to 8.4 dB in a 5 MHz band, against the 1 and 2 dB that the design review set, and these figures stand on the pending list (Design notes, sections 21 and 22).
+The model meets its 3 dB agreement with 0.02 dB to spare at ss_cold. A transistor sweep of all 81 grid tones (`make sweep` on commit 53a8ad1, whole channel with the extracted fa_dac, outside CI) shows that the drawn DAC holds a second floor above 25 MHz, about 52 dB at tt and 50.5 dB at ss_cold, 2.4 to 3.3 dB above the band edge. Record C of the tones bench now takes its six tones where that sweep is worst over the corners (37.8 to 39.4 MHz), so CI watches that floor too. In the same runs the model is 3.3 to 6.4 dB optimistic against the sweep's least figure and up to 8.4 dB in a 5 MHz band, against the 1 and 2 dB that the design review set, and these figures stand on the pending list (Design notes, sections 21 and 22).
 
 ## 3. Rejection and bit weights over 30 samples
 

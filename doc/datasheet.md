@@ -320,7 +320,7 @@ The plot below shows the same runs, each model as a line and each transistor ton
 
 ![Model response with the transistor sweep](model_response.png)
 
-The model follows the transistors near 20 to 25 MHz and is optimistic elsewhere, by 3.3 to 6.4 dB at the band edge and by up to 8.4 dB between 25 and 30 MHz. The transistors keep a floor of about 52 dB at tt and 50.5 dB at ss_cold above 25 MHz, where the model's response falls to a null near 30.3 MHz. Set side by side as complex gains, the two differ by 1.2e-3 to 2.4e-3 of the wanted gain, centred on the middle of the window, a charge at the code edges that the model does not hold. A string charges from the input over several ns before its gate turns on (about 22 ns for the bit 0 string), and each gate turns off 0.12 to 0.24 ns later after its clock edge than it turns on, while the model switches at the clock edge with each bit's charge taken from the input at that instant. Three changes to the model along these lines were tried and none met the design review's 1 dB without losing the agreement row (Design notes, section 22), so record C of the tones bench takes its tones from the transistor sweep, not from the model.
+In the runs of the tables above, the model follows the transistors (extracted fa_dac) near 20 to 25 MHz and is optimistic elsewhere, by 3.3 to 6.4 dB at the band edge and by up to 8.4 dB between 25 and 30 MHz. The transistors keep a floor of about 52 dB at tt and 50.5 dB at ss_cold above 25 MHz, where the model's response falls to a null near 30.3 MHz. Set side by side as complex gains, the two differ by 1.2e-3 to 2.4e-3 of the wanted gain, centred on the middle of the window, a charge at the code edges that the model does not hold. A string charges from the input over several ns before its gate turns on (about 22 ns for the bit 0 string), and each gate turns off 0.12 to 0.24 ns later after its clock edge than it turns on, while the model switches at the clock edge with each bit's charge taken from the input at that instant. Three changes to the model along these lines were tried and none met the design review's 1 dB without losing the agreement row (Design notes, section 22), so record C of the tones bench takes its tones from the transistor sweep, not from the model.
 
 ## 5. Layout
 
