@@ -150,7 +150,7 @@ Two changes made the difference, and neither eases a row, removes a sample or sh
 
 One tones run at tt was profiled with `.option acct`, seven runs sharing the 8 cores (Design notes, section 24). It takes 24,579 time points, 567 of them rejected, and 108,308 Newton iterations. With Sparse 1.3 it took 373 s, of which 241 s device load and 81 s factorisation. With KLU it takes 268 s, 10.9 ms a point, of which 197 s device load, 32 s factorisation, 8 s solve, 10 s truncation and 20 s for events, the co-simulated sequencer and the rest. The drivers hold 184 of the 278 MOSFETs that each iteration evaluates, fa_dac 76 and the integrators, sample-and-holds and reference 18. The schematic fa_dac takes about as many points (25,151). Device bypass, a longer maximum step, gear integration and a looser XSPICE trtol each moved a tone by 0.31 to 3.47 dB and were not taken, and trtol, vntol and abstol changed nothing, because the points are set by the clock's and the sequencer's breakpoints and the drivers' edges, about 43 a clock period.
 
-The run still holds 1,986 s more than the 12,000 s that would let it finish on a 2-core machine within CI's 120 minutes, and this stands on the pending list. The channel's locked rows hold about 10,100 s on their own, mostly the 18 tones runs and 15 weights runs of about 200 s each, and each crossing adds about 172 s of short whole-channel runs. One change to the benches' structure would close about half the gap: one whole-channel run a crossing that gives the start-up, offset, sample-and-hold, bias and driver figures together, about 100 s in place of 172 s, some 950 s in all, with a check that each figure equals that of its own bench. No change was found for the rest that keeps every locked row, sample and record. A 2-core run also pays less for runs sharing the memory: one offset run took 18.3 s alone against 26 s in the CI run.
+A later clean-clone run of commit 70bdf67, whose circuits, benches and configurations are those of 53a8ad1, took 34 min 59 s with 13,274 s of simulation and gave the same figures, which shows how much the total moves with the machine's load. The first run still holds 1,986 s, and the later one 1,274 s, more than the 12,000 s that would let it finish on a 2-core machine within CI's 120 minutes, and this stands on the pending list. The channel's locked rows hold about 10,100 s on their own, mostly the 18 tones runs and 15 weights runs of about 200 s each, and each crossing adds about 172 s of short whole-channel runs. One change to the benches' structure would close about half the gap: one whole-channel run a crossing that gives the start-up, offset, sample-and-hold, bias and driver figures together, about 100 s in place of 172 s, some 950 s in all, with a check that each figure equals that of its own bench. No change was found for the rest that keeps every locked row, sample and record. A 2-core run also pays less for runs sharing the memory: one offset run took 18.3 s alone against 26 s in the CI run.
 
 ## 8. Repository
 

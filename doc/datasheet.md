@@ -380,6 +380,6 @@ Every binding row, stretch row and planted fault of the specification is built a
 | Model against the transistor sweep, least over 81 tones | 3.8, 6.4 and 3.3 dB optimistic at tt, ss_cold and ff_hot | within 1 dB | The model takes each bit's switched charge from the input at the clock edge, while a string charges from the input over several ns before its edge and each gate turns off later after its clock edge than it turns on. Three changes along these lines were tried and each lost the agreement row (Design notes, section 22) |
 | Model against the transistor sweep, least in each 5 MHz band | up to 8.4 dB optimistic (25 to 30 MHz, tt) | within 2 dB | As above |
 | Model agreement at 20.625 MHz with margin | 2.48, 2.98 and 1.01 dB at tt, ss_cold and ff_hot | within 2 dB | Within the specification's 3 dB, but with 0.02 dB to spare at ss_cold |
-| Simulation of a whole CI run | 13,986 s | 12,000 s | The locked rows of the channel hold about 10,100 s on their own, mostly 18 tones runs and 15 weights runs of about 200 s each, and the time points of a run are set by the clock edges. One run a crossing for its short benches would save about 950 s (README, section 7) |
+| Simulation of a whole CI run | 13,986 s, and 13,274 s in a later run of commit 70bdf67 | 12,000 s | The locked rows of the channel hold about 10,100 s on their own, mostly 18 tones runs and 15 weights runs of about 200 s each, and the time points of a run are set by the clock edges. One run a crossing for its short benches would save about 950 s (README, section 7) |
 
 The model's agreement row at 20.625 MHz holds with 0.02 dB to spare at ss_cold, so a change to the DAC, its layout or the table can tip it. The integrators, sample-and-hold, reference and drivers are not drawn, so their figures come from schematics with estimated wire loads.
