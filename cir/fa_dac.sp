@@ -5,10 +5,15 @@
 * is its res_high_po model at w=0.35, and is the name Magic extracts from the
 * drawn unit. Each unit is its own instance, so every unit draws its own
 * mismatch. Wire loads come from the extracted layout, not from this netlist.
+*
+* A clear string is steered into vd, which joins the clear strings of both
+* halves, in place of floating and charging towards the input. Both halves
+* carry the same code, so vd sits at the input common mode. It floats only at
+* codes whose four lower bits are all set, and then carries common mode alone.
 
 .subckt fa_dac xp vgp xn vgn g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdda vss
-xhalfp xp vgp g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdda vss fa_dac_half
-xhalfn xn vgn g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdda vss fa_dac_half
+xhalfp xp vgp vd g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdda vss fa_dac_half
+xhalfn xn vgn vd g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdda vss fa_dac_half
 .ends fa_dac
 
 * ------------------------------------------------------------------------------
@@ -30,7 +35,7 @@ xp s gb vg vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 p
 * that every gate stays near the same share of its branch. Gates sit at the
 * virtual-ground end, where the voltage is constant.
 
-.subckt fa_dac_half x vg g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdda vss
+.subckt fa_dac_half x vg vd g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdda vss
 
 * string gates
 xn3 s3 g3  vg vss  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ half a unit gate
@@ -41,6 +46,18 @@ xn1 s1 g1  vg vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.17 ad=0.12 as=0.12 pd=
 xp1 s1 gb1 vg vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.59 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn0 s0 g0  vg vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.34 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ a sixteenth
 xp0 s0 gb0 vg vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* steer gates
+* Each is its string gate's twin in opposite phase, on the same s diffusion,
+* whose area the string gate already carries.
+xsn3 s3 gb3 vd vss  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0 as=0.44 pd=0 ps=3.58
+xsp3 s3 g3  vd vdda sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0 as=0.29 pd=0 ps=2.58
+xsn2 s2 gb2 vd vss  sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0 as=0.22 pd=0 ps=2.08
+xsp2 s2 g2  vd vdda sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0 as=0.15 pd=0 ps=1.58
+xsn1 s1 gb1 vd vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.17 ad=0 as=0.12 pd=0 ps=1.42
+xsp1 s1 g1  vd vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.59 ad=0 as=0.12 pd=0 ps=1.42
+xsn0 s0 gb0 vd vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.34 ad=0 as=0.12 pd=0 ps=1.42
+xsp0 s0 g0  vd vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.18 ad=0 as=0.12 pd=0 ps=1.42
 
 * bit 4, 1 unit
 xr1   x        s4_0     vss  sky130_fd_pr__res_high_po_0p35 l=49
