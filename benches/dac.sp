@@ -3,11 +3,11 @@
 * dac.sp   DC bit weights of fa_dac
 * ==============================================================================
 * Each bit is turned on alone and its conductance is read as the change of the
-* differential current into xp and xn from code 0. The weights are normalised
-* to a 255 LSB sum and compared with binary. The ports sit at the common mode
-* of fa_vcm, the replica of the integrators' trip point, because the switches'
-* share of each branch depends on it (0.22 LSB more error at ss_cold with the
-* virtual grounds at vdd/2).
+* differential current through the virtual-ground ports vgp and vgn from code
+* 0. The weights are normalised to a 255 LSB sum and compared with binary. The
+* ports sit at the common mode of fa_vcm, the replica of the integrators' trip
+* point, because the switches' share of each branch depends on it (0.22 LSB
+* more error at ss_cold with the virtual grounds at vdd/2).
 
 * ------------------------------------------------------------------------------
 * Includes
@@ -30,7 +30,10 @@ vvg   vg     0 {vground}
 vxp   xpsrc  0 {vground + swing}
 vxn   xnsrc  0 {vground - swing}
 
-* 0 V sources on the ports
+* 0 V sources on the ports. The bit currents are read on the virtual-ground
+* side: a clear string conducts from x into vd, which sits at the virtual
+* grounds' voltage here, so setting a string bit moves its current from vd to
+* vg and leaves the current into x nearly as it was.
 vixp  xpsrc  xp  0
 vixn  xnsrc  xn  0
 vivgp vgp    vg  0
@@ -71,16 +74,16 @@ set bias = $&v(vcm)
 alterparam vground = $bias
 reset
 op
-set zero_p = $&i(vixp)
-set zero_n = $&i(vixn)
+set zero_p = $&i(vivgp)
+set zero_n = $&i(vivgn)
 set bits_p = ( )
 set bits_n = ( )
 foreach bit 0 1 2 3 4 5 6 7
   alterparam on$bit=1
   reset
   op
-  let step_p = i(vixp) - $zero_p
-  let step_n = $zero_n - i(vixn)
+  let step_p = i(vivgp) - $zero_p
+  let step_n = $zero_n - i(vivgn)
   set bits_p = ( $bits_p $&step_p )
   set bits_n = ( $bits_n $&step_n )
   alterparam on$bit=0

@@ -64,6 +64,7 @@ LANE        = 0.17            # li link lane off the head ends
 SHADOW      = 10.0            # longest overlap of runs on neighbouring levels
 JOINS       = {"vgp": 1.2, "vgn": 1.7}   # virtual-ground joins beyond the gates
 VDDA_JOIN   = 2.2                        # vdda joins beyond them
+MET1_PITCH  = 0.4             # 0.26 um met1 lines at their 0.14 um space
 
 # Met2 levels at the bottom heads, nearest the body first. The first three
 # lie over the heads above the s contacts, so no s line crosses them.
@@ -220,14 +221,15 @@ class Drawing:
         self.box("li", x - CONTACT / 2, low, x + CONTACT / 2, high)
         return low, high
 
-    def poly_contact(self, x, y):
+    def poly_contact(self, x, y, via=True):
         """Poly pad with licon, li, mcon and a met1 pad for via1."""
         self.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
         self.square("licon", x, y, CONTACT)
         self.square("npc", x, y, 0.37)
         self.box("li", x - 0.085, y - 0.18, x + 0.085, y + 0.18)
         self.square("mcon", x, y, CONTACT)
-        self.via1(x, y)
+        if via:
+            self.via1(x, y)
 
     def tap_strip(self, x1, x2, y, kind):
         """Tap diffusion along y from x1 to x2, with li and licons."""
@@ -371,8 +373,13 @@ def legalize(gates):
         for gate in row:
             want = gate["column_x"]
             if previous is not None:
-                need = previous["x"] + direction * (max(previous["sizes"][1], previous["sizes"][3]) + GATE_SPACE)
-                if direction * (want - need) < 0:
+                # A steer gate's outer met1 line keeps its space from the
+                # drain contact of the gate before it.
+                space = GATE_SPACE
+                if gate["steer"]:
+                    space = 2 * GATE_OFFSET + MET1_PITCH + steer_places(gate)["line_p"]
+                need = previous["x"] + direction * (max(previous["sizes"][1], previous["sizes"][3]) + space)
+                if direction * (want - need) < -1e-6:
                     want = need
             shift = abs(want - gate["column_x"])
             if 0 < shift < 0.6:
@@ -382,14 +389,19 @@ def legalize(gates):
 
 
 def draw_gate(drawing, gate, rows, tracks):
-    """One transmission gate: nfet above, pfet below, S on the column."""
+    """One transmission gate: nfet above, pfet below, S on the column. A
+    string's gate has its steer gate beside it."""
     x = gate["x"]
     d = gate["direction"]
     wn, ln, wp, lp = gate["sizes"]
 
+    # A steer gate's diffusions run on across the s contact.
+    back_n = 2 * GATE_OFFSET + ln + DIFF_END if gate["steer"] else DIFF_END
+    back_p = 2 * GATE_OFFSET + lp + DIFF_END if gate["steer"] else DIFF_END
+
     # nfet, top edge on the row line
     top = rows["nfet_top"]
-    drawing.box("diff", x - d * DIFF_END, top - wn, x + d * (GATE_OFFSET + ln + GATE_OFFSET + DIFF_END), top)
+    drawing.box("diff", x - d * back_n, top - wn, x + d * (GATE_OFFSET + ln + GATE_OFFSET + DIFF_END), top)
     gate_low = x + d * GATE_OFFSET
     gate_high = x + d * (GATE_OFFSET + ln)
     drain_n = x + d * (2 * GATE_OFFSET + ln)
@@ -402,7 +414,7 @@ def draw_gate(drawing, gate, rows, tracks):
 
     # pfet, top edge on its row line
     top_p = rows["pfet_top"]
-    drawing.box("diff", x - d * DIFF_END, top_p - wp, x + d * (GATE_OFFSET + lp + GATE_OFFSET + DIFF_END), top_p)
+    drawing.box("diff", x - d * back_p, top_p - wp, x + d * (GATE_OFFSET + lp + GATE_OFFSET + DIFF_END), top_p)
     gate_low_p = x + d * GATE_OFFSET
     gate_high_p = x + d * (GATE_OFFSET + lp)
     drain_p = x + d * (2 * GATE_OFFSET + lp)
@@ -418,16 +430,60 @@ def draw_gate(drawing, gate, rows, tracks):
     # Drains reach the virtual-ground lines over the rows on li, with one
     # via each, to keep met1 off the s line's side.
     for drain, row_top, width, row in ((drain_n, top, wn, "nfet"), (drain_p, top_p, wp, "pfet")):
-        vg = tracks["vg%s_%s" % (gate["half"], row)]
-        drawing.box("li", drain - CONTACT / 2, min(vg - 0.18, row_top - width + 0.06), drain + CONTACT / 2, row_top - 0.06)
-        drawing.square("mcon", drain, vg, CONTACT)
-        drawing.via1(drain, vg)
+        drain_line(drawing, drain, row_top, width, tracks["vg%s_%s" % (gate["half"], row)])
+    if gate["steer"]:
+        draw_steer(drawing, gate, rows, tracks)
+
+
+def drain_line(drawing, drain, row_top, width, line):
+    """A drain's li down or up to a line over its row, with one via."""
+    drawing.box("li", drain - CONTACT / 2, min(line - 0.18, row_top - width + 0.06), drain + CONTACT / 2, row_top - 0.06)
+    drawing.square("mcon", drain, line, CONTACT)
+    drawing.via1(drain, line)
+
+
+def steer_places(gate):
+    """Offsets from the s contact, away from the string gate, of the steer
+    gate's drains, its two gate lines and a vd join."""
+    wn, ln, wp, lp = gate["sizes"]
+    line = 2 * GATE_OFFSET + max(ln, lp) + MET1_PITCH
+    return {"drain_n": 2 * GATE_OFFSET + ln, "drain_p": 2 * GATE_OFFSET + lp,
+            "line_n": line, "line_p": line + MET1_PITCH, "join": line + 2 * MET1_PITCH}
+
+
+def draw_steer(drawing, gate, rows, tracks):
+    """A string's steer gate, its string gate's twin on the far side of the
+    s contact, on the same diffusions and in opposite phase."""
+    # Its nfet takes gb and its pfet g, each on a met1 line that crosses both
+    # device rows beyond the drains from a poly contact on the near side of
+    # its row: above the nfets, below the pfets. Drains go to vd.
+    x = gate["x"]
+    u = -gate["direction"]
+    wn, ln, wp, lp = gate["sizes"]
+    places = steer_places(gate)
+    nfet_line = tracks["gb%d" % gate["bit"]]
+    pfet_line = tracks["g%d" % gate["bit"]]
+    for kind, width, length, row_top, line, contact in (
+            ("n", wn, ln, rows["nfet_top"], nfet_line, rows["steer_n"]),
+            ("p", wp, lp, rows["pfet_top"], pfet_line, rows["steer_p"])):
+        near = x + u * GATE_OFFSET
+        far = x + u * (GATE_OFFSET + length)
+        line_x = x + u * places["line_" + kind]
+        drawing.box("poly", near, min(row_top - width - 0.13, contact - 0.165), far, max(row_top + 0.13, contact + 0.165))
+        drawing.box("poly", near, contact - 0.165, line_x, contact + 0.165)
+        drawing.poly_contact(line_x, contact, via=False)
+        drawing.stub(line_x, min(contact, line) - 0.16, max(contact, line) + 0.16)
+        drawing.via1(line_x, line)
+        drain = x + u * places["drain_" + kind]
+        drawing.contacts(drain, row_top - width + 0.06, row_top - 0.06, with_mcon=False)
+        drain_line(drawing, drain, row_top, width, tracks["vd_%sfet" % kind])
 
 
 def gate_extent(gate):
     d = gate["direction"]
     wn, ln, wp, lp = gate["sizes"]
-    extent = (gate["x"] - d * DIFF_END, gate["x"] + d * (2 * GATE_OFFSET + max(ln, lp) + DIFF_END + 0.3))
+    back = steer_places(gate)["join"] + 0.13 if gate["steer"] else DIFF_END
+    extent = (gate["x"] - d * back, gate["x"] + d * (2 * GATE_OFFSET + max(ln, lp) + DIFF_END + 0.3))
     return min(extent), max(extent)
 
 
@@ -465,9 +521,20 @@ def draw_row(drawing, gates, y, low, high, ring_left, ring_right):
 
     # Virtual-ground lines run over both device rows, so that each drain
     # reaches its line by a via and no drain line runs beside an s line.
+    # A row of string gates has a vd line below the virtual-ground lines of
+    # each device row, and the pfet row takes those in the opposite order,
+    # so that vd runs beside vgn over the nfets and beside vgp over the
+    # pfets. Its steer nfets take their poly contacts above their row and its
+    # steer pfets below theirs.
+    steer = [g for g in gates if g["steer"]]
     for row in ("nfet", "pfet"):
-        tracks["vgp_" + row] = rows[row + "_top"] - 0.3
-        tracks["vgn_" + row] = rows[row + "_top"] - 0.8
+        order = ("vgn", "vgp") if steer and row == "pfet" else ("vgp", "vgn")
+        tracks[order[0] + "_" + row] = rows[row + "_top"] - 0.3
+        tracks[order[1] + "_" + row] = rows[row + "_top"] - 0.8
+        if steer:
+            tracks["vd_" + row] = rows[row + "_top"] - 1.3
+    rows["steer_n"] = rows["nfet_top"] + 0.3
+    rows["steer_p"] = rows["pfet_top"] - max(g["sizes"][2] for g in gates) - 0.3
     y = rows["pfet_top"] - max(g["sizes"][2] for g in gates) - 0.13 - 0.6
     for index, bit in enumerate(bits):
         tracks["gb%d" % bit] = y - index * TRACK_PITCH
@@ -516,6 +583,19 @@ def draw_row(drawing, gates, y, low, high, ring_left, ring_right):
         for row in ("nfet", "pfet"):
             drawing.track(tracks[name + "_" + row], low - ends, high + ends)
     drawing.track(tracks["vdda"], low - VDDA_JOIN, high + VDDA_JOIN)
+
+    # vd lines across the steer drains, joined on met1 beyond the gate lines
+    # of the outermost steer gates. vd is no port.
+    if steer:
+        ends = (min(steer, key=lambda g: g["x"]), max(steer, key=lambda g: g["x"]))
+        joins = [g["x"] - g["direction"] * steer_places(g)["join"] for g in ends]
+        reach = [g["x"] - g["direction"] * steer_places(g)[k] for g in ends for k in ("drain_n", "drain_p")]
+        for row in ("nfet", "pfet"):
+            drawing.track(tracks["vd_" + row], min(joins + reach), max(joins + reach))
+        for x in joins:
+            drawing.stub(x, tracks["vd_pfet"] - 0.16, tracks["vd_nfet"] + 0.16)
+            for row in ("nfet", "pfet"):
+                drawing.via1(x, tracks["vd_" + row])
     drawing.track(tracks["vss"], ring_left + 0.6, ring_right - 0.6)
     return tracks
 
@@ -550,7 +630,7 @@ def build(plan):
             "column": unit["column"], "bit": unit["bit"], "half": unit["half"], "sizes": sizes,
             "column_x": column_x(unit["column"]) + UNIT_WIDTH / 2,
             "direction": -1 if unit["column"] < HALF_COLUMNS else 1,
-            "row": unit["gate_side"],
+            "row": unit["gate_side"], "steer": unit["bit"] < 4,
         })
     for side in ("top", "bottom"):
         legalize([g for g in gates if g["row"] == side])
