@@ -15,7 +15,7 @@ sys.path.insert(0, str(TOOLS))
 
 import fa_table  # noqa: E402
 
-HALF_CODES = [5, 18, 46, 92, 153, 215, 255]
+HALF_CODES = [5, 18, 46, 93, 154, 216, 255]
 CODES = HALF_CODES + HALF_CODES[::-1]
 UNIT_GATE = 1250.0             # ohm, gate of one 50 kOhm unit at 2.5%
 
@@ -35,10 +35,19 @@ def test_unit_conductance():
 
 
 def test_conductances_hold_series_term_and_code_zero():
-    values = fa_table.conductances([0, 1, 255], series=750.0)
+    values = fa_table.conductances([0, 1, 255], series=750.0, source=0.0)
     assert values[0] == 0.0
     assert values[1] == pytest.approx(1 / (750.0 + 820e3))
     assert values[2] == pytest.approx(1 / (750.0 + 820e3 / 255))
+
+
+def test_clear_strings_load_the_source():
+    # code 1 leaves 14 LSB of strings clear, code 255 none, code 16 all 15
+    assert list(fa_table.clear_conductance([1, 255, 16, 240])) == pytest.approx(
+        [14 / 820e3, 0.0, 15 / 820e3, 15 / 820e3])
+    values = fa_table.conductances([1, 255], series=750.0)
+    assert values[0] == pytest.approx(1 / (500.0 + (1 + 500.0 * 14 / 820e3) * (250.0 + 820e3)))
+    assert values[1] == pytest.approx(1 / (750.0 + 820e3 / 255))
 
 
 def test_response_of_one_tap():
@@ -99,6 +108,54 @@ def test_quantised_table_rejection(taps):
     assert fa_table.droop(quantised) < 0.3
 
 
+def test_mapping_through_a_constant_divider_loses_rejection(taps, monkeypatch):
+    # Every code carries its own clear-string load. A mapping through the
+    # mean load, 7.5 LSB, misses the taps of the codes far from it.
+    own = fa_table.map_codes(taps)
+    assert list(own[:7]) == [4, 18, 46, 92, 153, 215, 255]
+    assert fa_table.rejection(fa_table.conductances(own), fa_table.stopband_grid()).min() > 54.4
+
+    mean = 7.5 * fa_table.unit_conductance()
+    with monkeypatch.context() as patch:
+        patch.setattr(fa_table, "clear_conductance", lambda codes, *rest: np.full(np.shape(codes), mean))
+        constant = fa_table.map_codes(taps)
+    least = fa_table.rejection(fa_table.conductances(constant), fa_table.stopband_grid()).min()
+    assert least < 52.5
+
+
+def test_mapping_without_the_clear_load_loses_rejection(taps):
+    codes = fa_table.map_codes(taps, source=0.0)
+    least = fa_table.rejection(fa_table.conductances(codes), fa_table.stopband_grid()).min()
+    assert 48.5 < least < 49.5
+
+
+def test_search_improves_the_mapped_table(taps):
+    mapped = fa_table.map_codes(taps)
+    searched = fa_table.search_codes(mapped)
+    assert list(searched[:7]) == [4, 17, 44, 90, 152, 215, 255]
+    assert np.array_equal(searched, searched[::-1])
+    assert np.max(np.abs(searched - mapped)) <= fa_table.SEARCH_SPAN
+    grid = fa_table.stopband_grid()
+    quantised = fa_table.conductances(searched)
+    assert fa_table.rejection(quantised, grid).min() == pytest.approx(59.20, abs=0.01)
+    assert fa_table.droop(quantised) < 0.3
+
+
+def test_search_keeps_the_droop_limit(taps):
+    # The best table droops 0.123 dB, so a tighter limit takes another.
+    mapped = fa_table.map_codes(taps)
+    searched = fa_table.search_codes(mapped, droop_limit=0.122)
+    assert list(searched[:7]) == [3, 16, 44, 90, 152, 215, 255]
+    assert fa_table.droop(fa_table.conductances(searched)) <= 0.122
+    with pytest.raises(ValueError):
+        fa_table.search_codes(mapped, droop_limit=0.05)
+
+
+def test_search_refuses_an_asymmetric_table():
+    with pytest.raises(ValueError):
+        fa_table.search_codes(np.r_[4, 18, 46, 92, 153, 215, 255, 255, 215, 153, 92, 46, 18, 5])
+
+
 def test_unit_gate_in_series_term_costs_rejection(taps):
     # The gate of each branch scales with its code, so counting it in the
     # common series term overcorrects the small taps.
@@ -109,7 +166,7 @@ def test_unit_gate_in_series_term_costs_rejection(taps):
 
 
 def test_mapping_without_correction_loses_rejection(taps):
-    codes = fa_table.map_codes(taps, 0.0)
+    codes = fa_table.map_codes(taps, 0.0, source=0.0)
     quantised = fa_table.conductances(codes, 750.0)
     assert 39.0 < fa_table.rejection(quantised, fa_table.stopband_grid()).min() < 42.0
 

@@ -34,6 +34,8 @@ DROOP_LIMIT = 0.3              # dB, design target
 UNIT_RESISTANCE = 50e3         # ohm, one res_high_po unit
 SWITCH_SHARE = 0.025           # gate share of each branch resistance
 FULL_CODE = 255
+STRING_MASK = 0x0f             # bits 0 to 3 are series strings
+SEARCH_SPAN = 2                # codes either side of the mapped ones
 
 SOURCE_RESISTANCE = 500.0      # ohm, one leg of the 1 kOhm source
 # Virtual-ground impedance of the integrator at tt, 300.8 ohm from
@@ -70,11 +72,21 @@ def dac_resistance(code, unit_resistance=UNIT_RESISTANCE):
     return 1.0 / (np.asarray(code, dtype=float) * unit_conductance(unit_resistance))
 
 
-def conductances(codes, series=SERIES, unit_resistance=UNIT_RESISTANCE):
-    codes = np.asarray(codes, dtype=float)
-    taps = np.zeros_like(codes)
+def clear_conductance(codes, unit_resistance=UNIT_RESISTANCE):
+    # The clear strings of bits 0 to 3 conduct into vd, which sits at the
+    # input common mode, so each leg sees them as a load to ground.
+    lower = np.asarray(codes, dtype=int) & STRING_MASK
+    return (STRING_MASK - lower) * unit_conductance(unit_resistance)
+
+
+def conductances(codes, series=SERIES, unit_resistance=UNIT_RESISTANCE, source=SOURCE_RESISTANCE):
+    # The source and the clear-string load divide the input ahead of the set
+    # branches and the virtual ground, series - source.
+    codes = np.asarray(codes, dtype=int)
+    taps = np.zeros(codes.shape)
     on = codes > 0
-    taps[on] = 1.0 / (series + dac_resistance(codes[on], unit_resistance))
+    load = 1.0 + source * clear_conductance(codes[on], unit_resistance)
+    taps[on] = 1.0 / (source + load * (series - source + dac_resistance(codes[on], unit_resistance)))
     return taps
 
 
@@ -151,17 +163,57 @@ def design(points=2501, droop_limit=DROOP_LIMIT):
     return taps / taps.max()
 
 
-def map_codes(taps, series=SERIES, unit_resistance=UNIT_RESISTANCE):
-    # Only the common series term is corrected. Each branch carries its own
-    # gate, so the switch resistance already scales with the code.
+def map_codes(taps, series=SERIES, unit_resistance=UNIT_RESISTANCE, source=SOURCE_RESISTANCE):
+    # Each code is mapped through its own clear-string load, so the nearest
+    # code is taken from the conductances of every code. The switch
+    # resistance stays inside each branch and scales with the code.
     taps = np.asarray(taps, dtype=float)
-    peak = 1.0 / (series + dac_resistance(FULL_CODE, unit_resistance))
-    wanted = taps / taps.max() * peak
+    every = np.arange(1, FULL_CODE + 1)
+    values = conductances(every, series, unit_resistance, source)
+    wanted = taps / taps.max() * values[-1]
     codes = np.full(len(taps), FULL_CODE)
-    partial = taps < taps.max()
-    resistance = 1.0 / wanted[partial] - series
-    codes[partial] = np.rint(1.0 / (resistance * unit_conductance(unit_resistance)))
-    return np.clip(codes, 1, FULL_CODE).astype(int)
+    for index in np.flatnonzero(taps < taps.max()):
+        codes[index] = every[np.argmin(np.abs(values - wanted[index]))]
+    return codes
+
+
+def search_codes(codes, series=SERIES, unit_resistance=UNIT_RESISTANCE, source=SOURCE_RESISTANCE,
+                 points=2501, span=SEARCH_SPAN, droop_limit=DROOP_LIMIT):
+    """The symmetric table within span codes of each mapped one, peak kept,
+    with the highest least rejection in the filter model and droop within
+    its limit."""
+    codes = np.asarray(codes, dtype=int)
+    half = len(codes) // 2
+    if not np.array_equal(codes, codes[::-1]):
+        raise ValueError("the search needs a symmetric table")
+    free = [index for index in range(half) if codes[index] < FULL_CODE]
+    offsets = (half - 0.5 - np.arange(half)) * SLOT
+
+    # Symmetric taps give a real amplitude, the sum of the half taps' cosines.
+    def amplitude(frequencies):
+        frequencies = np.atleast_1d(frequencies)
+        return (np.sinc(frequencies * SLOT)[:, None]
+                * 2 * np.cos(2 * np.pi * np.outer(frequencies, offsets)))
+
+    stop = amplitude(stopband_grid(points))
+    reference = amplitude(PASSBAND)
+    droop_row = amplitude(DROOP_FREQUENCY)
+    values = np.concatenate([[0.0], conductances(np.arange(1, FULL_CODE + 1), series,
+                                                 unit_resistance, source)])
+
+    steps = np.array(np.meshgrid(*[np.arange(-span, span + 1)] * len(free), indexing="ij"))
+    steps = steps.reshape(len(free), -1).T
+    candidates = np.tile(codes[:half], (len(steps), 1))
+    candidates[:, free] = np.clip(candidates[:, free] + steps, 1, FULL_CODE)
+    halves = values[candidates].T
+    passband = np.abs(reference @ halves)[0]
+    least = (passband / np.abs(stop @ halves).max(axis=0))
+    droop_db = 20 * np.log10(passband / np.abs(droop_row @ halves)[0])
+    least[np.abs(droop_db) > droop_limit] = 0.0
+    if not least.max() > 0:
+        raise ValueError(f"no table within {span} codes keeps the droop within {droop_limit} dB")
+    best = candidates[int(np.argmax(least))]
+    return np.concatenate([best, best[::-1]])
 
 
 # ------------------------------------------------------------------------------
@@ -343,12 +395,12 @@ def main(argv=None):
     if not np.isfinite(arguments.series) or arguments.series < 0:
         parser.error("--series must be a finite, non-negative resistance")
 
+    # The searched table gains 4.7 dB in the filter model and loses 3.5 to 4.7
+    # dB on transistors at the band edge, so it is printed and not taken.
     taps = design()
     codes = map_codes(taps, arguments.series)
-    quantised = conductances(codes, arguments.series)
+    searched = search_codes(codes, arguments.series)
     dense = stopband_grid()
-    rejections = rejection(quantised, dense)
-    worst = int(np.argmin(rejections))
     try:
         picks = pick_tones(codes, read_measured())
     except ValueError as error:
@@ -356,12 +408,16 @@ def main(argv=None):
         return 2
 
     print("taps      " + " ".join(f"{tap:.4f}" for tap in taps))
-    print("codes     " + " ".join(str(code) for code in codes))
     print(f"ideal     {rejection(taps, dense).min():.2f} dB least rejection, "
           f"{droop(taps):.3f} dB droop")
-    print(f"quantised {rejections[worst]:.2f} dB least rejection at "
-          f"{dense[worst] / 1e6:.4f} MHz, {droop(quantised):.3f} dB droop, "
-          f"series {arguments.series:g} ohm")
+    for name, table in (("mapped", codes), ("searched", searched)):
+        quantised = conductances(table, arguments.series)
+        rejections = rejection(quantised, dense)
+        worst = int(np.argmin(rejections))
+        print(f"{name:<9} " + " ".join(str(code) for code in table[:len(table) // 2]))
+        print(f"          {rejections[worst]:.2f} dB least rejection at "
+              f"{dense[worst] / 1e6:.4f} MHz, {droop(quantised):.3f} dB droop, "
+              f"series {arguments.series:g} ohm")
     print("picks     " + " ".join(f"bin {number} {picks[number] / 1e6:.4f} MHz"
                                   for number in sorted(picks)))
 
