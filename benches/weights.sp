@@ -38,6 +38,9 @@ rtc0 tc0_src tc0 1k
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
+* Only what the measures read, since the resistor currents need a .save
+.save v(out) v(frame) v(half) v(inp) v(inn) v(xdut.vgp) v(xdut.vgn)
+.save @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i]
 .tran 1n 7.480u uic
 .meas tran w00 find v(out) when v(frame)=v(half) td=250n fall=1
 .meas tran w01 find v(out) when v(frame)=v(half) td=450n fall=1
@@ -76,53 +79,56 @@ rtc0 tc0_src tc0 1k
 .meas tran w34 find v(out) when v(frame)=v(half) td=7050n fall=1
 .meas tran w35 find v(out) when v(frame)=v(half) td=7250n fall=1
 .meas tran w36 find v(out) when v(frame)=v(half) td=7450n fall=1
-* averages over slots 2 to 13 of each single-bit window
-.meas tran ip0 avg i(vmp) from=880.0n to=1030.0n
+* Averages over slots 2 to 13 of each single-bit window. The bit's current is
+* read through the integrator's input resistor (the resistor inside the kit's
+* res_generic_po), because the leg current also carries the clear strings'
+* current into vd.
+.meas tran rp0 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=880.0n to=1030.0n
 .meas tran xp0 avg v(inp) from=880.0n to=1030.0n
 .meas tran gp0 avg v(xdut.vgp) from=880.0n to=1030.0n
-.meas tran in0 avg i(vmn) from=880.0n to=1030.0n
+.meas tran rn0 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=880.0n to=1030.0n
 .meas tran xn0 avg v(inn) from=880.0n to=1030.0n
 .meas tran gn0 avg v(xdut.vgn) from=880.0n to=1030.0n
-.meas tran ip1 avg i(vmp) from=1280.0n to=1430.0n
+.meas tran rp1 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1280.0n to=1430.0n
 .meas tran xp1 avg v(inp) from=1280.0n to=1430.0n
 .meas tran gp1 avg v(xdut.vgp) from=1280.0n to=1430.0n
-.meas tran in1 avg i(vmn) from=1280.0n to=1430.0n
+.meas tran rn1 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1280.0n to=1430.0n
 .meas tran xn1 avg v(inn) from=1280.0n to=1430.0n
 .meas tran gn1 avg v(xdut.vgn) from=1280.0n to=1430.0n
-.meas tran ip2 avg i(vmp) from=1680.0n to=1830.0n
+.meas tran rp2 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1680.0n to=1830.0n
 .meas tran xp2 avg v(inp) from=1680.0n to=1830.0n
 .meas tran gp2 avg v(xdut.vgp) from=1680.0n to=1830.0n
-.meas tran in2 avg i(vmn) from=1680.0n to=1830.0n
+.meas tran rn2 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1680.0n to=1830.0n
 .meas tran xn2 avg v(inn) from=1680.0n to=1830.0n
 .meas tran gn2 avg v(xdut.vgn) from=1680.0n to=1830.0n
-.meas tran ip3 avg i(vmp) from=2080.0n to=2230.0n
+.meas tran rp3 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=2080.0n to=2230.0n
 .meas tran xp3 avg v(inp) from=2080.0n to=2230.0n
 .meas tran gp3 avg v(xdut.vgp) from=2080.0n to=2230.0n
-.meas tran in3 avg i(vmn) from=2080.0n to=2230.0n
+.meas tran rn3 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=2080.0n to=2230.0n
 .meas tran xn3 avg v(inn) from=2080.0n to=2230.0n
 .meas tran gn3 avg v(xdut.vgn) from=2080.0n to=2230.0n
-.meas tran ip4 avg i(vmp) from=2480.0n to=2630.0n
+.meas tran rp4 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=2480.0n to=2630.0n
 .meas tran xp4 avg v(inp) from=2480.0n to=2630.0n
 .meas tran gp4 avg v(xdut.vgp) from=2480.0n to=2630.0n
-.meas tran in4 avg i(vmn) from=2480.0n to=2630.0n
+.meas tran rn4 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=2480.0n to=2630.0n
 .meas tran xn4 avg v(inn) from=2480.0n to=2630.0n
 .meas tran gn4 avg v(xdut.vgn) from=2480.0n to=2630.0n
-.meas tran ip5 avg i(vmp) from=2880.0n to=3030.0n
+.meas tran rp5 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=2880.0n to=3030.0n
 .meas tran xp5 avg v(inp) from=2880.0n to=3030.0n
 .meas tran gp5 avg v(xdut.vgp) from=2880.0n to=3030.0n
-.meas tran in5 avg i(vmn) from=2880.0n to=3030.0n
+.meas tran rn5 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=2880.0n to=3030.0n
 .meas tran xn5 avg v(inn) from=2880.0n to=3030.0n
 .meas tran gn5 avg v(xdut.vgn) from=2880.0n to=3030.0n
-.meas tran ip6 avg i(vmp) from=3280.0n to=3430.0n
+.meas tran rp6 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=3280.0n to=3430.0n
 .meas tran xp6 avg v(inp) from=3280.0n to=3430.0n
 .meas tran gp6 avg v(xdut.vgp) from=3280.0n to=3430.0n
-.meas tran in6 avg i(vmn) from=3280.0n to=3430.0n
+.meas tran rn6 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=3280.0n to=3430.0n
 .meas tran xn6 avg v(inn) from=3280.0n to=3430.0n
 .meas tran gn6 avg v(xdut.vgn) from=3280.0n to=3430.0n
-.meas tran ip7 avg i(vmp) from=3680.0n to=3830.0n
+.meas tran rp7 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=3680.0n to=3830.0n
 .meas tran xp7 avg v(inp) from=3680.0n to=3830.0n
 .meas tran gp7 avg v(xdut.vgp) from=3680.0n to=3830.0n
-.meas tran in7 avg i(vmn) from=3680.0n to=3830.0n
+.meas tran rn7 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=3680.0n to=3830.0n
 .meas tran xn7 avg v(inn) from=3680.0n to=3830.0n
 .meas tran gn7 avg v(xdut.vgn) from=3680.0n to=3830.0n
 

@@ -92,8 +92,8 @@ def test_command_line_reads_the_log(tmp_path, capsys):
 def test_weight_readings_pair_windows_and_halves(tmp_path):
     held = np.zeros(7)
     held[2], held[4], held[6] = 0.01, 0.02, 0.03
-    extra = ["ip0 = 2e-6", "xp0 = 0.95", "gp0 = 0.85", "in0 = -4e-6", "xn0 = 0.75", "gn0 = 0.85",
-             "ip1 = 1e-6", "xp1 = 0.87", "gp1 = 0.86", "in1 = -1e-6", "xn1 = 0.85", "gn1 = 0.86"]
+    extra = ["rp0 = 2e-6", "xp0 = 0.95", "gp0 = 0.85", "rn0 = -4e-6", "xn0 = 0.75", "gn0 = 0.85",
+             "rp1 = 1e-6", "xp1 = 0.87", "gp1 = 0.86", "rn1 = -1e-6", "xn1 = 0.85", "gn1 = 0.86"]
     measures = fa_record.read_measures(write_log(tmp_path / "run.log", held, extra))
     lines = fa_record.weight_readings(measures, [1, 2, 255])
     assert lines[0].split() == ["1", "1.000000000e-02", "3.000000000e-05"]
@@ -102,10 +102,16 @@ def test_weight_readings_pair_windows_and_halves(tmp_path):
 
 
 def test_weight_readings_refuse_a_negative_conductance(tmp_path):
-    extra = ["ip0 = -2e-6", "xp0 = 0.95", "gp0 = 0.85", "in0 = -2e-6", "xn0 = 0.75", "gn0 = 0.85"]
+    extra = ["rp0 = -2e-6", "xp0 = 0.95", "gp0 = 0.85", "rn0 = -2e-6", "xn0 = 0.75", "gn0 = 0.85"]
     measures = fa_record.read_measures(write_log(tmp_path / "run.log", np.zeros(3), extra))
     with pytest.raises(fa_record.RecordError):
         fa_record.weight_readings(measures, [1])
+
+
+def test_weight_readings_refuse_leg_currents(tmp_path):
+    extra = ["ip0 = 2e-6", "xp0 = 0.95", "gp0 = 0.85", "in0 = -2e-6", "xn0 = 0.75", "gn0 = 0.85"]
+    log = write_log(tmp_path / "run.log", np.zeros(3), extra)
+    assert fa_record.main(["weights", str(log), "--codes", "1"]) == 2
 
 
 # ------------------------------------------------------------------------------

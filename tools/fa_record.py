@@ -133,8 +133,9 @@ def weight_readings(measures, codes):
 
     Test code k is held in window 2 k + 2, after a zero-code window. The
     reference of a single bit is the mean of the two halves' conductances,
-    each the current of the leg's 0 V source (i) over the voltage between the
-    DAC's input (x) and virtual-ground (g) ports.
+    each the current through the integrator's input resistor (r) over the
+    voltage between the DAC's input (x) and virtual-ground (g) ports. The leg
+    current would also count the clear strings' current into vd.
     """
     lines = []
     for index, code in enumerate(codes):
@@ -142,7 +143,7 @@ def weight_readings(measures, codes):
         line = f"{code} {reading:.9e}"
         if code and code & (code - 1) == 0:
             bit = code.bit_length() - 1
-            halves = [value(measures, f"i{side}{bit}") / (value(measures, f"x{side}{bit}") - value(measures, f"g{side}{bit}"))
+            halves = [value(measures, f"r{side}{bit}") / (value(measures, f"x{side}{bit}") - value(measures, f"g{side}{bit}"))
                       for side in "pn"]
             if min(halves) <= 0:
                 raise RecordError(f"bit {bit} has a conductance that is not positive: {halves}")
