@@ -16,23 +16,32 @@ import fa_weights  # noqa: E402
 from fa_weights import REQUIRED_CODES, WeightsError  # noqa: E402
 
 UNIT_CONDUCTANCE = 1 / (16 * 50e3 * 1.025)   # S, one LSB with its gate share
-SERIES = 750.0                               # ohm, source and virtual ground
+SOURCE = 500.0                               # ohm, one leg
+VIRTUAL_GROUND = 250.0                       # ohm
 TRANSIMPEDANCE = 14 * 12.5e-9 / 21e-12       # ohm, 14 slots into C_f
 INPUT = 0.05                                 # V, DC input
 OFFSET = 0.003                               # V
 BINARY = 2.0 ** np.arange(8)
+MISMATCHED = BINARY * np.array([1.004, 0.997, 1.003, 0.998, 1.002, 0.996, 1.003, 0.999])
 
 
 # ------------------------------------------------------------------------------
-# Synthetic DAC behind the series term
+# Synthetic steered DAC behind the source and virtual ground
 # ------------------------------------------------------------------------------
 
-def readings_of(lsb_weights, codes=REQUIRED_CODES, series=SERIES):
+def clear_strings(code):
+    return [bit for bit in range(4) if not code >> bit & 1]
+
+
+def readings_of(lsb_weights, codes=REQUIRED_CODES, clear=clear_strings):
     conductance = np.asarray(lsb_weights) * UNIT_CONDUCTANCE
     readings = []
     for code in codes:
-        total = sum(conductance[bit] for bit in range(8) if code >> bit & 1)
-        current = INPUT * total / (1 + series * total)
+        set_total = sum(conductance[bit] for bit in range(8) if code >> bit & 1)
+        clear_total = sum(conductance[bit] for bit in clear(code))
+        current = INPUT * set_total / ((1 + SOURCE * clear_total)
+                                       * (1 + VIRTUAL_GROUND * set_total)
+                                       + SOURCE * set_total)
         readings.append((code, TRANSIMPEDANCE * current + OFFSET))
     return readings
 
@@ -44,11 +53,21 @@ def expected_weights(lsb_weights):
 def test_ideal_binary_dac_recovered():
     solution = fa_weights.solve(readings_of(BINARY))
 
-    assert np.max(np.abs(solution.weights - BINARY)) < 0.01
-    assert solution.weight_error_lsb < 0.01
+    assert np.max(np.abs(solution.weights - BINARY)) < 1e-4
+    assert solution.weight_error_lsb < 1e-4
     assert solution.offset == pytest.approx(OFFSET, abs=1e-7)
-    assert solution.rho == pytest.approx(SERIES / (TRANSIMPEDANCE * INPUT), rel=1e-4)
-    assert solution.rho > 0.5
+    assert solution.rho_s == pytest.approx(SOURCE / (TRANSIMPEDANCE * INPUT), rel=1e-4)
+    assert solution.zeta == pytest.approx(VIRTUAL_GROUND / (TRANSIMPEDANCE * INPUT), rel=1e-4)
+    assert solution.rho_s > 1.0 and solution.zeta < 0.7
+
+
+def test_mismatched_dac_recovered():
+    solution = fa_weights.solve(readings_of(MISMATCHED))
+    truth = expected_weights(MISMATCHED)
+
+    assert np.max(np.abs(solution.weights - truth)) < 1e-4
+    assert solution.worst_bit == 6
+    assert solution.weight_error_lsb == pytest.approx(np.max(np.abs(truth - BINARY)), abs=1e-4)
 
 
 def test_series_term_is_fitted_not_ignored():
@@ -57,6 +76,20 @@ def test_series_term_is_fitted_not_ignored():
     readings = dict(readings_of(BINARY))
     linear = [readings[code] - readings[0] for code in fa_weights.SINGLE_CODES]
     assert np.max(np.abs(fa_weights.normalise(linear) - BINARY)) > 1.0
+
+
+@pytest.mark.parametrize("steered", [0, 8], ids=["one_term", "unit_branches_steered"])
+def test_wrong_clear_load_in_the_fit_refused(steered):
+    with pytest.raises(WeightsError, match="residual"):
+        fa_weights.solve(readings_of(BINARY), steered=steered)
+
+
+def test_clear_load_of_the_set_strings_refused():
+    def set_strings(code):
+        return [bit for bit in range(4) if code >> bit & 1]
+
+    with pytest.raises(WeightsError):
+        fa_weights.solve(readings_of(BINARY, clear=set_strings))
 
 
 @pytest.mark.parametrize("lsb_weights, worst", [
@@ -134,18 +167,27 @@ def glitched(code, lsb):
     return list(readings.items())
 
 
-@pytest.mark.parametrize("code", [1, 128, 255 - 1])
+@pytest.mark.parametrize("code", [1, 64, 255 - 1])
 def test_half_lsb_glitch_refused(code):
     with pytest.raises(WeightsError, match="residual"):
         fa_weights.solve(glitched(code, 0.5))
 
 
 @pytest.mark.xfail(strict=True, reason="a lone reading 0.25 LSB off leaves an RMS "
-                   "residual near 1.2e-4 of full scale, under the 2e-4 limit, and "
-                   "moves bit 0 by about 0.12 LSB")
+                   "residual near 1.3e-4 of full scale, under the 2e-4 limit, and "
+                   "moves bit 0 by about 0.1 LSB")
 def test_quarter_lsb_glitch_refused():
     with pytest.raises(WeightsError):
         fa_weights.solve(glitched(1, 0.25))
+
+
+@pytest.mark.xfail(strict=True, reason="the source term absorbs most of a lone error "
+                   "on codes 8 and 128, so 0.5 LSB leaves 1.5e-4 and 2.0e-4 of full "
+                   "scale, and about 0.66 and 0.51 LSB is refused")
+@pytest.mark.parametrize("code", [8, 128])
+def test_half_lsb_glitch_on_a_weak_code_refused(code):
+    with pytest.raises(WeightsError):
+        fa_weights.solve(glitched(code, 0.5))
 
 
 # ------------------------------------------------------------------------------
@@ -211,6 +253,9 @@ def test_command_line_figures(tmp_path):
     for bit in range(8):
         assert found[f"weight_{bit}"] == pytest.approx(truth[bit], abs=0.01)
     assert found["y0_mv"] == pytest.approx(OFFSET * 1e3, abs=1e-3)
+    assert found["rho_s_per_v"] == pytest.approx(SOURCE / (TRANSIMPEDANCE * INPUT), rel=1e-3)
+    assert found["zeta_per_v"] == pytest.approx(VIRTUAL_GROUND / (TRANSIMPEDANCE * INPUT),
+                                                rel=1e-3)
 
 
 def assert_refused(completed, message):

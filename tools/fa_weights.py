@@ -17,10 +17,14 @@ SINGLE_CODES = tuple(1 << bit for bit in range(BITS))
 REDUNDANT_CODES = tuple(FULL_CODE - code for code in SINGLE_CODES)
 REQUIRED_CODES = (0,) + SINGLE_CODES + (FULL_CODE,) + REDUNDANT_CODES
 
+# Bits 0 to 3 are series strings, which a steer gate holds on vd while clear.
+STEERED_BITS = 4
+
 # A weight 0.1 LSB off moves a reading by 0.1/255 (3.9e-4) of full scale. The
 # fit absorbs part of a lone bad reading, so this limit refuses one that is
-# more than 0.3 to 0.45 LSB off, and a smaller one passes and moves a weight by
-# up to half its size.
+# more than 0.25 to 0.5 LSB off. On code 8 the source term takes up most of
+# the error, so there it needs about 0.65 LSB, and a smaller one passes and
+# moves bit 3 by about three quarters of its size (other codes about half).
 RESIDUAL_LIMIT = 2e-4          # RMS residual over the full-scale reading
 
 
@@ -32,7 +36,8 @@ class WeightsError(Exception):
 class Solution:
     weights: np.ndarray        # LSB, normalised to a 255 LSB sum
     bit_gains: np.ndarray      # V, g_i
-    rho: float                 # 1/V
+    rho_s: float               # 1/V, source
+    zeta: float                # 1/V, virtual ground
     offset: float              # V, y0
     residual: float            # V, RMS over the readings
     relative_residual: float   # of the full-scale reading
@@ -48,10 +53,19 @@ def bit_matrix(codes):
     return np.array([[(code >> bit) & 1 for bit in range(BITS)] for code in codes], dtype=float)
 
 
-def model(parameters, bits):
-    gains, rho, offset = parameters[:BITS], parameters[BITS], parameters[BITS + 1]
-    total = bits @ gains
-    return total / (1 + rho * total) + offset
+def clear_matrix(bits, steered=STEERED_BITS):
+    clear = 1 - bits
+    clear[:, steered:] = 0
+    return clear
+
+
+def model(parameters, bits, clear):
+    gains, rho_s, zeta, offset = (parameters[:BITS], parameters[BITS],
+                                  parameters[BITS + 1], parameters[BITS + 2])
+    set_total = bits @ gains
+    clear_total = clear @ gains
+    return set_total / ((1 + rho_s * clear_total) * (1 + zeta * set_total)
+                        + rho_s * set_total) + offset
 
 
 def normalise(values):
@@ -85,7 +99,7 @@ def _number(value, code):
         raise WeightsError(f"reading of code {code} is not a number: {value!r}") from None
 
 
-def solve(readings):
+def solve(readings, steered=STEERED_BITS):
     # readings: (code, volts) pairs
     readings = [(int(code), _number(value, code)) for code, value in readings]
     _check_readings(readings)
@@ -100,29 +114,33 @@ def solve(readings):
         raise WeightsError("full-scale reading does not exceed the zero-code reading")
     scaled = (values - zero) / span
     bits = bit_matrix(codes)
+    clear = clear_matrix(bits, steered)
 
     start = np.concatenate([[(by_code[code] - zero) / span for code in SINGLE_CODES],
-                            [0.0, 0.0]])
-    fit = least_squares(lambda parameters: model(parameters, bits) - scaled, start,
+                            [0.0, 0.0, 0.0]])
+    fit = least_squares(lambda parameters: model(parameters, bits, clear) - scaled, start,
                         method="lm", xtol=1e-15, ftol=1e-15, gtol=1e-15)
     if not fit.success or not np.all(np.isfinite(fit.x)):
         raise WeightsError(f"fit did not converge: {fit.message}")
 
     gains = fit.x[:BITS] * span
-    rho = fit.x[BITS] / span
-    offset = fit.x[BITS + 1] * span + zero
+    rho_s = fit.x[BITS] / span
+    zeta = fit.x[BITS + 1] / span
+    offset = fit.x[BITS + 2] * span + zero
     relative = float(np.sqrt(np.mean(fit.fun ** 2)))
     if relative > RESIDUAL_LIMIT:
         raise WeightsError(f"fit residual {relative:.2e} of full scale exceeds "
                            f"{RESIDUAL_LIMIT:.0e}, readings are inconsistent")
     if not np.all(gains > 0):
         raise WeightsError(f"fitted bit weights are not all positive: {gains}")
-    if rho < 0:
-        raise WeightsError(f"fitted series term is negative: {rho:.4g} 1/V")
+    if rho_s < 0 or zeta < 0:
+        raise WeightsError(f"fitted source or virtual-ground term is negative: "
+                           f"{rho_s:.4g} and {zeta:.4g} 1/V")
 
     weights = normalise(gains)
     errors = np.abs(weights - 2.0 ** np.arange(BITS))
-    return Solution(weights=weights, bit_gains=gains, rho=float(rho), offset=float(offset),
+    return Solution(weights=weights, bit_gains=gains, rho_s=float(rho_s), zeta=float(zeta),
+                    offset=float(offset),
                     residual=relative * span, relative_residual=relative,
                     weight_error_lsb=float(errors.max()), worst_bit=int(np.argmax(errors)))
 
@@ -179,8 +197,9 @@ def read(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Solve the eight DAC bit weights, the series term and the "
-                    "offset from held-code readings of the weights bench.",
+        description="Solve the eight DAC bit weights, the source and "
+                    "virtual-ground terms and the offset from held-code "
+                    "readings of the weights bench.",
         epilog="READINGS_FILE holds one line a test code: 'code reading "
                "[reference]'. The reading is the differential output in volts "
                "of a window that held the code in all 14 slots from a small "
@@ -203,7 +222,8 @@ def main(argv=None):
     print(f"recovery_error_lsb = {recovery:.4f}")
     for bit, weight in enumerate(solution.weights):
         print(f"weight_{bit} = {weight:.4f}")
-    print(f"rho_per_v = {solution.rho:.5g}")
+    print(f"rho_s_per_v = {solution.rho_s:.5g}")
+    print(f"zeta_per_v = {solution.zeta:.5g}")
     print(f"y0_mv = {solution.offset * 1e3:.4f}")
     print(f"residual_uv = {solution.residual * 1e6:.3f}")
     return 0
