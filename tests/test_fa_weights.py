@@ -183,7 +183,7 @@ def test_quarter_lsb_glitch_refused():
 
 @pytest.mark.xfail(strict=True, reason="the source term absorbs most of a lone error "
                    "on codes 8 and 128, so 0.5 LSB leaves 1.5e-4 and 2.0e-4 of full "
-                   "scale, and about 0.66 and 0.51 LSB is refused")
+                   "scale, and about 0.65 and 0.5 LSB is refused")
 @pytest.mark.parametrize("code", [8, 128])
 def test_half_lsb_glitch_on_a_weak_code_refused(code):
     with pytest.raises(WeightsError):
