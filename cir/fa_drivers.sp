@@ -54,25 +54,26 @@ xjr rstb rst  vddd vss fa_drv_inv wn=4 wp=8
 * Line trims
 * ------------------------------------------------------------------------------
 * MIM loads bring the light lines near bit 7's sixteen unit gates, so that the
-* same buffers give the same edges, within 18 ps over the corners and their
+* same buffers give the same edges, within 17.5 ps over the corners and their
 * crossings. The g trims sit above an equal load, because bit 7's inverted
 * gates hold back its falling edge at hot, low supply, which a linear trim
-* cannot follow.
+* cannot follow. The lines of bits 0 to 3 also carry the steer gates and
+* their wiring, 8 to 14 fF a line, so their trims are that much smaller.
 xcd6 g6 vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 xcd5 g5 vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
 xcd4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcd3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-xcd2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-xcd1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-xcd0 g0 vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xcd3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
+xcd2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25
+xcd1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xcd0 g0 vss sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
 
 xcb6 gb6 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcb5 gb5 vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 xcb4 gb4 vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-xcb3 gb3 vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcb2 gb2 vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcb1 gb1 vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xcb0 gb0 vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xcb3 gb3 vss sky130_fd_pr__cap_mim_m3_1 w=2.90 l=2.90
+xcb2 gb2 vss sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
+xcb1 gb1 vss sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xcb0 gb0 vss sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated
