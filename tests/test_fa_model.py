@@ -296,6 +296,21 @@ def test_model_stops_on_bad_parameter_file(tmp_path, sweep_program, edit):
     assert "sample" not in done.stdout
 
 
+def test_unit_line_through_an_include(tmp_path):
+    (tmp_path / "dac.spice").write_text(".subckt fa_dac a b\n"
+                                       "X2 n1 a vss sky130_fd_pr__res_high_po_0p35 l=49\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{tmp_path / "dac.spice"}"\n')
+    assert fa_model.unit_line(cells) == "xunit unit_a unit_b 0 sky130_fd_pr__res_high_po_0p35 l=49"
+
+
+def test_unit_line_missing_include_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text('* cells\n.include "absent.spice"\n')
+    with pytest.raises(fa_model.ModelError, match="cannot read"):
+        fa_model.unit_line(cells)
+
+
 def test_source_resistance_of_the_record():
     assert fa_model.source_resistance(ROOT / "benches" / "model" / "channel.sp") == 500.0
 
