@@ -22,6 +22,15 @@
 * With every bit off, the flip of dv between the passes moves charge through
 * the capacitance from the DAC's input to its virtual ground. Two clock
 * periods around the flip, less the two before them, give that feedthrough.
+*
+* A clear string of bits 0 to 3 conducts from its leg's input into vd, which
+* sits at vcm because the halves see opposite dv. That current enters the leg
+* but never the virtual ground, so every bit is read on the virtual-ground
+* side, and the leg current less the virtual-ground current is the clear
+* load. Its difference with every bit off and with one string on gives that
+* string's conductance into vd. The window of the second pass with every bit
+* off starts 130 ns after the flip, because the longest string settles with
+* a time constant near 22 ns.
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -69,12 +78,15 @@ xdrv vddd 0 clk d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 low low low
 * DAC
 * ------------------------------------------------------------------------------
 vsign sign 0 pwl(0 1 {flip} 1 {flip+0.1n} -1)
-bxp xp 0 v = v(vcm) + dv * v(sign)
-bxn xn 0 v = v(vcm) - dv * v(sign)
+bxp xsp 0 v = v(vcm) + dv * v(sign)
+bxn xsn 0 v = v(vcm) - dv * v(sign)
+vlp xsp xp 0
+vln xsn xn 0
 xdac xp vgp xn vgn g7 g6 g5 g4 g3 g2 g1 g0 gb7 gb6 gb5 gb4 gb3 gb2 gb1 gb0 vdda 0 fa_dac
 vmp vgp vgref 0
 vmn vgn vgref 0
 bid id 0 v = (i(vmp) - i(vmn)) / 2
+bclear clear 0 v = ((i(vlp) - i(vmp)) - (i(vln) - i(vmn))) / 2
 
 * ------------------------------------------------------------------------------
 * Lone unit
@@ -111,12 +123,16 @@ vmu unit_b vgref 0
 .meas tran q_before integ v(id) from={flip-30n} to={flip-5n}
 .meas tran span_s   param='span'
 
+.meas tran q_clear_1 integ v(clear) from={flip-30n} to={flip-5n}
+.meas tran q_clear_2 integ v(clear) from={flip+130n} to={flip+155n}
+
 .meas tran t_on_0_1  when v(g0)=v(half) rise=1 td={on0-3n}
 .meas tran t_off_0_1 when v(g0)=v(half) fall=1 td={off0-3n}
 .meas tran a_0_1     param='on0-3n'
 .meas tran c_0_1     param='off0-3n'
 .meas tran q_a_0_1   integ v(id) from={on0-3n} to={on0+22n}
 .meas tran q_b_0_1   integ v(id) from={on0+22n} to={on0+47n}
+.meas tran q_l_0_1   integ v(clear) from={on0+22n} to={on0+47n}
 .meas tran q_c_0_1   integ v(id) from={off0-3n} to={off0+22n}
 .meas tran q_d_0_1   integ v(id) from={off0+22n} to={off0+47n}
 .meas tran t_on_0_2  when v(g0)=v(half) rise=1 td={on0+pass-3n}
@@ -125,6 +141,7 @@ vmu unit_b vgref 0
 .meas tran c_0_2     param='off0+pass-3n'
 .meas tran q_a_0_2   integ v(id) from={on0+pass-3n} to={on0+pass+22n}
 .meas tran q_b_0_2   integ v(id) from={on0+pass+22n} to={on0+pass+47n}
+.meas tran q_l_0_2   integ v(clear) from={on0+pass+22n} to={on0+pass+47n}
 .meas tran q_c_0_2   integ v(id) from={off0+pass-3n} to={off0+pass+22n}
 .meas tran q_d_0_2   integ v(id) from={off0+pass+22n} to={off0+pass+47n}
 
@@ -134,6 +151,7 @@ vmu unit_b vgref 0
 .meas tran c_1_1     param='off1-3n'
 .meas tran q_a_1_1   integ v(id) from={on1-3n} to={on1+22n}
 .meas tran q_b_1_1   integ v(id) from={on1+22n} to={on1+47n}
+.meas tran q_l_1_1   integ v(clear) from={on1+22n} to={on1+47n}
 .meas tran q_c_1_1   integ v(id) from={off1-3n} to={off1+22n}
 .meas tran q_d_1_1   integ v(id) from={off1+22n} to={off1+47n}
 .meas tran t_on_1_2  when v(g1)=v(half) rise=1 td={on1+pass-3n}
@@ -142,6 +160,7 @@ vmu unit_b vgref 0
 .meas tran c_1_2     param='off1+pass-3n'
 .meas tran q_a_1_2   integ v(id) from={on1+pass-3n} to={on1+pass+22n}
 .meas tran q_b_1_2   integ v(id) from={on1+pass+22n} to={on1+pass+47n}
+.meas tran q_l_1_2   integ v(clear) from={on1+pass+22n} to={on1+pass+47n}
 .meas tran q_c_1_2   integ v(id) from={off1+pass-3n} to={off1+pass+22n}
 .meas tran q_d_1_2   integ v(id) from={off1+pass+22n} to={off1+pass+47n}
 
@@ -151,6 +170,7 @@ vmu unit_b vgref 0
 .meas tran c_2_1     param='off2-3n'
 .meas tran q_a_2_1   integ v(id) from={on2-3n} to={on2+22n}
 .meas tran q_b_2_1   integ v(id) from={on2+22n} to={on2+47n}
+.meas tran q_l_2_1   integ v(clear) from={on2+22n} to={on2+47n}
 .meas tran q_c_2_1   integ v(id) from={off2-3n} to={off2+22n}
 .meas tran q_d_2_1   integ v(id) from={off2+22n} to={off2+47n}
 .meas tran t_on_2_2  when v(g2)=v(half) rise=1 td={on2+pass-3n}
@@ -159,6 +179,7 @@ vmu unit_b vgref 0
 .meas tran c_2_2     param='off2+pass-3n'
 .meas tran q_a_2_2   integ v(id) from={on2+pass-3n} to={on2+pass+22n}
 .meas tran q_b_2_2   integ v(id) from={on2+pass+22n} to={on2+pass+47n}
+.meas tran q_l_2_2   integ v(clear) from={on2+pass+22n} to={on2+pass+47n}
 .meas tran q_c_2_2   integ v(id) from={off2+pass-3n} to={off2+pass+22n}
 .meas tran q_d_2_2   integ v(id) from={off2+pass+22n} to={off2+pass+47n}
 
@@ -168,6 +189,7 @@ vmu unit_b vgref 0
 .meas tran c_3_1     param='off3-3n'
 .meas tran q_a_3_1   integ v(id) from={on3-3n} to={on3+22n}
 .meas tran q_b_3_1   integ v(id) from={on3+22n} to={on3+47n}
+.meas tran q_l_3_1   integ v(clear) from={on3+22n} to={on3+47n}
 .meas tran q_c_3_1   integ v(id) from={off3-3n} to={off3+22n}
 .meas tran q_d_3_1   integ v(id) from={off3+22n} to={off3+47n}
 .meas tran t_on_3_2  when v(g3)=v(half) rise=1 td={on3+pass-3n}
@@ -176,6 +198,7 @@ vmu unit_b vgref 0
 .meas tran c_3_2     param='off3+pass-3n'
 .meas tran q_a_3_2   integ v(id) from={on3+pass-3n} to={on3+pass+22n}
 .meas tran q_b_3_2   integ v(id) from={on3+pass+22n} to={on3+pass+47n}
+.meas tran q_l_3_2   integ v(clear) from={on3+pass+22n} to={on3+pass+47n}
 .meas tran q_c_3_2   integ v(id) from={off3+pass-3n} to={off3+pass+22n}
 .meas tran q_d_3_2   integ v(id) from={off3+pass+22n} to={off3+pass+47n}
 
