@@ -4,17 +4,25 @@
 //
 // Each half integrates its branch current
 //
-//   i = (v_in - v_trip - v_vg) / (R_s + Z_vg + 1 / G(code))
+//   i = (v_x - v_vg) / (Z_vg + 1 / G(code))
 //   G(code) = sum over the bits that are on of G_b
 //   G_b = n_b / (1 / g_unit + R_sw,b)     bits 4 to 7, n_b parallel units
 //   G_b = 1 / (k_b / g_unit + R_sw,b)     bits 0 to 3, strings of k_b units
 //
 // onto C_f, with the virtual ground following the output by the inverter's
-// gain (v_vg = -u / A, so u = -Q / (C_f (1 + 1 / A))). A bit that turns on
-// or off adds its switched charge, q_on,b (v_x - v_vg) or q_off,b (v_x - v_vg),
-// at the edge. The DAC's feedthrough capacitance adds c_through d(v_x - v_vg)
-// all the time, and the track gate adds its turn-off step to the held value.
-// Voltages are against vcm, and outputs against ground.
+// gain (v_vg = v_trip - u / A, so u = -Q / (C_f (1 + 1 / A))). Each leg's
+// input v_x sits behind R_s, and a clear string of bits 0 to 3 loads it with
+// g_clear,b into vd, which joins both halves at the common mode of their v_x.
+// For a differential input the branch current is therefore
+//
+//   i = (v_in - v_vg) / (R_s + (1 + R_s G_clear(code)) (Z_vg + 1 / G(code)))
+//
+// A unit bit that turns on or off adds its switched charge, q_on,b (v_x - v_vg)
+// or q_off,b (v_x - v_vg), at the edge. A string swings between vd and the
+// virtual ground, which sit at the same voltage, so it adds none. The DAC's
+// feedthrough capacitance adds c_through d(v_x - v_vg) all the time, and the
+// track gate adds its turn-off step to the held value. Voltages are against
+// vcm, and outputs against ground.
 //
 // The parameter file holds one "name value" line for each parameter, in SI
 // units. The file is named by the plusarg +params=FILE. A missing file, an
@@ -38,7 +46,9 @@ module fa_channel_model #(
   output logic       frame_out
 );
 
-  localparam int BITS = 8;
+  localparam int BITS    = 8;
+  localparam int STRINGS = 4;          // bits 0 to 3
+  localparam int COUNT   = 11 + BITS + STRINGS + 2 * (BITS - STRINGS);
 
   // units in each bit: parallel for bits 4 to 7, series for bits 0 to 3
   function automatic int units(input int b);
@@ -52,8 +62,9 @@ module fa_channel_model #(
   real g_unit;                 // S, one res_high_po unit
   real c_through;              // F, DAC input to virtual ground, every bit off
   real r_switch [BITS];        // ohm, each bit's gate
+  real g_clear  [BITS];        // S, each string into vd while clear, none for units
   real q_on     [BITS];        // C/V, charge into the virtual ground at turn-on
-  real q_off    [BITS];        // C/V, the same at turn-off
+  real q_off    [BITS];        // C/V, the same at turn-off, units only
   real c_f;                    // F
   real z_vg;                   // ohm, virtual-ground impedance
   real gain;                   // V/V, inverter gain
@@ -75,8 +86,12 @@ module fa_channel_model #(
     int index;
     for (index = 0; index < BITS; index++) begin
       if (name == $sformatf("r_switch_%0d", index)) begin r_switch[index] = value; return 1; end
-      if (name == $sformatf("q_on_%0d", index))     begin q_on[index]     = value; return 1; end
-      if (name == $sformatf("q_off_%0d", index))    begin q_off[index]    = value; return 1; end
+      if (index < STRINGS) begin
+        if (name == $sformatf("g_clear_%0d", index)) begin g_clear[index] = value; return 1; end
+      end else begin
+        if (name == $sformatf("q_on_%0d", index))    begin q_on[index]    = value; return 1; end
+        if (name == $sformatf("q_off_%0d", index))   begin q_off[index]   = value; return 1; end
+      end
     end
     if      (name == "g_unit")        g_unit        = value;
     else if (name == "c_through")     c_through     = value;
@@ -131,8 +146,8 @@ module fa_channel_model #(
     end
     $fclose(handle);
 
-    if (count != 11 + 3 * BITS)
-      fail($sformatf("%s: %0d parameters, %0d expected", path, count, 11 + 3 * BITS));
+    if (count != COUNT)
+      fail($sformatf("%s: %0d parameters, %0d expected", path, count, COUNT));
     if (g_unit <= 0 || c_f <= 0 || gain <= 1 || z_vg < 0 || r_source < 0)
       fail($sformatf("%s: g_unit, c_f, gain, z_vg or r_source out of range", path));
   endtask
@@ -144,8 +159,14 @@ module fa_channel_model #(
   task automatic set_branches();
     for (int b = 0; b < BITS; b++) begin
       if (r_switch[b] < 0) fail($sformatf("r_switch_%0d is negative", b));
-      if (b >= 4) g_bit[b] = units(b) / (1.0 / g_unit + r_switch[b]);
-      else        g_bit[b] = 1.0 / (units(b) / g_unit + r_switch[b]);
+      if (b >= STRINGS) begin
+        g_bit[b]   = units(b) / (1.0 / g_unit + r_switch[b]);
+        g_clear[b] = 0.0;
+      end else begin
+        g_bit[b]   = 1.0 / (units(b) / g_unit + r_switch[b]);
+        q_on[b]    = 0.0;
+        q_off[b]   = 0.0;
+      end
     end
   endtask
 
@@ -153,6 +174,14 @@ module fa_channel_model #(
     real total = 0.0;
     for (int b = 0; b < BITS; b++)
       if (value[b]) total += g_bit[b];
+    return total;
+  endfunction
+
+  // one leg's load into vd
+  function automatic real clear_conductance(input logic [7:0] value);
+    real total = 0.0;
+    for (int b = 0; b < STRINGS; b++)
+      if (!value[b]) total += g_clear[b];
     return total;
   endfunction
 
@@ -192,24 +221,40 @@ module fa_channel_model #(
     return -charge / (c_f * (1.0 + 1.0 / gain));
   endfunction
 
-  // v_x - v_vg across the DAC, for its switched charge
-  function automatic real dac_voltage(input real v_in, input real trip, input real u,
-                                      input real current, input real conductance);
-    if (conductance > 0) return current / conductance;
-    return v_in - trip + u / gain;
-  endfunction
+  // Branch currents and the voltage v_x - v_vg across each DAC. The common
+  // mode of v_x sees R_s against the DAC alone, and the difference sees the
+  // clear load besides, because vd sits at the common mode.
+  task automatic solve_legs(input real conductance, input real clear,
+                            output real current_p, output real current_n,
+                            output real across_p, output real across_n);
+    real vg_p       = trip_p - u_p / gain;
+    real vg_n       = trip_n - u_n / gain;
+    real admittance = conductance > 0 ? 1.0 / (z_vg + 1.0 / conductance) : 0.0;
+    real loaded     = r_source * admittance;
+    real common     = (vin_p + vin_n + loaded * (vg_p + vg_n)) / (1.0 + loaded);
+    real difference = (vin_p - vin_n + loaded * (vg_p - vg_n)) / (1.0 + loaded + r_source * clear);
+    real x_p        = (common + difference) / 2.0;
+    real x_n        = (common - difference) / 2.0;
 
-  function automatic real branch_current(input real v_in, input real trip, input real u,
-                                         input real conductance);
-    if (conductance <= 0) return 0.0;
-    return (v_in - trip + u / gain) / (r_source + z_vg + 1.0 / conductance);
-  endfunction
+    current_p = admittance * (x_p - vg_p);
+    current_n = admittance * (x_n - vg_n);
+    across_p  = conductance > 0 ? current_p / conductance : x_p - vg_p;
+    across_n  = conductance > 0 ? current_n / conductance : x_n - vg_n;
+  endtask
 
   task automatic switched_charge(input logic [7:0] old_code, input logic [7:0] new_code);
     real g_old = dac_conductance(old_code);
-    real v_p   = dac_voltage(vin_p, trip_p, u_p, i_p, g_old);
-    real v_n   = dac_voltage(vin_n, trip_n, u_n, i_n, g_old);
-    for (int b = 0; b < BITS; b++) begin
+    real v_p;
+    real v_n;
+    real unused_p;
+    real unused_n;
+    if (g_old > 0) begin
+      v_p = i_p / g_old;
+      v_n = i_n / g_old;
+    end else begin
+      solve_legs(0.0, clear_conductance(old_code), unused_p, unused_n, v_p, v_n);
+    end
+    for (int b = STRINGS; b < BITS; b++) begin
       if (!old_code[b] && new_code[b]) begin
         charge_p += q_on[b] * v_p;
         charge_n += q_on[b] * v_n;
@@ -237,6 +282,7 @@ module fa_channel_model #(
 
   initial begin
     real conductance;
+    real clear;
     real across_p;
     real across_n;
 
@@ -257,6 +303,7 @@ module fa_channel_model #(
     track_last = 1'b0;
     known      = 0;
     conductance = 0.0;
+    clear       = 0.0;
 
     forever begin
       #(STEP_NS / 2.0);
@@ -270,10 +317,10 @@ module fa_channel_model #(
         if (!known) begin
           charge_p    = 0.0;
           charge_n    = 0.0;
-          d_p         = vin_p - trip_p;
-          d_n         = vin_n - trip_n;
           code_last   = code_q;
           conductance = dac_conductance(code_q);
+          clear       = clear_conductance(code_q);
+          solve_legs(conductance, clear, i_p, i_n, d_p, d_n);
           known       = 1;
         end
 
@@ -283,15 +330,13 @@ module fa_channel_model #(
         if (code_q != code_last) begin
           switched_charge(code_last, code_q);
           conductance = dac_conductance(code_q);
+          clear       = clear_conductance(code_q);
           code_last   = code_q;
         end
 
-        i_p = branch_current(vin_p, trip_p, u_p, conductance);
-        i_n = branch_current(vin_n, trip_n, u_n, conductance);
+        solve_legs(conductance, clear, i_p, i_n, across_p, across_n);
         charge_p += i_p * STEP_NS * 1.0e-9;
         charge_n += i_n * STEP_NS * 1.0e-9;
-        across_p = dac_voltage(vin_p, trip_p, u_p, i_p, conductance);
-        across_n = dac_voltage(vin_n, trip_n, u_n, i_n, conductance);
         feedthrough(across_p, across_n);
 
         if (reset_q) begin

@@ -117,14 +117,18 @@ module fa_sequencer_tb;
     return fa_table_pkg::COEFFICIENTS >> (8 * index);
   endfunction
 
-  // g = 1 / (C_f (R_s + Z_vg + 1 / G(code))), in 1/s
+  // g = 1 / (C_f (R_s + (1 + R_s G_clear(code)) (Z_vg + 1 / G(code)))), in 1/s
   function automatic real branch_gain(input logic [7:0] value);
     real conductance;
+    real clear;
     conductance = 0.0;
+    clear       = 0.0;
     for (int b = 0; b < 8; b++)
       if (value[b]) conductance += channel.g_bit[b];
+      else          clear       += channel.g_clear[b];
     if (conductance <= 0.0) return 0.0;
-    return 1.0 / (channel.c_f * (channel.r_source + channel.z_vg + 1.0 / conductance));
+    return 1.0 / (channel.c_f * (channel.r_source
+                                 + (1.0 + channel.r_source * clear) * (channel.z_vg + 1.0 / conductance)));
   endfunction
 
   // ----------------------------------------------------------------------------

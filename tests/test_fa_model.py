@@ -143,13 +143,20 @@ def test_channel_rejection_missing_window_fails():
 # Block parameters
 # ------------------------------------------------------------------------------
 
-def dac_measures(g_unit=2e-5, switches=(12e3, 8e3, 4e3, 2e3, 850, 850, 850, 850),
-                 charges=(9e-15, 12e-15, 8e-15, 7e-15, 7e-15, 11e-15, 16e-15, 34e-15),
-                 through=4e-15, dv=0.1):
+SWITCHES = (12e3, 8e3, 4e3, 2e3, 850, 850, 850, 850)
+CHARGES = (9e-15, 12e-15, 8e-15, 7e-15, 7e-15, 11e-15, 16e-15, 34e-15)
+CLEAR = (1.2e-6, 2.5e-6, 4.9e-6, 9.6e-6)
+
+
+def dac_measures(g_unit=2e-5, switches=SWITCHES, charges=CHARGES, through=4e-15, dv=0.1, clear=CLEAR):
     span = 25e-9
     # the kicks do not follow dv, so they must drop out
     measures = {"dv_v": str(dv), "span_s": str(span), "i_unit": str(g_unit * dv),
                 "q_flip": str(-2 * dv * through + 1e-15), "q_before": str(1e-15)}
+    for run, sign in ((1, 1), (2, -1)):
+        measures[f"q_clear_{run}"] = str(sign * sum(clear) * dv * span + 0.3e-15)
+        for bit in range(4):
+            measures[f"q_l_{bit}_{run}"] = str(sign * (sum(clear) - clear[bit]) * dv * span - 0.2e-15)
     for bit in range(8):
         units = 1 << (bit - 4) if bit >= 4 else 1 << (4 - bit)
         conductance = units / (1 / g_unit + switches[bit]) if bit >= 4 else 1 / (units / g_unit + switches[bit])
@@ -172,11 +179,26 @@ def test_dac_parameters_known_answer():
     found = fa_model.dac_parameters(dac_measures())
     assert found["g_unit"] == pytest.approx(2e-5)
     assert found["c_through"] == pytest.approx(4e-15, rel=1e-6)
-    for bit, (switch, charge) in enumerate(zip((12e3, 8e3, 4e3, 2e3, 850, 850, 850, 850),
-                                               (9e-15, 12e-15, 8e-15, 7e-15, 7e-15, 11e-15, 16e-15, 34e-15))):
+    for bit, (switch, charge) in enumerate(zip(SWITCHES, CHARGES)):
         assert found[f"r_switch_{bit}"] == pytest.approx(switch, rel=1e-6)
         assert found[f"q_on_{bit}"] == pytest.approx(charge, rel=1e-6)
         assert found[f"q_off_{bit}"] == pytest.approx(0.0, abs=1e-20)
+    for bit, conductance in enumerate(CLEAR):
+        assert found[f"g_clear_{bit}"] == pytest.approx(conductance, rel=1e-6)
+
+
+def test_dac_parameters_without_steering():
+    # floating strings draw no leg current while clear
+    found = fa_model.dac_parameters(dac_measures(clear=(0.0, 0.0, 0.0, 0.0)))
+    for bit in range(4):
+        assert found[f"g_clear_{bit}"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_dac_parameters_missing_clear_measure_fails():
+    measures = dac_measures()
+    del measures["q_l_2_2"]
+    with pytest.raises(Exception):
+        fa_model.dac_parameters(measures)
 
 
 def test_dac_parameters_edges_outside_window_fail():
@@ -274,7 +296,7 @@ def sweep_program(tmp_path_factory):
     return program
 
 
-@pytest.mark.parametrize("edit", ["absent", "drop", "garble", "unknown"])
+@pytest.mark.parametrize("edit", ["absent", "drop", "garble", "unknown", "repeat", "string_charge"])
 def test_model_stops_on_bad_parameter_file(tmp_path, sweep_program, edit):
     path = tmp_path / "parameters.txt"
     fa_model.write_parameters(path, good_parameters(), "tt")
@@ -286,6 +308,10 @@ def test_model_stops_on_bad_parameter_file(tmp_path, sweep_program, edit):
             lines.pop(5)
         elif edit == "garble":
             lines[5] = lines[5].split()[0] + " one"
+        elif edit == "repeat":
+            lines.append(lines[5])
+        elif edit == "string_charge":
+            lines.append("q_on_0 1.0e-15")
         else:
             lines.append("c_g 1.0")
         path.write_text("\n".join(lines) + "\n")
@@ -294,6 +320,91 @@ def test_model_stops_on_bad_parameter_file(tmp_path, sweep_program, edit):
     assert done.returncode != 0
     assert "fa_channel_model: error" in done.stdout
     assert "sample" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Clear load of the model
+# ------------------------------------------------------------------------------
+
+CLEAR_LOAD_TB = """
+`timescale 1ns/1ps
+module clear_load_tb;
+  logic       clk = 1'b0;
+  logic [7:0] code;
+  logic       reset = 1'b1;
+  logic       frame_out;
+  real        vin_p = 0.05;
+  real        vin_n = -0.05;
+  real        outp;
+  real        outn;
+  real        first;
+  logic [7:0] codes [4] = '{8'h10, 8'h1f, 8'h11, 8'h18};
+
+  fa_channel_model #(.STEP_NS(0.25)) channel (
+    .clk, .code, .reset, .track(1'b1), .frame(1'b0), .vin_p, .vin_n,
+    .outp, .outn, .frame_out
+  );
+
+  always #6.25 clk = ~clk;
+
+  initial begin
+    foreach (codes[k]) begin
+      code  = codes[k];
+      reset = 1'b1;
+      #50    reset = 1'b0;
+      #50.1  first = outp - outn;
+      #100   $display("slope %0d %.12e", code, (outp - outn - first) / 100.0e-9);
+      #49.9;
+    end
+    $finish(0);
+  end
+endmodule
+"""
+
+CLEAR_PARAMETERS = {"g_unit": 1e-4, "c_through": 0.0, "c_f": 1e-12, "z_vg": 100.0, "gain": 1e9,
+                    "trip_p": 0.0, "trip_n": 0.0, "v_cm": 0.9, "hold_error": 0.0,
+                    "hold_pedestal": 0.0, "r_source": 2000.0}
+CLEAR_PARAMETERS |= {f"r_switch_{bit}": 0.0 for bit in range(8)}
+CLEAR_PARAMETERS |= {f"g_clear_{bit}": value for bit, value in enumerate((1e-4, 2e-4, 4e-4, 8e-4))}
+CLEAR_PARAMETERS |= {f"{kind}_{bit}": 0.0 for kind in ("q_on", "q_off") for bit in range(4, 8)}
+
+
+def expected_slope(code, loaded=True):
+    """d(outp - outn)/dt for 0.1 V across the legs, in V/s."""
+    p = CLEAR_PARAMETERS
+    conductance, clear = 0.0, 0.0
+    for bit in range(8):
+        units = 1 << (bit - 4) if bit >= 4 else 1 << (4 - bit)
+        if code >> bit & 1:
+            conductance += units * p["g_unit"] if bit >= 4 else p["g_unit"] / units
+        elif bit < 4 and loaded:
+            clear += p[f"g_clear_{bit}"]
+    resistance = p["r_source"] + (1 + p["r_source"] * clear) * (p["z_vg"] + 1 / conductance)
+    return 0.1 / resistance / p["c_f"]
+
+
+def test_model_clear_load_known_answer(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed, so the model cannot be checked")
+    bench = tmp_path / "clear_load_tb.sv"
+    bench.write_text(CLEAR_LOAD_TB)
+    program = tmp_path / "clear_load.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "fa_channel_model.sv"),
+                    str(bench)], check=True)
+    parameters = tmp_path / "parameters.txt"
+    fa_model.write_parameters(parameters, CLEAR_PARAMETERS, "test")
+    done = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout
+    slopes = {int(fields[1]): float(fields[2]) for fields in
+              (line.split() for line in done.stdout.splitlines()) if fields[:1] == ["slope"]}
+    assert sorted(slopes) == [0x10, 0x11, 0x18, 0x1F]
+    for code, slope in slopes.items():
+        assert slope == pytest.approx(expected_slope(code), rel=1e-5), f"code {code:#x}"
+
+    # a divider common to every code keeps the unloaded ratio of two codes
+    unloaded = expected_slope(0x10, loaded=False) / expected_slope(0x1F, loaded=False)
+    assert slopes[0x10] / slopes[0x1F] < 0.5 * unloaded
 
 
 def test_unit_line_through_an_include(tmp_path):

@@ -20,6 +20,7 @@ import fa_tones   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 8
+STRINGS = 4                    # bits 0 to 3 are series strings, steered into vd while clear
 CELLS = ("fa_dac", "fa_integrator", "fa_sample_hold", "fa_vcm", "fa_drivers")
 BLOCK_DECKS = ("dac", "integrator", "sample_hold")
 MODEL_SOURCES = ("rtl/fa_table_pkg.sv", "rtl/fa_sequencer.sv",
@@ -34,8 +35,9 @@ FREQUENCY_TOLERANCE = 1.0      # Hz
 
 SCALARS = ("g_unit", "c_through", "c_f", "z_vg", "gain", "trip_p", "trip_n", "v_cm",
            "hold_error", "hold_pedestal", "r_source")
-NAMES = SCALARS + tuple(f"{kind}_{bit}" for kind in ("r_switch", "q_on", "q_off")
-                        for bit in range(BITS))
+NAMES = (SCALARS + tuple(f"r_switch_{bit}" for bit in range(BITS))
+         + tuple(f"g_clear_{bit}" for bit in range(STRINGS))
+         + tuple(f"{kind}_{bit}" for kind in ("q_on", "q_off") for bit in range(STRINGS, BITS)))
 
 NGSPICE_ERROR = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -173,13 +175,15 @@ def _get(measures, name):
 
 
 def dac_parameters(measures):
-    """Unit conductance, feedthrough, and each bit's switch resistance and switched charge.
+    """Unit conductance, feedthrough, each bit's switch resistance and switched
+    charge, and each string's conductance into vd while clear.
 
     In each pass the turn-on charge is what window a holds beyond window b's
     mean current over a's on-time, and the turn-off charge what window c holds
     beyond that current over c's on-time and beyond window d's background. The
     passes have opposite signs of dv, so half their difference is the part
-    that follows the signal.
+    that follows the signal. A string's clear conductance is the clear load
+    with every bit off less the clear load while that string is on.
     """
     dv = _get(measures, "dv_v")
     span = _get(measures, "span_s")
@@ -192,6 +196,13 @@ def dac_parameters(measures):
     # dv flips from +dv to -dv with every bit off
     through = -(_get(measures, "q_flip") - _get(measures, "q_before")) / (2 * dv)
     found = {"g_unit": g_unit, "c_through": through}
+
+    def clear_load(first, second):
+        return (_get(measures, first) - _get(measures, second)) / (2 * dv * span)
+
+    every_clear = clear_load("q_clear_1", "q_clear_2")
+    for bit in range(STRINGS):
+        found[f"g_clear_{bit}"] = every_clear - clear_load(f"q_l_{bit}_1", f"q_l_{bit}_2")
 
     for bit in range(BITS):
         current, turn_on, turn_off = {}, {}, {}
@@ -431,6 +442,8 @@ def bench(args):
     # corner's header is the one that holds, so Sparse is set here.
     dac = run_deck("dac", decks / "dac.sp", header, netlist, folder, unit_line(netlist) + "\n.option sparse")
     parameters |= dac_parameters(dac)
+    strings = {name: parameters[name] for name in
+               (f"{kind}_{bit}" for kind in ("q_on", "q_off") for bit in range(STRINGS))}
     parameters |= integrator_parameters(run_deck("integrator", decks / "integrator.sp", header, netlist, folder))
     parameters |= sample_hold_parameters(run_deck("sample_hold", decks / "sample_hold.sp", header, netlist, folder))
     parameters["r_source"] = source_resistance(decks / "channel.sp")
@@ -456,6 +469,10 @@ def bench(args):
     print(f"channel_rejection_20625_db = {transistor_rejection:.3f}")
     print(f"channel_gain_db = {transistor_gain:.4f}")
     print(f"rejection_error_db = {abs(figures['rejection_20625_db'] - transistor_rejection):.3f}")
+    # the strings' switched charge, measured but left out of the model
+    for name, charge in strings.items():
+        print(f"string_{name}_ff = {charge * 1e15:.4f}")
+    print(f"g_clear_us = {sum(parameters[f'g_clear_{bit}'] for bit in range(STRINGS)) * 1e6:.4f}")
     print(f"block_seconds = {blocks_done - started:.1f}")
     print(f"model_seconds = {model_done - blocks_done:.1f}")
     print(f"channel_seconds = {finished - model_done:.1f}")
