@@ -29,8 +29,7 @@
 * side, and the leg current less the virtual-ground current is the clear
 * load. Its difference with every bit off and with one string on gives that
 * string's conductance into vd. The window of the second pass with every bit
-* off starts 130 ns after the flip, because the longest string settles with
-* a time constant near 22 ns.
+* off starts 130 ns after the flip, so that the strings have settled from it.
 
 * ------------------------------------------------------------------------------
 * Parameters
