@@ -19,7 +19,17 @@
 //
 // A unit bit that turns on or off adds its switched charge, q_on,b (v_x - v_vg)
 // or q_off,b (v_x - v_vg), at the edge. A string swings between vd and the
-// virtual ground, which sit at the same voltage, so it adds none. The DAC's
+// virtual ground, which sit at the same voltage, so it adds none.
+//
+// The inner nodes of a string low-pass its current, by 40 degrees for bit 0
+// at 20.625 MHz. Each string is therefore an RC ladder, of three nodes for
+// bit 0 and one for bits 1 to 3, with its k_b / g_unit split equally between
+// the parts, R_sw,b added to the far part and c_string,b shared equally by
+// the nodes. The near end sits at v_x, and the far end at the virtual ground
+// while the bit is on and at vd while it is clear, through a steer gate of
+// the string gate's size. The ladder takes one backward-Euler step with each
+// step of the model, and the current out of its far end stands in for
+// G_b (v_x - v_vg) while the bit is on. The DAC's
 // feedthrough capacitance adds c_through d(v_x - v_vg) all the time, and the
 // track gate adds its turn-off step to the held value. Voltages are against
 // vcm, and outputs against ground.
@@ -48,7 +58,7 @@ module fa_channel_model #(
 
   localparam int BITS    = 8;
   localparam int STRINGS = 4;          // bits 0 to 3
-  localparam int COUNT   = 11 + BITS + STRINGS + 2 * (BITS - STRINGS);
+  localparam int COUNT   = 11 + BITS + 2 * STRINGS + 2 * (BITS - STRINGS);
 
   // units in each bit: parallel for bits 4 to 7, series for bits 0 to 3
   function automatic int units(input int b);
@@ -63,6 +73,7 @@ module fa_channel_model #(
   real c_through;              // F, DAC input to virtual ground, every bit off
   real r_switch [BITS];        // ohm, each bit's gate
   real g_clear  [BITS];        // S, each string into vd while clear, none for units
+  real c_string [STRINGS];     // F, inner nodes of each string
   real q_on     [BITS];        // C/V, charge into the virtual ground at turn-on
   real q_off    [BITS];        // C/V, the same at turn-off, units only
   real c_f;                    // F
@@ -87,7 +98,8 @@ module fa_channel_model #(
     for (index = 0; index < BITS; index++) begin
       if (name == $sformatf("r_switch_%0d", index)) begin r_switch[index] = value; return 1; end
       if (index < STRINGS) begin
-        if (name == $sformatf("g_clear_%0d", index)) begin g_clear[index] = value; return 1; end
+        if (name == $sformatf("g_clear_%0d", index))  begin g_clear[index]  = value; return 1; end
+        if (name == $sformatf("c_string_%0d", index)) begin c_string[index] = value; return 1; end
       end else begin
         if (name == $sformatf("q_on_%0d", index))    begin q_on[index]    = value; return 1; end
         if (name == $sformatf("q_off_%0d", index))   begin q_off[index]   = value; return 1; end
@@ -170,6 +182,58 @@ module fa_channel_model #(
     end
   endtask
 
+  // ----------------------------------------------------------------------------
+  // String ladders
+  // ----------------------------------------------------------------------------
+  // The ladders are stepped in straight-line code, because a looped step of
+  // eight ladders took the sweep from 9 s to 65 s in Icarus. The matrix of a
+  // ladder is the same in both states of its bit, so it is eliminated once.
+
+  function automatic int nodes(input int b);
+    return b == 0 ? 3 : 1;
+  endfunction
+
+  real ladder_part [STRINGS];  // S, each part but the far one
+  real ladder_tail [STRINGS];  // S, far part with its gate
+  real ladder_hold [STRINGS];  // S, node capacitance over the step
+  real weight_node [STRINGS];  // one-node ladders: new node from old node,
+  real weight_near [STRINGS];  // near end and far end
+  real weight_far  [STRINGS];
+  real scale_0, scale_1, scale_2;      // string 0: inverse pivots
+  real carry_0, carry_1;               // string 0: forward elimination
+
+  real node_0 [2][3];          // V, string 0 nodes of each half
+  real node   [2][STRINGS];    // V, node of strings 1 to 3
+
+  task automatic set_ladders();
+    real pivot_0;
+    real pivot_1;
+    real pivot_2;
+    real total;
+    for (int b = 0; b < STRINGS; b++) begin
+      if (c_string[b] < 0) fail($sformatf("c_string_%0d is negative", b));
+      ladder_part[b] = (nodes(b) + 1) * g_unit / units(b);
+      ladder_tail[b] = 1.0 / (1.0 / ladder_part[b] + r_switch[b]);
+      ladder_hold[b] = c_string[b] / nodes(b) / (STEP_NS * 1.0e-9);
+      total          = ladder_hold[b] + ladder_part[b] + ladder_tail[b];
+      weight_node[b] = ladder_hold[b] / total;
+      weight_near[b] = ladder_part[b] / total;
+      weight_far[b]  = ladder_tail[b] / total;
+    end
+    pivot_0 = ladder_hold[0] + 2.0 * ladder_part[0];
+    pivot_1 = ladder_hold[0] + 2.0 * ladder_part[0] - ladder_part[0] * ladder_part[0] / pivot_0;
+    pivot_2 = ladder_hold[0] + ladder_part[0] + ladder_tail[0] - ladder_part[0] * ladder_part[0] / pivot_1;
+    scale_0 = 1.0 / pivot_0;
+    scale_1 = 1.0 / pivot_1;
+    scale_2 = 1.0 / pivot_2;
+    carry_0 = ladder_part[0] / pivot_0;
+    carry_1 = ladder_part[0] / pivot_1;
+    for (int h = 0; h < 2; h++) begin
+      for (int j = 0; j < 3; j++) node_0[h][j] = 0.0;
+      for (int b = 0; b < STRINGS; b++) node[h][b] = 0.0;
+    end
+  endtask
+
   function automatic real dac_conductance(input logic [7:0] value);
     real total = 0.0;
     for (int b = 0; b < BITS; b++)
@@ -213,6 +277,7 @@ module fa_channel_model #(
   real        u_p, u_n;                // V, integrator outputs against trip
   real        i_p, i_n;                // A, branch currents of the step
   real        d_p, d_n;                // V, across the DAC, last step
+  real        leg_p, leg_n;            // V, v_x of each leg, last solve
   logic [7:0] code_last;
   logic       track_last;
   bit         known;
@@ -236,10 +301,61 @@ module fa_channel_model #(
     real x_p        = (common + difference) / 2.0;
     real x_n        = (common - difference) / 2.0;
 
+    leg_p     = x_p;
+    leg_n     = x_n;
     current_p = admittance * (x_p - vg_p);
     current_n = admittance * (x_n - vg_n);
     across_p  = conductance > 0 ? current_p / conductance : x_p - vg_p;
     across_n  = conductance > 0 ? current_n / conductance : x_n - vg_n;
+  endtask
+
+  // One backward-Euler step of every string's ladder, written out in full. An
+  // on string's far-end current replaces its static current in the branch
+  // current, and a clear string's far end sits at vd.
+  real far;
+  real vd;
+  real sweep_0, sweep_1, sweep_2;
+
+  task step_strings(input logic [7:0] value, input real across_p, input real across_n);
+    vd = (leg_p + leg_n) / 2.0;
+
+    // p half
+    far = value[0] ? leg_p - across_p : vd;
+    sweep_0 = ladder_hold[0] * node_0[0][0] + ladder_part[0] * leg_p;
+    sweep_1 = ladder_hold[0] * node_0[0][1] + carry_0 * sweep_0;
+    sweep_2 = ladder_hold[0] * node_0[0][2] + ladder_tail[0] * far + carry_1 * sweep_1;
+    node_0[0][2] = sweep_2 * scale_2;
+    node_0[0][1] = (sweep_1 + ladder_part[0] * node_0[0][2]) * scale_1;
+    node_0[0][0] = (sweep_0 + ladder_part[0] * node_0[0][1]) * scale_0;
+    if (value[0]) i_p += ladder_tail[0] * (node_0[0][2] - far) - g_bit[0] * (leg_p - far);
+    far = value[1] ? leg_p - across_p : vd;
+    node[0][1] = weight_node[1] * node[0][1] + weight_near[1] * leg_p + weight_far[1] * far;
+    if (value[1]) i_p += ladder_tail[1] * (node[0][1] - far) - g_bit[1] * (leg_p - far);
+    far = value[2] ? leg_p - across_p : vd;
+    node[0][2] = weight_node[2] * node[0][2] + weight_near[2] * leg_p + weight_far[2] * far;
+    if (value[2]) i_p += ladder_tail[2] * (node[0][2] - far) - g_bit[2] * (leg_p - far);
+    far = value[3] ? leg_p - across_p : vd;
+    node[0][3] = weight_node[3] * node[0][3] + weight_near[3] * leg_p + weight_far[3] * far;
+    if (value[3]) i_p += ladder_tail[3] * (node[0][3] - far) - g_bit[3] * (leg_p - far);
+
+    // n half
+    far = value[0] ? leg_n - across_n : vd;
+    sweep_0 = ladder_hold[0] * node_0[1][0] + ladder_part[0] * leg_n;
+    sweep_1 = ladder_hold[0] * node_0[1][1] + carry_0 * sweep_0;
+    sweep_2 = ladder_hold[0] * node_0[1][2] + ladder_tail[0] * far + carry_1 * sweep_1;
+    node_0[1][2] = sweep_2 * scale_2;
+    node_0[1][1] = (sweep_1 + ladder_part[0] * node_0[1][2]) * scale_1;
+    node_0[1][0] = (sweep_0 + ladder_part[0] * node_0[1][1]) * scale_0;
+    if (value[0]) i_n += ladder_tail[0] * (node_0[1][2] - far) - g_bit[0] * (leg_n - far);
+    far = value[1] ? leg_n - across_n : vd;
+    node[1][1] = weight_node[1] * node[1][1] + weight_near[1] * leg_n + weight_far[1] * far;
+    if (value[1]) i_n += ladder_tail[1] * (node[1][1] - far) - g_bit[1] * (leg_n - far);
+    far = value[2] ? leg_n - across_n : vd;
+    node[1][2] = weight_node[2] * node[1][2] + weight_near[2] * leg_n + weight_far[2] * far;
+    if (value[2]) i_n += ladder_tail[2] * (node[1][2] - far) - g_bit[2] * (leg_n - far);
+    far = value[3] ? leg_n - across_n : vd;
+    node[1][3] = weight_node[3] * node[1][3] + weight_near[3] * leg_n + weight_far[3] * far;
+    if (value[3]) i_n += ladder_tail[3] * (node[1][3] - far) - g_bit[3] * (leg_n - far);
   endtask
 
   task automatic switched_charge(input logic [7:0] old_code, input logic [7:0] new_code);
@@ -248,9 +364,10 @@ module fa_channel_model #(
     real v_n;
     real unused_p;
     real unused_n;
+    // i_p also holds the ladders' currents, so the last step's voltage is taken
     if (g_old > 0) begin
-      v_p = i_p / g_old;
-      v_n = i_n / g_old;
+      v_p = d_p;
+      v_n = d_n;
     end else begin
       solve_legs(0.0, clear_conductance(old_code), unused_p, unused_n, v_p, v_n);
     end
@@ -288,6 +405,7 @@ module fa_channel_model #(
 
     read_parameters();
     set_branches();
+    set_ladders();
 
     outp       = 0.0 / 0.0;
     outn       = 0.0 / 0.0;
@@ -335,6 +453,7 @@ module fa_channel_model #(
         end
 
         solve_legs(conductance, clear, i_p, i_n, across_p, across_n);
+        step_strings(code_q, across_p, across_n);
         charge_p += i_p * STEP_NS * 1.0e-9;
         charge_n += i_n * STEP_NS * 1.0e-9;
         feedthrough(across_p, across_n);

@@ -296,7 +296,8 @@ def sweep_program(tmp_path_factory):
     return program
 
 
-@pytest.mark.parametrize("edit", ["absent", "drop", "garble", "unknown", "repeat", "string_charge"])
+@pytest.mark.parametrize("edit", ["absent", "drop", "garble", "unknown", "repeat", "string_charge",
+                                  "drop_string", "garble_string", "negative_string", "fifth_string"])
 def test_model_stops_on_bad_parameter_file(tmp_path, sweep_program, edit):
     path = tmp_path / "parameters.txt"
     fa_model.write_parameters(path, good_parameters(), "tt")
@@ -312,6 +313,14 @@ def test_model_stops_on_bad_parameter_file(tmp_path, sweep_program, edit):
             lines.append(lines[5])
         elif edit == "string_charge":
             lines.append("q_on_0 1.0e-15")
+        elif edit == "drop_string":
+            lines = [line for line in lines if not line.startswith("c_string_2 ")]
+        elif edit == "garble_string":
+            lines = [line.split()[0] + " 2.2fF" if line.startswith("c_string_1 ") else line for line in lines]
+        elif edit == "negative_string":
+            lines = [line.split()[0] + " -1.0e-15" if line.startswith("c_string_0 ") else line for line in lines]
+        elif edit == "fifth_string":
+            lines.append("c_string_4 1.0e-15")
         else:
             lines.append("c_g 1.0")
         path.write_text("\n".join(lines) + "\n")
@@ -366,6 +375,7 @@ CLEAR_PARAMETERS = {"g_unit": 1e-4, "c_through": 0.0, "c_f": 1e-12, "z_vg": 100.
                     "hold_pedestal": 0.0, "r_source": 2000.0}
 CLEAR_PARAMETERS |= {f"r_switch_{bit}": 0.0 for bit in range(8)}
 CLEAR_PARAMETERS |= {f"g_clear_{bit}": value for bit, value in enumerate((1e-4, 2e-4, 4e-4, 8e-4))}
+CLEAR_PARAMETERS |= {f"c_string_{bit}": 0.0 for bit in range(4)}
 CLEAR_PARAMETERS |= {f"{kind}_{bit}": 0.0 for kind in ("q_on", "q_off") for bit in range(4, 8)}
 
 
@@ -405,6 +415,174 @@ def test_model_clear_load_known_answer(tmp_path):
     # a divider common to every code keeps the unloaded ratio of two codes
     unloaded = expected_slope(0x10, loaded=False) / expected_slope(0x1F, loaded=False)
     assert slopes[0x10] / slopes[0x1F] < 0.5 * unloaded
+
+
+# ------------------------------------------------------------------------------
+# String ladders
+# ------------------------------------------------------------------------------
+
+LADDER_TB = """
+`timescale 1ns/1ps
+module ladder_tb;
+  localparam real PI        = 3.14159265358979323846;
+  localparam real STEP      = 0.25;
+  localparam real FREQUENCY = 20.625e6;
+  localparam int  SETTLE    = 2000;
+  localparam int  COUNT     = 6400;            // 33 periods
+  logic       clk = 1'b0;
+  logic [7:0] code;
+  logic       frame_out;
+  real        vin_p = 0.0;
+  real        vin_n = 0.0;
+  real        outp;
+  real        outn;
+  real        in_phase = 0.0;
+  real        quadrature = 0.0;
+  real        phase;
+  int         value;
+
+  fa_channel_model #(.STEP_NS(STEP)) channel (
+    .clk, .code, .reset(1'b1), .track(1'b0), .frame(1'b0), .vin_p, .vin_n,
+    .outp, .outn, .frame_out
+  );
+
+  always #6.25 clk = ~clk;
+
+  initial begin
+    if (!$value$plusargs("code=%d", value)) $fatal(1, "no +code");
+    code = value;
+    for (int k = 0; k < SETTLE + COUNT; k++) begin
+      phase = 2.0 * PI * FREQUENCY * (k * STEP + STEP / 2.0) * 1.0e-9;
+      vin_p = 0.05 * $cos(phase);
+      vin_n = -vin_p;
+      #(STEP * 0.8);
+      if (k >= SETTLE) begin
+        in_phase   += channel.i_p * $cos(phase);
+        quadrature -= channel.i_p * $sin(phase);
+      end
+      #(STEP * 0.2);
+    end
+    $display("current %.12e %.12e", 2.0 * in_phase / COUNT, 2.0 * quadrature / COUNT);
+    $finish(0);
+  end
+endmodule
+"""
+
+LADDER_PARAMETERS = CLEAR_PARAMETERS | {"g_unit": 2e-5, "z_vg": 0.0, "r_source": 0.0}
+LADDER_PARAMETERS |= {f"g_clear_{bit}": 0.0 for bit in range(4)}
+LADDER_PARAMETERS |= {"r_switch_0": 200e3, "r_switch_1": 50e3, "c_string_0": 33e-15, "c_string_1": 22e-15}
+
+
+def nodal_current(bit, capacitance, g_unit, switch, frequency, end="far"):
+    """Current out of the far end of the model's ladder, or into its near end,
+    for 1 V at the near end with the far end grounded, from the nodal
+    equations."""
+    nodes = fa_model.LADDER_NODES[bit]
+    units = 1 << (4 - bit)
+    part = 1 / (units / g_unit / (nodes + 1))
+    tail = 1 / (1 / part + switch)
+    matrix = np.zeros((nodes, nodes), dtype=complex)
+    drive = np.zeros(nodes, dtype=complex)
+    for node in range(nodes):
+        right = tail if node == nodes - 1 else part
+        matrix[node, node] = part + right + 2j * math.pi * frequency * capacitance / nodes
+        if node > 0:
+            matrix[node, node - 1] = matrix[node - 1, node] = -part
+    drive[0] = part
+    voltages = np.linalg.solve(matrix, drive)
+    return complex(tail * voltages[-1] if end == "far" else part * (1 - voltages[0]))
+
+
+@pytest.fixture(scope="module")
+def ladder_program(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed, so the model cannot be checked")
+    folder = tmp_path_factory.mktemp("ladder")
+    (folder / "ladder_tb.sv").write_text(LADDER_TB)
+    program = folder / "ladder.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "fa_channel_model.sv"),
+                    str(folder / "ladder_tb.sv")], check=True)
+    return program
+
+
+def model_current(program, folder, code, parameters):
+    path = folder / "parameters.txt"
+    fa_model.write_parameters(path, parameters, "test")
+    done = subprocess.run(["vvp", "-n", str(program), f"+params={path}", f"+code={code}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout
+    fields = [line.split() for line in done.stdout.splitlines() if line.startswith("current")]
+    assert len(fields) == 1, done.stdout
+    return complex(float(fields[0][1]), float(fields[0][2])) / 0.05
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_model_ladder_known_answer(tmp_path, ladder_program, bit):
+    p = LADDER_PARAMETERS
+    found = model_current(ladder_program, tmp_path, 1 << bit, p)
+    expected = nodal_current(bit, p[f"c_string_{bit}"], p["g_unit"], p[f"r_switch_{bit}"], 20.625e6)
+    # backward Euler at 0.25 ns keeps the phase within 0.4 deg and the gain within 1.2 %
+    assert abs(found) == pytest.approx(abs(expected), rel=0.02)
+    assert np.angle(found / expected, deg=True) == pytest.approx(0.0, abs=1.0)
+
+    # twice the capacitance, or the current taken at the near end, is far off
+    doubled = nodal_current(bit, 2 * p[f"c_string_{bit}"], p["g_unit"], p[f"r_switch_{bit}"], 20.625e6)
+    assert abs(np.angle(doubled / expected, deg=True)) > 5
+    near = nodal_current(bit, p[f"c_string_{bit}"], p["g_unit"], p[f"r_switch_{bit}"], 20.625e6, "near")
+    assert abs(np.angle(near / expected, deg=True)) > 5
+
+
+def test_model_ladder_without_capacitance_is_static(tmp_path, ladder_program):
+    p = LADDER_PARAMETERS | {"c_string_0": 0.0}
+    found = model_current(ladder_program, tmp_path, 1, p)
+    static = 1 / (16 / p["g_unit"] + p["r_switch_0"])
+    assert found == pytest.approx(static * (1 + 0j), rel=1e-6)
+
+
+def strings_measures(capacitances, g_unit=2e-5, switches=(12e3, 8e3, 4e3, 2e3), high=20.625e6):
+    """Strings deck measures for ladders of known capacitance, each read at
+    its own scale of current."""
+    measures = {"f_low_hz": "1000", "f_high_hz": str(high)}
+    for bit, capacitance in enumerate(capacitances):
+        scale = 0.5 * (bit + 1)
+        low = scale * nodal_current(bit, capacitance, g_unit, switches[bit], 1e3)
+        response = scale * nodal_current(bit, capacitance, g_unit, switches[bit], 20.625e6)
+        measures |= {f"re_low_{bit}": repr(low.real), f"im_low_{bit}": repr(low.imag),
+                     f"re_high_{bit}": repr(response.real), f"im_high_{bit}": repr(response.imag)}
+    return measures
+
+
+def test_string_fit_known_answer():
+    capacitances = (33e-15, 22e-15, 17e-15, 10e-15)
+    found, gains = fa_model.string_parameters(strings_measures(capacitances), 2e-5, (12e3, 8e3, 4e3, 2e3))
+    for bit, capacitance in enumerate(capacitances):
+        assert found[f"c_string_{bit}"] == pytest.approx(capacitance, rel=1e-4)
+        measured, fitted, _ = gains[bit]
+        assert fitted == pytest.approx(measured, rel=1e-4)
+
+
+def test_string_fit_order_of_strings():
+    # unequal capacitances in the other order come back in that order
+    capacitances = (10e-15, 17e-15, 22e-15, 33e-15)
+    found, _ = fa_model.string_parameters(strings_measures(capacitances), 2e-5, (12e3, 8e3, 4e3, 2e3))
+    assert [found[f"c_string_{bit}"] for bit in range(4)] == pytest.approx(list(capacitances), rel=1e-4)
+
+
+@pytest.mark.parametrize("edit", ["drop", "garble", "lead", "frequency", "no_current"])
+def test_string_fit_bad_measures_fail(edit):
+    measures = strings_measures((33e-15, 22e-15, 17e-15, 10e-15))
+    if edit == "drop":
+        del measures["im_high_2"]
+    elif edit == "garble":
+        measures["re_high_1"] = "1.2e-7x"
+    elif edit == "lead":
+        measures["im_high_3"] = str(abs(float(measures["im_high_3"])))
+    elif edit == "frequency":
+        measures["f_high_hz"] = "20937500"
+    else:
+        measures["re_low_0"] = "0"
+    with pytest.raises(Exception):
+        fa_model.string_parameters(measures, 2e-5, (12e3, 8e3, 4e3, 2e3))
 
 
 def test_unit_line_through_an_include(tmp_path):

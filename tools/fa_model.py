@@ -21,8 +21,9 @@ import fa_tones   # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 8
 STRINGS = 4                    # bits 0 to 3 are series strings, steered into vd while clear
+LADDER_NODES = (3, 1, 1, 1)    # nodes of each string's ladder in the model
 CELLS = ("fa_dac", "fa_integrator", "fa_sample_hold", "fa_vcm", "fa_drivers")
-BLOCK_DECKS = ("dac", "integrator", "sample_hold")
+BLOCK_DECKS = ("dac", "strings", "integrator", "sample_hold")
 MODEL_SOURCES = ("rtl/fa_table_pkg.sv", "rtl/fa_sequencer.sv",
                  "model/fa_channel_model.sv", "tb/fa_model_sweep_tb.sv")
 
@@ -37,6 +38,7 @@ SCALARS = ("g_unit", "c_through", "c_f", "z_vg", "gain", "trip_p", "trip_n", "v_
            "hold_error", "hold_pedestal", "r_source")
 NAMES = (SCALARS + tuple(f"r_switch_{bit}" for bit in range(BITS))
          + tuple(f"g_clear_{bit}" for bit in range(STRINGS))
+         + tuple(f"c_string_{bit}" for bit in range(STRINGS))
          + tuple(f"{kind}_{bit}" for kind in ("q_on", "q_off") for bit in range(STRINGS, BITS)))
 
 NGSPICE_ERROR = re.compile(
@@ -227,6 +229,63 @@ def dac_parameters(measures):
         found[f"q_on_{bit}"] = (turn_on[1] - turn_on[2]) / (2 * dv)
         found[f"q_off_{bit}"] = (turn_off[1] - turn_off[2]) / (2 * dv)
     return found
+
+
+def units(bit):
+    return 1 << (bit - 4) if bit >= 4 else 1 << (4 - bit)
+
+
+def ladder_response(bit, capacitance, g_unit, switch, frequency):
+    """Far-end current of string bit's ladder over its DC value, near end driven
+    and far end held. The ladder is the model's own: equal parts of the string's
+    units between its nodes, which share the capacitance, and the gate in the
+    far part."""
+    nodes = LADDER_NODES[bit]
+    part = units(bit) / g_unit / (nodes + 1)
+    admittance = 2j * math.pi * frequency * capacitance / nodes
+    chain = np.eye(2, dtype=complex)
+    for index in range(nodes + 1):
+        chain = chain @ np.array([[1, part + (switch if index == nodes else 0)], [0, 1]])
+        if index < nodes:
+            chain = chain @ np.array([[1, 0], [admittance, 1]])
+    return complex((units(bit) / g_unit + switch) / chain[0, 1])
+
+
+def string_parameters(measures, g_unit, switches):
+    """Each string's capacitance, that gives its ladder the phase that the
+    strings deck measured at 20.625 MHz, and the measured and fitted gains."""
+    low, high = _get(measures, "f_low_hz"), _get(measures, "f_high_hz")
+    if abs(high - AGREEMENT_HZ) > FREQUENCY_TOLERANCE or not 0 < low < 1e6:
+        raise ModelError(f"the strings deck reads {low:g} and {high:g} Hz")
+    found, gains = {}, {}
+    for bit in range(STRINGS):
+        dc = complex(_get(measures, f"re_low_{bit}"), _get(measures, f"im_low_{bit}"))
+        ac = complex(_get(measures, f"re_high_{bit}"), _get(measures, f"im_high_{bit}"))
+        if dc.real <= 0:
+            raise ModelError(f"string {bit} draws no current at {low:g} Hz")
+        measured = ac / dc
+        phase = math.atan2(measured.imag, measured.real)
+        if not -math.pi / 2 < phase < 0:
+            raise ModelError(f"string {bit} phase {math.degrees(phase):.2f} deg is outside what a ladder gives")
+
+        def lag(capacitance):
+            response = ladder_response(bit, capacitance, g_unit, switches[bit], high)
+            return math.atan2(response.imag, response.real)
+
+        # the ladder's phase falls as its capacitance grows
+        lower, upper = 0.0, 1e-15
+        while lag(upper) > phase:
+            lower, upper = upper, 2 * upper
+            if upper > 1e-9:
+                raise ModelError(f"string {bit}: no capacitance gives {math.degrees(phase):.2f} deg")
+        for _ in range(60):
+            middle = (lower + upper) / 2
+            lower, upper = (middle, upper) if lag(middle) > phase else (lower, middle)
+        capacitance = (lower + upper) / 2
+        found[f"c_string_{bit}"] = capacitance
+        gains[bit] = (abs(measured), abs(ladder_response(bit, capacitance, g_unit, switches[bit], high)),
+                      math.degrees(phase))
+    return found, gains
 
 
 def integrator_parameters(measures):
@@ -444,6 +503,10 @@ def bench(args):
     parameters |= dac_parameters(dac)
     strings = {name: parameters[name] for name in
                (f"{kind}_{bit}" for kind in ("q_on", "q_off") for bit in range(STRINGS))}
+    ladders, string_gains = string_parameters(
+        run_deck("strings", decks / "strings.sp", header, netlist, folder), parameters["g_unit"],
+        [parameters[f"r_switch_{bit}"] for bit in range(STRINGS)])
+    parameters |= ladders
     parameters |= integrator_parameters(run_deck("integrator", decks / "integrator.sp", header, netlist, folder))
     parameters |= sample_hold_parameters(run_deck("sample_hold", decks / "sample_hold.sp", header, netlist, folder))
     parameters["r_source"] = source_resistance(decks / "channel.sp")
@@ -473,6 +536,11 @@ def bench(args):
     for name, charge in strings.items():
         print(f"string_{name}_ff = {charge * 1e15:.4f}")
     print(f"g_clear_us = {sum(parameters[f'g_clear_{bit}'] for bit in range(STRINGS)) * 1e6:.4f}")
+    for bit, (measured, fitted, phase) in string_gains.items():
+        print(f"string_{bit}_phase_deg = {phase:.3f}")
+        print(f"string_{bit}_gain = {measured:.5f}")
+        print(f"string_{bit}_ladder_gain = {fitted:.5f}")
+        print(f"c_string_{bit}_ff = {parameters[f'c_string_{bit}'] * 1e15:.4f}")
     print(f"block_seconds = {blocks_done - started:.1f}")
     print(f"model_seconds = {model_done - blocks_done:.1f}")
     print(f"channel_seconds = {finished - model_done:.1f}")
