@@ -275,6 +275,16 @@ def test_parameter_file_garbled_fails(tmp_path, edit):
         fa_model.read_parameters(path)
 
 
+@pytest.mark.parametrize("line", ["", "c_string_3 3.3e-14 F", "c_string_3 thirty"])
+def test_parameter_file_bad_string_capacitance_fails(tmp_path, line):
+    path = tmp_path / "parameters.txt"
+    fa_model.write_parameters(path, good_parameters(), "tt")
+    lines = [text for text in path.read_text().splitlines() if not text.startswith("c_string_3 ")]
+    path.write_text("\n".join(lines + [line]) + "\n")
+    with pytest.raises(fa_model.ModelError, match="c_string_3|expected|number"):
+        fa_model.read_parameters(path)
+
+
 def test_parameter_file_missing_fails(tmp_path):
     with pytest.raises(fa_model.ModelError, match="cannot read"):
         fa_model.read_parameters(tmp_path / "absent.txt")
