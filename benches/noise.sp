@@ -123,7 +123,7 @@ print poly_noise_ratio
 
 * integration, one held state a distinct code
 * The code list must hold every code of the table, which fa_noise.py checks.
-foreach code 4 18 46 92 152 214 255
+foreach code 4 18 46 92 153 215 255
   let c = $code
   alter vb7 dc = floor(c / 128) - 2 * floor(c / 256)
   alter vb6 dc = floor(c / 64) - 2 * floor(c / 128)

@@ -16,7 +16,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 300.0
 C_F = 20e-12
 FREQUENCY = np.logspace(4, math.log10(3e10), 65)
-PROJECT_TABLE = [4, 18, 46, 92, 152, 214, 255, 255, 214, 152, 92, 46, 18, 4]
+PROJECT_TABLE = [4, 18, 46, 92, 153, 215, 255, 255, 215, 153, 92, 46, 18, 4]
 INVERTER = "onoise.m.xintp.xmn.msky130_fd_pr__nfet_01v8_lvt"
 SWITCH = "onoise.m.xshp.xn.msky130_fd_pr__nfet_01v8_lvt"
 
