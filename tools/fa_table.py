@@ -124,20 +124,21 @@ def alias_bin(frequency):
 # Design
 # ------------------------------------------------------------------------------
 
+def amplitude(frequencies, half=TAPS // 2):
+    """Rows that take half taps to the real amplitude of a symmetric table."""
+    offsets = (half - 0.5 - np.arange(half)) * SLOT
+    frequencies = np.atleast_1d(frequencies)
+    return (np.sinc(frequencies * SLOT)[:, None]
+            * 2 * np.cos(2 * np.pi * np.outer(frequencies, offsets)))
+
+
 def design(points=2501, droop_limit=DROOP_LIMIT):
     # Symmetric taps make the response a real amplitude times a linear phase,
     # so the least rejection is a linear programme in the seven half taps.
     half = TAPS // 2
-    offsets = (half - 0.5 - np.arange(half)) * SLOT
-
-    def amplitude(frequencies):
-        frequencies = np.atleast_1d(frequencies)
-        return (np.sinc(frequencies * SLOT)[:, None]
-                * 2 * np.cos(2 * np.pi * np.outer(frequencies, offsets)))
-
-    stop = amplitude(stopband_grid(points))
-    passband = amplitude(PASSBAND)
-    droop_row = amplitude(DROOP_FREQUENCY)
+    stop = amplitude(stopband_grid(points), half)
+    passband = amplitude(PASSBAND, half)
+    droop_row = amplitude(DROOP_FREQUENCY, half)
     low, high = 10 ** (-droop_limit / 20), 10 ** (droop_limit / 20)
 
     # variables: half taps, then the stopband bound
@@ -187,17 +188,9 @@ def search_codes(codes, series=SERIES, unit_resistance=UNIT_RESISTANCE, source=S
     if not np.array_equal(codes, codes[::-1]):
         raise ValueError("the search needs a symmetric table")
     free = [index for index in range(half) if codes[index] < FULL_CODE]
-    offsets = (half - 0.5 - np.arange(half)) * SLOT
-
-    # Symmetric taps give a real amplitude, the sum of the half taps' cosines.
-    def amplitude(frequencies):
-        frequencies = np.atleast_1d(frequencies)
-        return (np.sinc(frequencies * SLOT)[:, None]
-                * 2 * np.cos(2 * np.pi * np.outer(frequencies, offsets)))
-
-    stop = amplitude(stopband_grid(points))
-    reference = amplitude(PASSBAND)
-    droop_row = amplitude(DROOP_FREQUENCY)
+    stop = amplitude(stopband_grid(points), half)
+    reference = amplitude(PASSBAND, half)
+    droop_row = amplitude(DROOP_FREQUENCY, half)
     values = np.concatenate([[0.0], conductances(np.arange(1, FULL_CODE + 1), series,
                                                  unit_resistance, source)])
 
