@@ -297,3 +297,77 @@ outside the project. The runs named under "Covered by" are part of
        sample or record shortened.
      - The time tables of the README, from ``tools/fa_times.py`` on the
        run folders of a whole CI run. Design notes, section 24.
+
+4. Findings on the steered strings
+----------------------------------
+
+The steer gate on each string was reviewed before any design work, by
+reading and with short calculations from the table script's filter
+functions and the solver's model at tt. The review found no fault in vd's
+settling, in vd floating at codes whose lower bits are all set, in a source
+common mode 50 mV off vcm, in mismatch between the halves, in the overlap of
+a string's two gates, or in noise, offset and power. It judged the steering a
+departure in detail from the DAC that the specification describes, which the
+datasheet states (section 2.6). The runs named under "Covered by" are part
+of ``.ci/run`` unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The clear strings load each leg by (15 - n)/16 of a unit for a
+       code whose lower bits read n, so the taps fall by 0 to 0.78 %. In
+       the filter model this alone takes the old table from 52.95 to
+       49.06 dB, and a model with a constant divider would miss the
+       agreement tone by about 7.5 dB.
+     - high
+     - The table script maps each code through its own clear load (4, 18,
+       46, 92, 153, 215, 255, 54.46 dB in the filter model). The searched
+       table (59.20 dB in the filter model) lost 3.5 to 4.7 dB on
+       transistors and was not taken (Design notes, section 26). The
+       model takes the same load code by code.
+     - The table script's check in ``make build`` and its tests (a table
+       mapped through a constant divider fails). Rows function_typical,
+       function_corners, rejection and model_agreement at every corner.
+   * - Y2
+     - The leg current also carries the clear strings' current into vd, so
+       bit 7's reference read 26 LSB off, and the fit with one series term
+       refused every steered run (7.4e-4 of full scale at tt against
+       2e-4).
+     - high
+     - The reference is the current through each integrator's input
+       resistor, and the fit carries the clear strings' load on the
+       source, y = G_set / ((1 + rho_s G_clear)(1 + zeta G_set) +
+       rho_s G_set) + y0. The DC bench of fa_dac reads its bit currents at
+       the virtual grounds too (Design notes, section 28).
+     - Rows bit_weights and weight_recovery with mismatch at every corner,
+       dac_bit_weights of signoff/fa_dac.toml, and the solver's tests on
+       synthetic steered readings. The planted case
+       ``dac_steer_nfet_on_g`` must fail dac_bit_weights.
+   * - Y3
+     - Record C's tones (37.8 to 39.4 MHz) were picked for the floor of
+       the DAC before steering, so the tones bench might overstate the
+       steered DAC's least rejection by up to about 1 dB.
+     - medium
+     - The 81-tone transistor sweep was run again on the steered DAC with
+       its new table at every corner, and record C is picked from it.
+     - ``make sweep`` (outside CI) and the rows function_typical,
+       function_corners and rejection through the new record C.
+   * - Y4
+     - 16 MOSFETs on 278 add 5.8 % of device load, about 4 % of every
+       channel run and about 520 s of a CI run.
+     - low
+     - Counted in the budget of the CI run. The cost was larger than the
+       estimate: a tones run at tt took 236 s against 206 s before, run
+       side by side, and the CI run of commit 6ed3c25 held 16,197 s
+       against 13,274 to 13,986 s. Single nfet steer gates would halve the
+       added devices and were not tried, so every steer gate is its string
+       gate's twin.
+     - The time tables of the README, from ``tools/fa_times.py`` on the
+       run folders of the clean-clone CI run.

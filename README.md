@@ -2,6 +2,8 @@
 
 hackle-sieve is a filtering-by-aliasing (FA) baseband channel for a software-defined radio receiver in SKY130. One pseudo-differential channel samples at 5 MHz. Each output sample is an analog FIR filter over one 200 ns window, formed by a periodically time-varying resistor (an 8-bit conductance DAC of res_high_po units, drawn as a common-centroid array) feeding a self-biased inverter integrator. Blockers from 15 to 40 MHz are rejected ahead of the ADC, so none aliases onto the wanted signal.
 
+The strings of the DAC's four lower bits are steered while clear: a steer gate holds each clear string on a node vd that joins both halves, in place of leaving it to float and charge towards the input. This takes back most of the rejection that the drawn DAC lost to its floating strings. It is a departure in detail from the DAC that the specification describes, because a clear string now conducts into vd and the source sees a load that depends on the code. The table, the model and the weight fit carry that load, and every binding row is met on the steered DAC (datasheet, section 2.6).
+
 An 80 MHz clock divides each window into sixteen 12.5 ns slots. Slot 0 resets the integrators, slots 1 to 14 apply the coefficient codes, and slot 15 tracks the integrator outputs onto the 1 pF ADC loads. A SystemVerilog sequencer steps the coefficient table, and transistor-level drivers retime every code, phase and frame edge. A real-number SystemVerilog model of the channel takes its parameters from block simulations at each corner and sweeps 0.1 to 40 MHz.
 
 The datasheet, doc/datasheet.md, gives the pins, the operation, the electrical characteristics at each corner, the model's sweep and every row that is still unmet.
@@ -24,58 +26,58 @@ The half fed by inn drives outp, so the channel is non-inverting.
 
 ## 2. Results
 
-The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from `signoff run signoff/channel.toml` in the clean-clone CI run of commit 53a8ad1 (section 7), which ended in SIGNOFF PASS. fa_dac is simulated as its extracted layout (capacitance only) in every bench that contains it. The integrator, sample-and-hold, reference and drivers are not drawn yet and are simulated as schematics with junction areas and estimated wire loads. The datasheet gives each row at each corner.
+The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from `signoff run signoff/channel.toml` in the clean-clone CI run of commit 6ed3c25 (section 7), which ended in SIGNOFF PASS. fa_dac is simulated as its extracted layout (capacitance only) with its steer gates in every bench that contains it. The integrator, sample-and-hold, reference and drivers are not drawn yet and are simulated as schematics with junction areas and estimated wire loads. The datasheet gives each row at each corner, and the last column gives the worst figure of the CI run of commit 53a8ad1, before the strings were steered.
 
-| Row | Limit | Worst | Where | From |
-|---|---|---|---|---|
-| Rejection of 15 to 40 MHz against 312.5 kHz, typical | at least 40 dB | 49.4 dB | tt | transistors |
-| Rejection, every corner | at least 40 dB | 47.1 dB | ss_cold | transistors |
-| Rejection with mismatch (5 samples a corner) | at least 40 dB | 46.3 dB | ss_cold, sample 2 | transistors |
-| Droop at 937.5 kHz | at most 1 dB | 0.13 dB | ss_cold | transistors |
-| Output offset, 3 sigma of 20 samples | at most 12 mV | 4.8 mV | tt (4.3 mV at ss_cold) | transistors |
-| Bit weights against binary (5 samples a corner) | at most 0.75 LSB | 0.25 LSB | ff_hot, sample 5 | transistors |
-| HD3 at 0.6 Vpp output | at most -45 dBc | -69.6 dBc | ff_hot | transistors |
-| Analog supply power | at most 3.6 mW | 2.47 mW | tt | transistors |
-| Model rejection at 20.625 MHz against the transistors | within 3 dB | 2.98 dB | ss_cold | model and transistors |
-| Phase margin, least of three loops | at least 60 deg | 79.2 deg | tt | transistors |
-| Start-up, ramp end to settled samples | at most 1000 ns | 261 ns | tt | transistors |
-| Sequencer outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| Failed checks of the sequencer's testbench around the model | 0 | 0 | Icarus | RTL and model |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 7.67 ns | slow | routed sequencer |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.12 ns | fast | routed sequencer |
-| Detailed-route and antenna violations | 0 | 0 | | routed sequencer |
-| Model rejection of 15 to 40 MHz (stretch) | at least 46 dB | 53.2 dB | tt | model |
-| Input noise 0.1 to 2.5 MHz, estimate (stretch) | at most 150 uV | 105 uV | ss_cold | transistors, .noise |
+| Row | Limit | Worst | Where | From | Before steering |
+|---|---|---|---|---|---|
+| Rejection of 15 to 40 MHz against 312.5 kHz, typical | at least 40 dB | 52.6 dB | tt | transistors | 49.4 dB |
+| Rejection, every corner | at least 40 dB | 51.1 dB | ss_cold | transistors | 47.1 dB |
+| Rejection with mismatch (5 samples a corner) | at least 40 dB | 50.2 dB | ss_cold, sample 3 | transistors | 46.3 dB |
+| Droop at 937.5 kHz | at most 1 dB | 0.13 dB | ss_cold | transistors | 0.13 dB |
+| Output offset, 3 sigma of 20 samples | at most 12 mV | 4.0 mV | tt (3.9 mV at ss_cold) | transistors | 4.8 mV |
+| Bit weights against binary (5 samples a corner) | at most 0.75 LSB | 0.32 LSB | ss_cold, sample 3 | transistors | 0.25 LSB |
+| HD3 at 0.6 Vpp output | at most -45 dBc | -69.8 dBc | ff_hot | transistors | -69.6 dBc |
+| Analog supply power | at most 3.6 mW | 2.47 mW | tt | transistors | 2.47 mW |
+| Model rejection at 20.625 MHz against the transistors | within 3 dB | 1.89 dB | tt | model and transistors | 2.98 dB |
+| Phase margin, least of three loops | at least 60 deg | 79.2 deg | tt | transistors | 79.2 deg |
+| Start-up, ramp end to settled samples | at most 1000 ns | 261 ns | tt | transistors | 261 ns |
+| Sequencer outputs unknown after reset | 0 | 0 | Icarus | RTL | 0 |
+| Failed checks of the sequencer's testbench around the model | 0 | 0 | Icarus | RTL and model | 0 |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 7.66 ns | slow | routed sequencer | 7.67 ns |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.09 ns | fast | routed sequencer | 0.12 ns |
+| Detailed-route and antenna violations | 0 | 0 | | routed sequencer | 0 |
+| Model rejection of 15 to 40 MHz (stretch) | at least 46 dB | 52.5 dB | ss_cold | model | 53.2 dB |
+| Input noise 0.1 to 2.5 MHz, estimate (stretch) | at most 150 uV | 105 uV | ss_cold | transistors, .noise | 105 uV |
 
 The project's own rows are listed below from the same run. They hold the integrator, the sample-and-hold, the drivers and the passband gain to the figures that the design relies on.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Z_vg, virtual-ground impedance | 200 to 600 ohm | 262 ohm (408 ohm at ss_cold) | ff_hot |
-| Inverter bias over peak DAC current at 0.6 Vpp | at least 5 | 5.27 | ss_cold |
-| Track-gate turn-off error | within 1 % | 0.39 % (0.44 % with mismatch) | ff_hot |
-| Common-mode step at track-off | within 3 mV | 1.54 mV | ff_hot |
-| Passband gain at 312.5 kHz, tt | within 0.2 dB of 0 dB | -0.05 dB | tt |
-| Model passband gain at 312.5 kHz, tt | within 0.2 dB of 0 dB | -0.07 dB | tt |
-| Track off to reset on | at least 200 ps | 674 ps | ff_hot |
+| Inverter bias over peak DAC current at 0.6 Vpp | at least 5 | 5.24 | ss_cold |
+| Track-gate turn-off error | within 1 % | 0.41 % (0.44 % with mismatch) | ff_hot |
+| Common-mode step at track-off | within 3 mV | 1.58 mV | ff_hot |
+| Passband gain at 312.5 kHz, tt | within 0.2 dB of 0 dB | -0.09 dB | tt |
+| Model passband gain at 312.5 kHz, tt | within 0.2 dB of 0 dB | -0.11 dB | tt |
+| Track off to reset on | at least 200 ps | 673 ps | ff_hot |
 | Reset off to first bit on | at least 100 ps | 5815 ps | ss_cold |
-| Spread of the bit edges | at most 20 ps | 16.3 ps | ff_hot |
+| Spread of the bit edges | at most 20 ps | 14.1 ps | ff_hot |
 | Each recovered weight against the DAC's conductances | at most 0.1 LSB | 0.091 LSB | ss_cold, sample 2 |
 
-The passband gain at 312.5 kHz follows the product of the poly resistance and the MIM capacitance. The same run gives the following gain at each corner, on transistors and in the model.
+The passband gain at 312.5 kHz follows the product of the poly resistance and the MIM capacitance. The same run gives the following gain at each corner, on transistors and in the model. The clear strings' divider takes 0.04 dB from the gain at tt.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Passband gain, transistors | -0.05 dB | -1.83 dB | +1.73 dB |
-| Passband gain, model | -0.07 dB | -1.84 dB | +1.64 dB |
+| Passband gain, transistors | -0.09 dB | -1.88 dB | +1.69 dB |
+| Passband gain, model | -0.11 dB | -1.88 dB | +1.60 dB |
 
-signoff/fa_dac.toml signs off the drawn DAC alone. It gives zero DRC errors in KLayout and Magic, an LVS match of 166 devices and 22 ports, and a worst DC bit weight of 0.30 LSB against binary over ten mismatch samples a corner, against a limit of 0.75 LSB. The block measures 84.76 um by 83.02 um (7037 um2). The short block benches also run at fourteen crossings of supply, temperature, process and passives in signoff/crossings.toml, where every row holds (Design notes, section 18).
+signoff/fa_dac.toml signs off the drawn DAC alone. It gives zero DRC errors in KLayout and Magic, an LVS match of 182 devices and 22 ports (166 before the steer gates), and a worst DC bit weight of 0.28 LSB against binary over ten mismatch samples a corner (ss_cold, sample 2), against a limit of 0.75 LSB, in the CI run of commit 6ed3c25. Its planted fault of the steer gates (bit 3's steer nfet driven by g3 in place of gb3, in schematic and layout alike) moves bit 3 by 3.5 to 4.2 LSB and fails that row. The block measures 84.76 um by 83.02 um (7037 um2). The short block benches also run at fourteen crossings of supply, temperature, process and passives in signoff/crossings.toml, where every row holds (Design notes, section 18).
 
-The model meets its 3 dB agreement with 0.02 dB to spare at ss_cold. A transistor sweep of all 81 grid tones (`make sweep` on commit 53a8ad1, whole channel with the extracted fa_dac, outside CI) shows that the drawn DAC holds a second floor above 25 MHz, about 52 dB at tt and 50.5 dB at ss_cold, 2.4 to 3.3 dB above the band edge. Record C of the tones bench now takes its six tones where that sweep is worst over the corners (37.8 to 39.4 MHz), so CI watches that floor too. In the same runs the model is 3.3 to 6.4 dB optimistic against the sweep's least figure and up to 8.4 dB in a 5 MHz band, against the 1 and 2 dB that the design review set, and these figures stand on the pending list (Design notes, sections 21 and 22).
+The model meets its 3 dB agreement with at least 1.1 dB to spare. A transistor sweep of all 81 grid tones on the steered DAC (`make sweep`, its transistor sweep on commit 4584474 and its model bench on commit 5bebb2d, whole channel with the extracted fa_dac, outside CI) puts the least rejection at 52.5 dB at tt and 51.1 dB at ss_cold, both at 26.6 MHz, and 53.0 dB at ff_hot near 19 MHz. Record C of the tones bench takes its six tones where that sweep is worst over the corners (25.6 to 27.2 MHz), so CI watches the lowest part of the stopband. In the same runs the model's least rejection is 1.0, 1.4 and 0.2 dB above the sweep's at tt, ss_cold and ff_hot, and within 3.1 dB of it in every 5 MHz band, against the 1 and 2 dB that the design review set, and these two figures stand on the pending list (Design notes, sections 26 and 29).
 
 ## 3. Rejection and bit weights over 30 samples
 
-`make mismatch` runs the tones and weights benches at ss_cold with 30 fixed-seed mismatch samples on the extracted fa_dac, outside CI. It gave the figures below, failures included.
+`make mismatch` runs the tones and weights benches at ss_cold with 30 fixed-seed mismatch samples on the extracted fa_dac, outside CI. Its last run, on the DAC before the strings were steered, gave the figures below, failures included. It has not been run on the steered DAC, whose figures with five samples a corner are those of section 2.
 
 | Row at ss_cold, 30 samples | Limit | Worst | Mean | Sigma | Samples outside |
 |---|---|---|---|---|---|
@@ -87,13 +89,13 @@ The run took 5 min 48 s on 8 cores, on commit 3c78910, whose circuits and benche
 
 ## 4. fa_dac layout
 
-Both halves are one row of 94 res_high_po units (90 live, a ring of dummies around them), mirrored about the centre, with the unit gates of bits 4 to 7 in a row above and the string gates in a row below. doc/fa_dac_layout.md gives the floor plan, which unit of which bit sits where, and the wiring. The picture below is drawn from the GDS by `make plots`.
+Both halves are one row of 94 res_high_po units (90 live, a ring of dummies around them), mirrored about the centre, with the unit gates of bits 4 to 7 in a row above and the string gates with their steer gates in a row below. Each steer gate shares its string gate's s diffusion, so a string's s node grows from 2.51 to 2.65 fF on average, and the block keeps its size. doc/fa_dac_layout.md gives the floor plan, which unit of which bit sits where, and the wiring. The picture below is drawn from the GDS by `make plots`.
 
 ![fa_dac layout](doc/fa_dac_layout.png)
 
 ## 5. Model
 
-model/fa_channel_model.sv is a real-number SystemVerilog model of the whole channel. Each half integrates (v_x - v_vg) / (R_s + Z_vg + 1/G(code)) onto C_f, with the virtual ground following the output by the inverter's gain, each bit's switched charge at its edges, the DAC's input-to-virtual-ground feedthrough, each half's trip point and the track gate's turn-off step. The model bench (tools/fa_model.py, the decks in benches/model/) simulates the DAC, integrator and track-gate blocks at the corner being judged, with the extracted fa_dac, writes the model's parameters from them, sweeps 0.1 to 40 MHz in Icarus and runs one transistor record with a 312.5 kHz and a 20.625 MHz tone for the agreement row. It took 3 min 52 s to 3 min 57 s a corner in the CI run of commit 53a8ad1, 85 to 89 s of it in the block decks, 8 s in Icarus and 136 to 144 s in the transistor record. The picture below comes from `make sweep` on commit 53a8ad1 and sets the model beside the transistor sweep of the 81 grid tones at each corner.
+model/fa_channel_model.sv is a real-number SystemVerilog model of the whole channel. It solves both legs together, each divided by the source and its clear strings, which load it to vd. Each half integrates its set unit bits' current, (v_x - v_vg) / (Z_vg + 1/G_set(code)), and the current of each set string, an RC ladder whose far end sits at vd while the bit is clear, onto C_f, with the virtual ground following the output by the inverter's gain. It adds the unit bits' switched charge at their edges, the DAC's input-to-virtual-ground feedthrough, each half's trip point and the track gate's turn-off step. The model bench (tools/fa_model.py, the decks in benches/model/) simulates the DAC (at DC, in transient and, for the strings, in AC), integrator and track-gate blocks at the corner being judged, with the extracted fa_dac, writes the model's parameters from them, sweeps 0.1 to 40 MHz in Icarus and runs one transistor record with a 312.5 kHz and a 20.625 MHz tone for the agreement row. It took 3 min 59 s to 4 min 4 s a corner in the CI run of commit 6ed3c25, 80 to 84 s of it in the block decks and 13.4 to 13.6 s in Icarus, the rest in the transistor record. The picture below comes from `make sweep` (its transistor sweep on commit 4584474 and its model bench on commit 5bebb2d) and sets the model beside the transistor sweep of the 81 grid tones at each corner.
 
 ![Model response with the transistor sweep](doc/model_response.png)
 
@@ -119,38 +121,38 @@ Two commands cover a fresh machine of this project's kind (sky130A under `PDK_RO
 
 The project needs `signoff`, the sign-off tool installed on this machine. It runs the benches at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where the specification asks for them, and holds every figure to the locked limits in signoff/channel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints at the end of every run.
 
-The whole CI run, `.ci/run` on a fresh clone of commit 53a8ad1 with `shared/` beside it, an empty HOME and 8 cores, took 36 min 21 s and ended in SIGNOFF PASS on all three configurations: the channel (27 of 27 rows, 5 of 5 planted faults), signoff/crossings.toml and signoff/fa_dac.toml, with 190 of the project's tests passed and the one listed miss. The same run of commit 68574c6 took 57 min 37 s. The table below splits both by stage, as each stage reported its own time.
+The whole CI run, `.ci/run` on a fresh clone of commit 6ed3c25 with `shared/` beside it, an empty HOME and 8 cores, took 41 min 25 s and ended in SIGNOFF PASS on all three configurations: the channel (27 of 27 rows, 5 of 5 planted faults), signoff/crossings.toml and signoff/fa_dac.toml (2 of 2 planted faults), with 226 of the project's tests passed and the three listed misses. The same run of commit 53a8ad1, before the strings were steered, took 36 min 21 s. The table below splits both by stage, as each stage reported its own time.
 
-| Stage | Commit 68574c6 | Commit 53a8ad1 |
+| Stage | Commit 53a8ad1 | Commit 6ed3c25 |
 |---|---|---|
-| Python environment, table check, sequencer and fa_dac builds, unit tests | about 45 s | about 37 s |
-| Channel rows, signoff/channel.toml, with the model bench and the flow | 1966 s | 1347 s |
-| Five planted faults of the channel | 313 s | 236 s |
-| Crossings, signoff/crossings.toml | 979 s | 534 s |
-| fa_dac: DRC, LVS, extraction, DC weights and the layout fault | 31 s | 27 s |
+| Python environment, table check, sequencer and fa_dac builds, unit tests | about 37 s | about 50 s |
+| Channel rows, signoff/channel.toml, with the model bench and the flow | 1347 s | 1567 s |
+| Five planted faults of the channel | 236 s | 237 s |
+| Crossings, signoff/crossings.toml | 534 s | 576 s |
+| fa_dac: DRC, LVS, extraction, DC weights and its planted faults | 27 s | 55 s |
 
-The benches held 22,803 s of simulation in the first run and 13,986 s in the second, which `tools/fa_times.py` reads from the run folders (wall time of each run, eight at once on 8 cores). The table below gives them bench by bench.
+The benches held 13,986 s of simulation in the first run and 16,197 s in the second, which `tools/fa_times.py` reads from the run folders (wall time of each run, eight at once on 8 cores). The table below gives them bench by bench.
 
-| Bench | Runs | Total, 68574c6 | Total, 53a8ad1 | Longest run, 53a8ad1 |
+| Bench | Runs | Total, 53a8ad1 | Total, 6ed3c25 | Longest run, 6ed3c25 |
 |---|---|---|---|---|
-| channel tones | 18 | 6262 s | 3572 s | 283 s |
-| channel weights | 15 | 3983 s | 3125 s | 221 s |
-| channel offset | 40 | 1457 s | 1047 s | 32 s |
-| channel linearity | 3 | 1037 s | 792 s | 265 s |
-| channel model | 3 | 843 s | 703 s | 237 s |
-| channel sample_hold, passband, startup, power, bias, drivers and the rest | 41 | 1831 s | 1247 s | 144 s |
-| flow (ORFS on two cores, and the figures) | 1 | 194 s | 174 s | 174 s |
-| crossings startup | 14, then 13 | 1781 s | 1005 s | 100 s |
-| crossings tones | 3, then 2 | 1168 s | 509 s | 283 s |
-| crossings offset, sample_hold, bias, drivers and integrator | 70, then 65 | 2139 s | 1228 s | 36 s |
-| faults of the channel | 7 | 692 s | 513 s | 228 s |
-| fa_dac DC weights | 30 | 85 s | 69 s | 3 s |
+| channel tones | 18 | 3572 s | 4959 s | 307 s |
+| channel weights | 15 | 3125 s | 3260 s | 226 s |
+| channel offset | 40 | 1047 s | 1132 s | 32 s |
+| channel linearity | 3 | 792 s | 793 s | 274 s |
+| channel model | 3 | 703 s | 724 s | 244 s |
+| channel sample_hold, passband, startup, power, bias, drivers and the rest | 41 | 1247 s | 1342 s | 161 s |
+| flow (ORFS on two cores, and the figures) | 1 | 174 s | 188 s | 188 s |
+| crossings startup | 13 | 1005 s | 1201 s | 115 s |
+| crossings tones | 2 | 509 s | 534 s | 299 s |
+| crossings offset, sample_hold, bias, drivers and integrator | 65 | 1228 s | 1355 s | 39 s |
+| faults of the channel | 7 | 513 s | 530 s | 227 s |
+| fa_dac DC weights, with the steer-gate fault's 30 runs in the second | 30, then 60 | 69 s | 178 s | 6 s |
 
-Two changes made the difference, and neither eases a row, removes a sample or shortens a record. The transient benches use the KLU solver (signoff/common/blocks.toml), which gives every tone of a tones run the same figure to 0.001 dB. The noise bench and the model bench's DAC deck keep Sparse, because KLU has no noise analysis and that deck's operating point does not converge with it (Design notes, section 23). The crossings no longer run the crossing of ss devices, 1.62 V, -20 C and high passives, which is the channel's own ss_cold corner, with the same benches and limits.
+The steer gates cost more than the 4 % that their 16 MOSFETs on 278 suggested. One tones run at tt of each commit, run side by side on an otherwise idle machine with `.option acct` (`signoff sim signoff/channel.toml tones --corner tt` on copies of 6e75bb4 and of 6ed3c25), took 206 s and 236 s, with the same 108,300 Newton iterations and 24,500 time points, while the device load rose from 143 s to 167 s. The tones runs of the CI run took 4959 s against 3572 s, and the whole run 2,211 to 2,923 s more than the two runs before the steer gates, part of which is the machine's load, since the same commit's total moved by 712 s between two runs (below).
 
-One tones run at tt was profiled with `.option acct`, seven runs sharing the 8 cores (Design notes, section 24). It takes 24,579 time points, 567 of them rejected, and 108,308 Newton iterations. With Sparse 1.3 it took 373 s, of which 241 s device load and 81 s factorisation. With KLU it takes 268 s, 10.9 ms a point, of which 197 s device load, 32 s factorisation, 8 s solve, 10 s truncation and 20 s for events, the co-simulated sequencer and the rest. The drivers hold 184 of the 278 MOSFETs that each iteration evaluates, fa_dac 76 and the integrators, sample-and-holds and reference 18. The schematic fa_dac takes about as many points (25,151). Device bypass, a longer maximum step, gear integration and a looser XSPICE trtol each moved a tone by 0.31 to 3.47 dB and were not taken, and trtol, vntol and abstol changed nothing, because the points are set by the clock's and the sequencer's breakpoints and the drivers' edges, about 43 a clock period.
+One tones run at tt of commit 68574c6, before the steer gates, was profiled with `.option acct`, seven runs sharing the 8 cores (Design notes, section 24). It takes 24,579 time points, 567 of them rejected, and 108,308 Newton iterations. With Sparse 1.3 it took 373 s, of which 241 s device load and 81 s factorisation. With KLU it takes 268 s, 10.9 ms a point, of which 197 s device load, 32 s factorisation, 8 s solve, 10 s truncation and 20 s for events, the co-simulated sequencer and the rest. The drivers hold 184 of the 278 MOSFETs that each iteration evaluated, fa_dac 76 and the integrators, sample-and-holds and reference 18, and the steer gates have since added 16 to fa_dac. The schematic fa_dac takes about as many points (25,151). Device bypass, a longer maximum step, gear integration and a looser XSPICE trtol each moved a tone by 0.31 to 3.47 dB and were not taken, and trtol, vntol and abstol changed nothing, because the points are set by the clock's and the sequencer's breakpoints and the drivers' edges, about 43 a clock period.
 
-A later clean-clone run of commit 70bdf67, whose circuits, benches and configurations are those of 53a8ad1, took 34 min 59 s with 13,274 s of simulation and gave the same figures, which shows how much the total moves with the machine's load. The first run still holds 1,986 s, and the later one 1,274 s, more than the 12,000 s that would let it finish on a 2-core machine within CI's 120 minutes, and this stands on the pending list. The channel's locked rows hold about 10,100 s on their own, mostly the 18 tones runs and 15 weights runs of about 200 s each, and each crossing adds about 172 s of short whole-channel runs. One change to the benches' structure would close about half the gap: one whole-channel run a crossing that gives the start-up, offset, sample-and-hold, bias and driver figures together, about 100 s in place of 172 s, some 950 s in all, with a check that each figure equals that of its own bench. No change was found for the rest that keeps every locked row, sample and record. A 2-core run also pays less for runs sharing the memory: one offset run took 18.3 s alone against 26 s in the CI run.
+A clean-clone run of commit 70bdf67, whose circuits, benches and configurations were those of 53a8ad1, took 34 min 59 s with 13,274 s of simulation and gave the same figures, which shows how much the total moves with the machine's load. The 16,197 s of commit 6ed3c25 are 4,197 s over the 12,000 s that would let the run finish on a 2-core machine within CI's 120 minutes, and this stands on the pending list. The channel's locked rows hold about 11,800 s on their own, mostly the 18 tones runs and 15 weights runs of about 220 to 280 s each, and each crossing adds about 200 s of short whole-channel runs. One whole-channel run a crossing that gave the start-up, offset, sample-and-hold, bias and driver figures together would save about 1,000 s, with a check that each figure equals that of its own bench, and has not been built. A 2-core run also pays less for runs sharing the memory: one offset run took 18.3 s alone against 26 s in a CI run.
 
 ## 8. Repository
 

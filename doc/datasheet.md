@@ -20,24 +20,24 @@ The block diagram below shows one half in full. The half fed by inn drives outp,
 
 ## How a window forms a sample
 
-The integrator is reset in slot 0. In slots 1 to 14 the DAC connects the source leg to the virtual ground through the conductance of that slot's code, and the leg current is integrated on the feedback capacitor C_f. In slot 15 the track gate copies the integrator output onto the 1 pF ADC load, and it holds that value once track is off. The held differential output is the input weighted by the window function g(tau):
+The integrator is reset in slot 0. In slots 1 to 14 the DAC connects the source leg to the virtual ground through the conductance of that slot's code, and the current into the virtual ground is integrated on the feedback capacitor C_f. The strings of the lower four bits that the code leaves clear conduct into vd, a node at the input common mode (section 2.6). In slot 15 the track gate copies the integrator output onto the 1 pF ADC load, and it holds that value once track is off. The held differential output is the input weighted by the window function g(tau):
 
 ```
 y = integral over the window of g(tau) x(t0 - tau) dtau
 
-g(tau) = 1 / (C_f (R_s + Z_vg + R_dac(code)))     in slots 1 to 14
-g(tau) = 0                                         in slots 0 and 15
+g(tau) = 1 / (C_f (R_s + (1 + R_s G_clear(code)) (Z_vg + R_dac(code))))    in slots 1 to 14
+g(tau) = 0                                                                 in slots 0 and 15
 ```
 
-x is the differential input, t0 the end of the last tap and tau the time before it. R_s is the source resistance of one leg (500 ohm, half of the 1 kOhm differential source). Z_vg is the impedance of the integrator's virtual ground, the inverter's 1/g_m plus its 125 ohm input resistor. R_dac(code) is the DAC resistance at the slot's code, 16 R_u (1 + s) / code for a unit of R_u with a gate that adds the share s to each branch. C_f is 20.4 pF (twelve MIM units), which gives 0 dB at 312.5 kHz with the table below. Because R_s and Z_vg stand in series with every tap, the codes are mapped through them and not through the DAC alone.
+x is the differential input, t0 the end of the last tap and tau the time before it. R_s is the source resistance of one leg (500 ohm, half of the 1 kOhm differential source). Z_vg is the impedance of the integrator's virtual ground, the inverter's 1/g_m plus its 125 ohm input resistor. R_dac(code) is the DAC resistance at the slot's code, 16 R_u (1 + s) / code for a unit of R_u with a gate that adds the share s to each branch. G_clear(code) is the conductance of the clear strings, (15 - n) / (16 R_u (1 + s)) for a code whose lower four bits read n, which loads each leg to vd. C_f is 20.4 pF (twelve MIM units), which gives 0 dB at 312.5 kHz with the table below. Because R_s, Z_vg and the clear strings act on every tap, each code is mapped through them and its own clear load, not through the DAC alone.
 
 The table is symmetric, so the filter has linear phase. The following codes stand in the sequencer's table package.
 
 | Slot | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Code | 4 | 18 | 46 | 92 | 152 | 214 | 255 | 255 | 214 | 152 | 92 | 46 | 18 | 4 |
+| Code | 4 | 18 | 46 | 92 | 153 | 215 | 255 | 255 | 215 | 153 | 92 | 46 | 18 | 4 |
 
-The table script maps the taps with R_u of 50 kOhm, s of 2.5 % and a series term R_s + Z_vg of 801 ohm. Z_vg is taken as 301 ohm, the 300.8 ohm that `signoff sim signoff/channel.toml integrator --corner tt` gives on the schematic integrator. Its filter model, which has no switched charge, gives a least rejection of 52.95 dB (at 18.4 MHz) and a droop of 0.125 dB at 937.5 kHz for these codes (model, `python3 tools/fa_table.py --check` as run by `make build`). On transistors the least rejection is lower, because each DAC gate dumps the charge of its switched nodes into the virtual ground when it turns on (Design notes, section 15, "Switched charge of the drawn DAC").
+The table script maps the taps with R_u of 50 kOhm, s of 2.5 %, R_s of 500 ohm and Z_vg of 301 ohm, the 300.8 ohm that `signoff sim signoff/channel.toml integrator --corner tt` gives on the schematic integrator. Its filter model, which has no switched charge, gives a least rejection of 54.46 dB (at 18.5 MHz) and a droop of 0.125 dB at 937.5 kHz for these codes (model, `python3 tools/fa_table.py --check` as run by `make build`). The script also prints the best table within two codes of each of these, 59.20 dB in the filter model, which lost 3.5 to 4.7 dB on transistors and is not taken (Design notes, section 26). On transistors the least rejection is lower than the filter model's, because each DAC gate dumps the charge of its switched nodes into the virtual ground when it turns on (Design notes, sections 15 and 25).
 
 ## 1. Pins
 
@@ -86,12 +86,12 @@ The sequencer counts sixteen slots on the rising edges of clk and decodes the ph
 | 2 | 18 | 0 | 0 | 0 |
 | 3 | 46 | 0 | 0 | 0 |
 | 4 | 92 | 0 | 0 | 0 |
-| 5 | 152 | 0 | 0 | 0 |
-| 6 | 214 | 0 | 0 | 0 |
+| 5 | 153 | 0 | 0 | 0 |
+| 6 | 215 | 0 | 0 | 0 |
 | 7 | 255 | 0 | 0 | 0 |
 | 8 | 255 | 0 | 0 | 0 |
-| 9 | 214 | 0 | 0 | 0 |
-| 10 | 152 | 0 | 0 | 0 |
+| 9 | 215 | 0 | 0 | 0 |
+| 10 | 153 | 0 | 0 | 0 |
 | 11 | 92 | 0 | 0 | 0 |
 | 12 | 46 | 0 | 0 | 0 |
 | 13 | 18 | 0 | 0 | 0 |
@@ -121,66 +121,74 @@ The weights of the eight DAC bits are measured through the test pin, without acc
 - full scale, 255
 - 255 minus each bit, 254 to 127
 
-Each reading is the held differential output of its window. The bits sum through a common series term, because R_s and Z_vg stand in series with the DAC at every code. The weight solver therefore fits the eighteen readings with the following model, in which G(code) is the sum of the bit gains g_i of the bits set in the code.
+Each reading is the held differential output of its window. The bits do not sum alone, because R_s and Z_vg stand in series with the set bits and the clear strings load the source (section 2.6). The weight solver therefore fits the eighteen readings with the following model, in which G_set is the sum of the bit gains g_i of the bits set in the code and G_clear the sum of the gains of the string bits (0 to 3) that the code leaves clear.
 
 ```
-y(code) = G(code) / (1 + rho G(code)) + y0
+y(code) = G_set / ((1 + rho_s G_clear) (1 + zeta G_set) + rho_s G_set) + y0
 ```
 
-The ten unknowns are the eight bit gains, the series term rho and the offset y0, fitted by least squares on readings scaled to the full-scale span. The weights are the gains normalised to a 255 LSB sum. The fit is refused, and the run gives no weights, when a required code is missing or repeated, when the full-scale reading does not exceed the zero-code reading, when a gain is not positive or rho is negative, or when the RMS residual exceeds 2e-4 of the full-scale reading. A weight 0.1 LSB off moves its readings by 3.9e-4 of full scale, so the residual limit refuses a lone reading about 0.3 to 0.45 LSB off. A smaller error passes and can move a weight by up to half its size.
+The eleven unknowns are the eight bit gains, the source term rho_s, the virtual-ground term zeta and the offset y0, fitted by least squares on readings scaled to the full-scale span. The weights are the gains normalised to a 255 LSB sum. The fit is refused, and the run gives no weights, when a required code is missing or repeated, when the full-scale reading does not exceed the zero-code reading, when a gain is not positive or rho_s or zeta is negative, or when the RMS residual exceeds 2e-4 of the full-scale reading. A weight 0.1 LSB off moves its readings by 3.9e-4 of full scale, so the residual limit refuses a lone reading about 0.25 to 0.5 LSB off on most codes. On codes 8 and 128 the source term absorbs more of it, and a lone reading needs about 0.65 and 0.5 LSB to be refused (Design notes, section 28). A smaller error passes and can move a weight by up to three quarters of its size.
 
-The same run also measures each bit's own conductance as a reference. In each single-bit window the current of the 0 V source in each source leg is divided by the voltage between the DAC's input and virtual-ground ports, and the two halves are averaged. Two figures are then judged in every corner and mismatch sample.
+The same run also measures each bit's own conductance as a reference. In each single-bit window the current through each integrator's input resistor, which carries the set bit's current alone, is divided by the voltage between the DAC's input and virtual-ground ports, and the two halves are averaged. The leg current would not serve, because it also carries the clear strings' current into vd. Two figures are then judged in every corner and mismatch sample.
 
 | Figure | Definition | Limit |
 |---|---|---|
 | weight_error_lsb | Largest difference between a recovered weight and its binary value, 2^i | at most 0.75 LSB |
 | recovery_error_lsb | Largest difference between a recovered weight and the normalised reference conductance of its bit | at most 0.1 LSB |
 
-The plot below shows the difference between each recovered weight and its binary value for every corner and sample of one weights run (`signoff sim signoff/channel.toml weights --corner tt,ss_cold,ff_hot --samples 5`, extracted fa_dac, other blocks as schematics). The plot names its run in its footnote.
+The plot below shows the difference between each recovered weight and its binary value for every corner and sample of the weights runs of the clean-clone CI run of commit 6ed3c25 (`signoff run signoff/channel.toml`, five samples a corner, extracted steered fa_dac, other blocks as schematics). The plot names its run in its footnote.
 
 ![Bit weights against binary](fa_weights.png)
+
+### 2.6 Steered strings
+
+Bits 0 to 3 are series strings of 16, 8, 4 and 2 units, each switched into the virtual ground by one transmission gate at its end. Each string also has a steer gate of the same size, from its s node to a node vd that joins the strings of both halves, driven by the bit's own lines in opposite phase (its nfet by gb, its pfet by g). A set string conducts into the virtual ground and a clear string into vd. The steer gate shares its s diffusion with the string gate, so the s node grows by little more than the steer gate's overlap (2.65 fF on average against 2.51 fF before, section 5). Both halves carry the same code, so the differential currents into vd cancel and vd sits at the input common mode. vd floats only at codes whose four lower bits are all set (code 255 in two slots of a window, and the test codes 239, 223, 191 and 127), and then it carries common mode alone. The unit branches of bits 4 to 7 keep their single gates.
+
+A clear string held at vd carries no charge from the input into the integrator when its bit turns on, which a floating string did (Design notes, section 25). The cost is a load on the source that depends on the code, (15 - n)/16 of a unit's conductance a leg for a code whose lower four bits read n, from none at code 255 to 13/16 of a unit at code 18. Each tap therefore carries its own divider, and the table is mapped through it code by code, as are the model and the weight fit. The clear strings raise the noise estimate from 97.5 to 98.0 uV at tt and from 104.5 to 104.9 uV at ss_cold, about 1 % of noise power, and leave the analog power at 2.47 mW. The offset at 3 sigma fell from 4.8 to 4.0 mV at tt and from 4.3 to 3.9 mV at ss_cold, likely because the strings' turn-on charge, which differed between the halves with mismatch, no longer reaches the virtual grounds, a cause that was not run on its own (CI runs of commits 53a8ad1 and 6ed3c25).
+
+This is a departure in detail from the DAC that the specification describes. The units, the binary weights, the parallel upper bits and the series strings of the lower bits, each switched into the virtual ground by a transmission gate scaled to its bit, all stay. A clear string conducts into vd in place of floating, the DAC gains a node that joins its two halves, and the source sees a load that depends on the code. Every binding row is met on the steered DAC (section 3).
 
 ## 3. Electrical characteristics
 
 The corners are tt (1.80 V, 27 C, typical passives), ss_cold (ss devices, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff devices, 1.98 V, 85 C, low resistance and capacitance), with vddd equal to vdda. fa_dac is simulated as its extracted layout (capacitance only) in every bench that holds it, and the integrators, sample-and-hold, reference and drivers as schematics with junction areas and estimated wire loads. Rows with mismatch use fixed seeds, five samples a corner (twenty for the offset).
 
 <!-- characteristics: begin -->
-The table below was written by tools/fa_characteristics.py from the clean-clone CI run of commit 53a8ad1 (`signoff run signoff/channel.toml`). Each cell is the worst figure of its row at that corner, over the mismatch samples where the row has them (a statistic where the row names one). A dash marks a corner at which the row is not judged.
+The table below was written by tools/fa_characteristics.py from the clean-clone CI run of commit 6ed3c25 (`signoff run signoff/channel.toml`). Each cell is the worst figure of its row at that corner, over the mismatch samples where the row has them (a statistic where the row names one). A dash marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| In-band 312.5 kHz tone separated from 15 to 40 MHz tones, typical corner | at least 40 dB | 49.43 | - | - | transistors |
-| In-band 312.5 kHz tone separated from 15 to 40 MHz tones, every corner | at least 40 dB | 49.43 | 47.15 | 50.65 | transistors |
-| Rejection of 15 to 40 MHz tones against 312.5 kHz, extracted DAC with mismatch | at least 40 dB | 48.91 | 46.34 | 50.01 | transistors, mismatch |
-| Droop at 937.5 kHz against 312.5 kHz | at most 1 dB | 0.1284 | 0.1312 | 0.1281 | transistors |
-| Untrimmed differential output offset at 3 sigma | -12 to 12 mV | -4.789 | -4.285 | - | transistors, mismatch |
-| Worst recovered bit weight against binary, 255 LSB sum, extracted DAC with mismatch | at most 0.75 LSB | 0.2292 | 0.1767 | 0.2525 | transistors, mismatch |
-| Recovered bit weights against the DAC's own conductances, same run | at most 0.1 LSB | 0.0853 | 0.0909 | 0.072 | transistors, mismatch |
-| HD3 at 0.6 Vpp differential output and 312.5 kHz | at most -45 dBc | -80.9 | -75.14 | -69.62 | transistors |
+| In-band 312.5 kHz tone separated from 15 to 40 MHz tones, typical corner | at least 40 dB | 52.57 | - | - | transistors |
+| In-band 312.5 kHz tone separated from 15 to 40 MHz tones, every corner | at least 40 dB | 52.57 | 51.07 | 53.64 | transistors |
+| Rejection of 15 to 40 MHz tones against 312.5 kHz, extracted DAC with mismatch | at least 40 dB | 52.12 | 50.17 | 53.09 | transistors, mismatch |
+| Droop at 937.5 kHz against 312.5 kHz | at most 1 dB | 0.1264 | 0.1295 | 0.1266 | transistors |
+| Untrimmed differential output offset at 3 sigma | -12 to 12 mV | -4.001 | -3.873 | - | transistors, mismatch |
+| Worst recovered bit weight against binary, 255 LSB sum, extracted DAC with mismatch | at most 0.75 LSB | 0.2816 | 0.3152 | 0.2679 | transistors, mismatch |
+| Recovered bit weights against the DAC's own conductances, same run | at most 0.1 LSB | 0.0436 | 0.0911 | 0.0542 | transistors, mismatch |
+| HD3 at 0.6 Vpp differential output and 312.5 kHz | at most -45 dBc | -81.27 | -75.31 | -69.77 | transistors |
 | Analog supply power | at most 3.6 mW | 2.471 | - | - | transistors |
-| Passband gain at 312.5 kHz | -0.2 to 0.2 dB | -0.052 | - | - | transistors |
-| Least phase margin of the integrator and reference loops | at least 60 deg | 79.2 | 79.49 | 79.24 | transistors |
+| Passband gain at 312.5 kHz | -0.2 to 0.2 dB | -0.094 | - | - | transistors |
+| Least phase margin of the integrator and reference loops | at least 60 deg | 79.23 | 79.53 | 79.28 | transistors |
 | Supply ramp end to settled reference and output samples | at most 1000 ns | 261.4 | 261.4 | 261.3 | transistors |
-| Input noise 0.1 to 2.5 MHz, estimated from .noise and sampled kT/C (stretch) | at most 150 uV | 97.48 | 104.5 | 93.48 | transistors, .noise estimate |
+| Input noise 0.1 to 2.5 MHz, estimated from .noise and sampled kT/C (stretch) | at most 150 uV | 97.95 | 104.9 | 93.52 | transistors, .noise estimate |
 | Virtual-ground impedance, which the coefficient table corrects for | 200 to 600 ohm | 300.8 | 408.2 | 261.7 | integrator schematic |
-| Inverter bias over the peak DAC leg current at 0.6 Vpp output, both from one channel run | at least 5 | 16.23 | 5.272 | 32.05 | transistors |
-| Turn-off error of the track gate, held over tracked differential value | -1 to 1 % | 0.03527 | 0.07076 | 0.3945 | transistors |
-| Turn-off error of the track gate with mismatch | -1 to 1 % | 0.0551 | 0.1091 | 0.4419 | transistors, mismatch |
-| Common-mode step of the held outputs at track-off | -3 to 3 mV | 0.09281 | 0.1248 | 1.537 | transistors |
-| Track gate off to reset gate on | at least 200 ps | 834.6 | 1147 | 673.8 | drivers schematic |
-| Reset gate off to the first DAC bit on | at least 100 ps | 5910 | 5815 | 5904 | drivers schematic |
-| Spread of the DAC bit edges at one slot boundary | at most 20 ps | 6.596 | 11.14 | 16.29 | drivers schematic, extracted fa_dac load |
-| Model rejection at 20.625 MHz against the transistor result | at most 3 dB | 2.479 | 2.976 | 1.01 | model against transistors |
-| Model rejection from 15 to 40 MHz (stretch) | at least 46 dB | 53.19 | 53.58 | 53.91 | model |
-| Model passband gain at 312.5 kHz, from the block simulations' C_f and DAC | -0.2 to 0.2 dB | -0.0686 | - | - | model |
+| Inverter bias over the peak DAC leg current at 0.6 Vpp output, both from one channel run | at least 5 | 16.14 | 5.237 | 31.89 | transistors |
+| Turn-off error of the track gate, held over tracked differential value | -1 to 1 % | 0.03446 | 0.07044 | 0.4063 | transistors |
+| Turn-off error of the track gate with mismatch | -1 to 1 % | 0.04118 | 0.086 | 0.4383 | transistors, mismatch |
+| Common-mode step of the held outputs at track-off | -3 to 3 mV | 0.08985 | 0.1233 | 1.578 | transistors |
+| Track gate off to reset gate on | at least 200 ps | 837.5 | 1148 | 673.4 | drivers schematic |
+| Reset gate off to the first DAC bit on | at least 100 ps | 5911 | 5815 | 5904 | drivers schematic |
+| Spread of the DAC bit edges at one slot boundary | at most 20 ps | 7.775 | 11.98 | 14.12 | drivers schematic, extracted fa_dac load |
+| Model rejection at 20.625 MHz against the transistor result | at most 3 dB | 1.894 | 1.795 | 1.321 | model against transistors |
+| Model rejection from 15 to 40 MHz (stretch) | at least 46 dB | 53.51 | 52.49 | 53.14 | model |
+| Model passband gain at 312.5 kHz, from the block simulations' C_f and DAC | -0.2 to 0.2 dB | -0.1088 | - | - | model |
 | Sequencer outputs unknown after reset in Icarus | at most 0 | 0 | - | - | RTL in Icarus |
 | Self-checking sequencer bench around the model, failed checks | at most 0 | 0 | - | - | RTL and model in Icarus |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 7.675 | - | - | routed sequencer, OpenSTA |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1202 | - | - | routed sequencer, OpenSTA |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 7.66 | - | - | routed sequencer, OpenSTA |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.0945 | - | - | routed sequencer, OpenSTA |
 | Detailed-route and antenna violations of the routed sequencer | at most 0 | 0 | - | - | routed sequencer |
 <!-- characteristics: end -->
 
-The plot below shows the output offset of each of the twenty mismatch samples at tt and ss_cold, from the run that its footnote names, whose 3-sigma bounds equal those of the CI run above.
+The plot below shows the output offset of each of the twenty mismatch samples at tt and ss_cold, from the offset runs of the CI run above.
 
 ![Output offset of the mismatch samples](fa_offset.png)
 
@@ -188,143 +196,143 @@ The passband gain follows the product of the poly resistance and the MIM capacit
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Passband gain, transistors | -0.05 dB | -1.83 dB | +1.73 dB |
-| Passband gain, model | -0.07 dB | -1.84 dB | +1.64 dB |
-| Droop at 937.5 kHz, model | 0.127 dB | 0.127 dB | 0.127 dB |
+| Passband gain, transistors | -0.09 dB | -1.88 dB | +1.69 dB |
+| Passband gain, model | -0.11 dB | -1.88 dB | +1.60 dB |
+| Droop at 937.5 kHz, model | 0.126 dB | 0.126 dB | 0.126 dB |
 
 The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench combines .noise at held codes with the sampled kT/C terms.
 
-The short block benches also run at the crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. Thirteen crossings are run there, and the fourteenth, ss devices at -20 C, 1.62 V and high passives, is the ss_cold corner above. The least rejection at a crossing is 45.8 dB, with ss devices at -20 C, 1.62 V and low passives, and Z_vg stays within 219 to 423 ohm (the same CI run of commit 53a8ad1, `signoff run signoff/crossings.toml`, SIGNOFF PASS).
+The short block benches also run at the crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. Thirteen crossings are run there, and the fourteenth, ss devices at -20 C, 1.62 V and high passives, is the ss_cold corner above. The least rejection at a crossing is 46.5 dB at the 15 MHz band edge, with ss devices at -20 C, 1.62 V and low passives (45.8 dB before the strings were steered), Z_vg stays within 219 to 423 ohm and the bit skew within 17.5 ps (the same CI run of commit 6ed3c25, `signoff run signoff/crossings.toml`, SIGNOFF PASS).
 
 ## 4. Model and sweep
 
-The real-number model (model/fa_channel_model.sv) integrates each half's branch current, (v_x - v_vg) / (R_s + Z_vg + 1/G(code)), onto C_f, with the virtual ground following the output by the inverter's gain. It adds each bit's switched charge at its edges, the charge through the DAC's input-to-virtual-ground capacitance, the trip point of each half and the track gate's turn-off step. Every parameter comes from block decks that the model bench runs at the corner being judged, with fa_dac as its extracted layout. The same bench runs the whole channel on transistors with a 312.5 kHz and a 20.625 MHz tone and compares the two rejections.
+The real-number model (model/fa_channel_model.sv) solves both legs together. Each leg's input x is divided by the source resistance and the clear strings, which load it to vd at the two legs' common mode, and each half integrates its set bits' current into the virtual ground, (v_x - v_vg) / (Z_vg + 1/G_set(code)) for the unit bits, onto C_f, with the virtual ground following the output by the inverter's gain. Each string of bits 0 to 3 is an RC ladder (three nodes for bit 0, one for bits 1 to 3) whose far end sits at the virtual ground while its bit is set and at vd while it is clear, so a string's current lags as the transistors' does. The model adds the switched charge of the unit bits at their edges, the charge through the DAC's input-to-virtual-ground capacitance, the trip point of each half and the track gate's turn-off step. The steered strings carry no switched charge of their own, which their block deck reads at 1.6 fF or less. Every parameter comes from block decks that the model bench runs at the corner being judged, with fa_dac as its extracted layout: the DAC at DC and in transient (unit conductance, each bit's switch resistance and clear-string conductance, switched charge, feedthrough), the DAC's strings in AC at 20.625 MHz (each string's capacitance, fitted to the measured phase), the integrator and the track gate. The same bench runs the whole channel on transistors with a 312.5 kHz and a 20.625 MHz tone and compares the two rejections.
 
 <!-- sweep table: begin -->
-The tables were written by tools/fa_sweep.py from the model and sweep benches of make sweep on commit 53a8ad1. Rejection is in dB against the 312.5 kHz tone. The model columns come from the model bench at each corner, and the transistor columns from the transistor sweep (bench sweep, ten runs of the tones bench's records a corner, whole channel, extracted fa_dac, no mismatch), which holds every grid tone. Where a tone lies in two records, the worse figure is given. A figure under the 40 dB limit is marked as a miss.
+The tables were written by tools/fa_sweep.py from make sweep: transistor sweep on commit 4584474 and model bench on commit 5bebb2d. Rejection is in dB against the 312.5 kHz tone. The model columns come from the model bench at each corner, and the transistor columns from the transistor sweep (bench sweep, ten runs of the tones bench's records a corner, whole channel, extracted fa_dac, no mismatch), which holds every grid tone. Where a tone lies in two records, the worse figure is given. A figure under the 40 dB limit is marked as a miss.
 
 | MHz | tt model | ss_cold model | ff_hot model | tt transistors | ss_cold transistors | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| 15.0000 | 56.1 | 55.6 | 60.5 | 50.2 | 47.8 | 51.9 |
-| 15.3125 | 55.8 | 54.6 | 58.7 | 49.7 | 47.5 | 51.0 |
-| 15.6250 | 55.2 | 53.9 | 57.5 | 49.4 | 47.1 | 50.7 |
-| 15.9375 | 54.7 | 53.7 | 56.9 | 49.5 | 47.4 | 50.6 |
-| 16.2500 | 54.4 | 53.6 | 56.5 | 49.7 | 47.8 | 51.0 |
-| 16.5625 | 54.0 | 53.6 | 56.0 | 50.2 | 48.3 | 51.5 |
-| 16.8750 | 53.7 | 53.6 | 55.5 | 50.6 | 49.1 | 52.1 |
-| 17.1875 | 53.5 | 53.6 | 54.9 | 51.1 | 49.7 | 52.5 |
-| 17.5000 | 53.3 | 53.6 | 54.4 | 51.7 | 50.5 | 52.9 |
-| 17.8125 | 53.2 | 53.7 | 54.1 | 52.1 | 51.3 | 53.3 |
-| 18.1250 | 53.3 | 53.8 | 53.9 | 52.6 | 52.1 | 53.7 |
-| 18.4375 | 53.5 | 54.1 | 54.0 | 53.1 | 52.8 | 54.0 |
-| 18.7500 | 53.9 | 54.6 | 54.2 | 53.6 | 53.5 | 54.5 |
-| 19.0625 | 54.6 | 55.3 | 54.7 | 54.2 | 54.0 | 54.9 |
-| 19.3750 | 55.5 | 56.1 | 55.5 | 54.9 | 54.9 | 55.8 |
-| 19.6875 | 56.6 | 57.3 | 56.5 | 55.8 | 56.0 | 56.5 |
-| 20.0000 | 58.0 | 58.7 | 57.9 | 56.9 | 57.2 | 57.7 |
-| 20.3125 | 59.7 | 60.3 | 59.5 | 57.8 | 58.0 | 58.7 |
-| 20.6250 | 61.5 | 62.1 | 61.5 | 59.0 | 59.0 | 60.0 |
-| 20.9375 | 63.3 | 63.8 | 63.6 | 60.4 | 59.9 | 62.2 |
-| 21.2500 | 64.4 | 64.9 | 65.6 | 62.0 | 61.5 | 63.6 |
-| 21.5625 | 64.5 | 65.0 | 66.4 | 63.1 | 62.7 | 66.8 |
-| 21.8750 | 63.8 | 64.4 | 65.9 | 65.1 | 63.6 | 68.0 |
-| 22.1875 | 63.0 | 63.7 | 64.8 | 66.7 | 64.5 | 71.4 |
-| 22.5000 | 62.4 | 63.1 | 63.9 | 67.0 | 63.8 | 71.6 |
-| 22.8125 | 62.0 | 62.8 | 63.3 | 66.1 | 62.4 | 69.1 |
-| 23.1250 | 61.9 | 62.7 | 63.1 | 64.5 | 61.0 | 66.7 |
-| 23.4375 | 62.1 | 62.9 | 63.2 | 62.7 | 59.8 | 64.6 |
-| 23.7500 | 62.6 | 63.3 | 63.7 | 60.8 | 58.1 | 62.6 |
-| 24.0625 | 63.3 | 63.7 | 64.5 | 59.5 | 57.1 | 61.0 |
-| 24.3750 | 64.2 | 64.0 | 65.4 | 58.0 | 55.8 | 59.6 |
-| 24.6875 | 64.9 | 63.9 | 66.3 | 56.9 | 55.0 | 58.2 |
-| 25.0000 | 65.2 | 63.4 | 66.7 | 56.4 | 54.4 | 57.3 |
-| 25.3125 | 64.9 | 62.6 | 66.3 | 55.0 | 53.5 | 56.3 |
-| 25.6250 | 64.1 | 61.6 | 65.3 | 54.1 | 52.5 | 55.3 |
-| 25.9375 | 63.1 | 60.6 | 64.1 | 53.6 | 51.9 | 54.7 |
-| 26.2500 | 62.1 | 59.8 | 62.9 | 53.0 | 51.5 | 54.1 |
-| 26.5625 | 61.3 | 59.2 | 61.9 | 52.7 | 51.1 | 53.7 |
-| 26.8750 | 60.7 | 58.7 | 61.2 | 52.3 | 51.1 | 53.4 |
-| 27.1875 | 60.3 | 58.4 | 60.7 | 52.1 | 50.7 | 53.1 |
-| 27.5000 | 60.2 | 58.4 | 60.4 | 52.0 | 50.8 | 53.0 |
-| 27.8125 | 60.3 | 58.5 | 60.4 | 52.0 | 50.9 | 53.1 |
-| 28.1250 | 60.7 | 58.9 | 60.7 | 51.8 | 50.8 | 53.1 |
-| 28.4375 | 61.4 | 59.6 | 61.2 | 52.1 | 51.0 | 53.2 |
-| 28.7500 | 62.4 | 60.6 | 62.1 | 52.1 | 51.2 | 53.5 |
-| 29.0625 | 64.0 | 61.9 | 63.3 | 52.4 | 51.3 | 53.7 |
-| 29.3750 | 66.2 | 63.9 | 65.0 | 52.7 | 51.8 | 54.1 |
-| 29.6875 | 69.6 | 66.7 | 67.3 | 53.1 | 52.0 | 54.4 |
-| 30.0000 | 76.0 | 71.4 | 70.5 | 53.0 | 52.2 | 55.0 |
-| 30.3125 | 89.8 | 82.4 | 73.5 | 54.0 | 52.8 | 55.4 |
-| 30.6250 | 73.5 | 76.4 | 72.4 | 54.5 | 53.4 | 56.3 |
-| 30.9375 | 68.1 | 69.0 | 68.8 | 55.1 | 54.5 | 56.7 |
-| 31.2500 | 64.8 | 65.1 | 65.9 | 55.9 | 55.4 | 57.8 |
-| 31.5625 | 62.6 | 62.6 | 63.6 | 56.8 | 56.6 | 58.5 |
-| 31.8750 | 60.9 | 60.7 | 61.9 | 57.8 | 57.8 | 59.6 |
-| 32.1875 | 59.7 | 59.3 | 60.7 | 59.1 | 60.0 | 61.0 |
-| 32.5000 | 58.7 | 58.3 | 59.7 | 60.6 | 62.3 | 62.0 |
-| 32.8125 | 58.0 | 57.5 | 58.9 | 62.2 | 64.9 | 63.1 |
-| 33.1250 | 57.4 | 56.9 | 58.4 | 63.9 | 68.6 | 63.7 |
-| 33.4375 | 57.1 | 56.5 | 58.1 | 64.6 | 68.2 | 63.9 |
-| 33.7500 | 56.9 | 56.3 | 57.9 | 64.6 | 65.7 | 63.0 |
-| 34.0625 | 56.8 | 56.2 | 57.8 | 62.9 | 62.8 | 62.0 |
-| 34.3750 | 56.8 | 56.2 | 57.9 | 61.1 | 59.8 | 60.3 |
-| 34.6875 | 56.9 | 56.3 | 58.1 | 59.3 | 58.1 | 59.4 |
-| 35.0000 | 57.1 | 56.5 | 58.3 | 57.2 | 56.4 | 58.0 |
-| 35.3125 | 57.4 | 56.8 | 58.7 | 56.2 | 55.3 | 57.3 |
-| 35.6250 | 57.7 | 57.1 | 59.2 | 55.3 | 53.9 | 55.9 |
-| 35.9375 | 58.0 | 57.6 | 59.7 | 54.5 | 53.3 | 55.1 |
-| 36.2500 | 58.4 | 58.0 | 60.2 | 53.7 | 52.3 | 54.4 |
-| 36.5625 | 58.8 | 58.5 | 60.8 | 53.1 | 52.0 | 53.9 |
-| 36.8750 | 59.1 | 58.9 | 61.3 | 52.6 | 51.3 | 53.5 |
-| 37.1875 | 59.5 | 59.3 | 61.8 | 52.2 | 51.1 | 53.1 |
-| 37.5000 | 59.8 | 59.8 | 62.2 | 52.0 | 50.8 | 53.0 |
-| 37.8125 | 60.2 | 60.2 | 62.6 | 51.9 | 50.5 | 52.9 |
-| 38.1250 | 60.5 | 60.6 | 63.0 | 51.8 | 50.5 | 52.9 |
-| 38.4375 | 61.0 | 61.0 | 63.4 | 51.8 | 50.3 | 53.0 |
-| 38.7500 | 61.5 | 61.5 | 63.8 | 52.0 | 50.6 | 53.2 |
-| 39.0625 | 62.1 | 62.1 | 64.3 | 52.4 | 50.5 | 53.6 |
-| 39.3750 | 62.9 | 62.8 | 65.0 | 52.8 | 51.0 | 54.0 |
-| 39.6875 | 63.8 | 63.7 | 65.8 | 53.2 | 51.3 | 54.6 |
-| 40.0000 | 64.9 | 64.9 | 66.8 | 54.3 | 51.9 | 55.3 |
+| 15.0000 | 60.4 | 54.8 | 59.8 | 56.5 | 52.0 | 56.1 |
+| 15.3125 | 58.5 | 53.8 | 58.0 | 55.6 | 51.9 | 55.5 |
+| 15.6250 | 58.1 | 53.7 | 57.9 | 55.6 | 51.6 | 55.8 |
+| 15.9375 | 58.6 | 54.3 | 58.8 | 56.7 | 53.2 | 57.1 |
+| 16.2500 | 59.3 | 55.4 | 60.0 | 58.1 | 54.1 | 59.1 |
+| 16.5625 | 59.7 | 56.7 | 60.7 | 59.4 | 55.9 | 60.9 |
+| 16.8750 | 59.1 | 58.0 | 59.9 | 59.5 | 57.3 | 61.2 |
+| 17.1875 | 57.9 | 58.6 | 58.2 | 58.3 | 57.7 | 59.1 |
+| 17.5000 | 56.5 | 58.3 | 56.5 | 56.7 | 57.7 | 57.4 |
+| 17.8125 | 55.3 | 57.4 | 55.1 | 55.2 | 56.6 | 55.6 |
+| 18.1250 | 54.4 | 56.5 | 54.2 | 54.1 | 55.5 | 54.4 |
+| 18.4375 | 53.9 | 55.7 | 53.5 | 53.3 | 54.6 | 53.6 |
+| 18.7500 | 53.6 | 55.2 | 53.2 | 52.8 | 54.1 | 53.0 |
+| 19.0625 | 53.5 | 55.0 | 53.1 | 52.7 | 53.6 | 52.9 |
+| 19.3750 | 53.7 | 55.0 | 53.3 | 52.8 | 53.8 | 53.0 |
+| 19.6875 | 54.1 | 55.2 | 53.7 | 52.8 | 54.1 | 53.0 |
+| 20.0000 | 54.6 | 55.5 | 54.3 | 53.3 | 54.2 | 53.5 |
+| 20.3125 | 55.3 | 56.0 | 55.2 | 53.8 | 54.4 | 54.1 |
+| 20.6250 | 56.2 | 56.6 | 56.1 | 54.3 | 54.7 | 54.9 |
+| 20.9375 | 57.1 | 57.3 | 57.3 | 54.9 | 54.9 | 55.6 |
+| 21.2500 | 58.0 | 57.8 | 58.6 | 55.5 | 55.4 | 56.4 |
+| 21.5625 | 58.8 | 58.2 | 59.8 | 55.9 | 55.5 | 56.9 |
+| 21.8750 | 59.4 | 58.5 | 61.0 | 56.3 | 55.6 | 57.7 |
+| 22.1875 | 59.7 | 58.5 | 61.8 | 56.4 | 55.3 | 57.8 |
+| 22.5000 | 59.7 | 58.3 | 62.2 | 56.4 | 55.2 | 58.2 |
+| 22.8125 | 59.5 | 58.1 | 62.3 | 56.2 | 54.9 | 58.0 |
+| 23.1250 | 59.3 | 57.7 | 62.0 | 55.8 | 54.3 | 57.6 |
+| 23.4375 | 58.9 | 57.3 | 61.6 | 55.6 | 54.0 | 57.4 |
+| 23.7500 | 58.6 | 56.9 | 61.2 | 55.1 | 53.4 | 56.8 |
+| 24.0625 | 58.2 | 56.4 | 60.7 | 54.7 | 53.0 | 56.6 |
+| 24.3750 | 57.8 | 55.9 | 60.2 | 54.3 | 52.6 | 56.1 |
+| 24.6875 | 57.4 | 55.5 | 59.6 | 54.0 | 52.4 | 55.6 |
+| 25.0000 | 56.9 | 55.0 | 59.0 | 53.5 | 52.0 | 55.2 |
+| 25.3125 | 56.4 | 54.5 | 58.3 | 53.2 | 51.9 | 54.7 |
+| 25.6250 | 55.9 | 54.1 | 57.7 | 53.0 | 51.4 | 54.3 |
+| 25.9375 | 55.5 | 53.6 | 57.0 | 52.8 | 51.1 | 54.2 |
+| 26.2500 | 55.1 | 53.3 | 56.5 | 52.7 | 51.2 | 53.9 |
+| 26.5625 | 54.7 | 53.0 | 56.0 | 52.5 | 51.1 | 53.7 |
+| 26.8750 | 54.4 | 52.7 | 55.6 | 52.6 | 51.4 | 53.6 |
+| 27.1875 | 54.2 | 52.6 | 55.3 | 52.6 | 51.4 | 53.6 |
+| 27.5000 | 54.1 | 52.5 | 55.1 | 52.8 | 51.8 | 53.7 |
+| 27.8125 | 54.1 | 52.5 | 55.1 | 53.1 | 52.4 | 53.8 |
+| 28.1250 | 54.2 | 52.6 | 55.1 | 53.5 | 52.6 | 54.1 |
+| 28.4375 | 54.4 | 52.8 | 55.3 | 54.0 | 53.4 | 54.5 |
+| 28.7500 | 54.8 | 53.1 | 55.6 | 54.6 | 53.9 | 55.1 |
+| 29.0625 | 55.2 | 53.6 | 56.0 | 55.3 | 54.9 | 55.6 |
+| 29.3750 | 55.8 | 54.1 | 56.5 | 56.2 | 55.6 | 56.4 |
+| 29.6875 | 56.6 | 54.8 | 57.2 | 57.3 | 57.3 | 57.5 |
+| 30.0000 | 57.5 | 55.6 | 58.1 | 58.7 | 58.5 | 58.7 |
+| 30.3125 | 58.6 | 56.5 | 59.1 | 60.2 | 60.4 | 60.1 |
+| 30.6250 | 60.0 | 57.6 | 60.3 | 61.7 | 61.2 | 61.7 |
+| 30.9375 | 61.6 | 58.9 | 61.8 | 64.0 | 65.3 | 63.6 |
+| 31.2500 | 63.6 | 60.3 | 63.3 | 66.2 | 66.5 | 65.9 |
+| 31.5625 | 66.0 | 62.0 | 65.1 | 70.0 | 69.9 | 69.8 |
+| 31.8750 | 68.8 | 63.8 | 66.8 | 72.8 | 70.3 | 74.6 |
+| 32.1875 | 71.3 | 65.5 | 68.1 | 73.2 | 67.8 | 78.5 |
+| 32.5000 | 71.7 | 66.8 | 68.5 | 70.7 | 67.8 | 74.9 |
+| 32.8125 | 69.7 | 67.0 | 68.0 | 67.7 | 65.4 | 71.4 |
+| 33.1250 | 67.5 | 66.2 | 67.0 | 66.2 | 64.1 | 68.5 |
+| 33.4375 | 65.6 | 65.0 | 66.0 | 64.3 | 62.7 | 66.7 |
+| 33.7500 | 64.1 | 63.7 | 65.0 | 63.3 | 62.5 | 64.5 |
+| 34.0625 | 62.9 | 62.5 | 64.2 | 62.5 | 61.3 | 64.2 |
+| 34.3750 | 61.9 | 61.4 | 63.6 | 61.7 | 60.9 | 63.2 |
+| 34.6875 | 61.1 | 60.5 | 63.0 | 60.9 | 60.3 | 62.4 |
+| 35.0000 | 60.5 | 59.7 | 62.6 | 60.7 | 59.8 | 62.0 |
+| 35.3125 | 59.9 | 59.0 | 62.2 | 59.8 | 58.9 | 61.1 |
+| 35.6250 | 59.5 | 58.5 | 61.9 | 59.3 | 58.3 | 60.4 |
+| 35.9375 | 59.1 | 58.0 | 61.6 | 58.8 | 58.1 | 60.4 |
+| 36.2500 | 58.8 | 57.6 | 61.3 | 58.5 | 57.3 | 60.0 |
+| 36.5625 | 58.5 | 57.3 | 61.1 | 57.9 | 57.0 | 59.3 |
+| 36.8750 | 58.4 | 57.1 | 60.9 | 57.7 | 56.5 | 59.2 |
+| 37.1875 | 58.3 | 57.0 | 60.8 | 57.3 | 56.2 | 58.8 |
+| 37.5000 | 58.3 | 57.0 | 60.7 | 57.1 | 55.9 | 58.6 |
+| 37.8125 | 58.4 | 57.1 | 60.7 | 56.7 | 55.5 | 58.4 |
+| 38.1250 | 58.5 | 57.3 | 60.8 | 56.6 | 55.1 | 58.3 |
+| 38.4375 | 58.8 | 57.6 | 60.9 | 56.4 | 54.8 | 58.1 |
+| 38.7500 | 59.2 | 58.0 | 61.2 | 56.3 | 54.7 | 58.0 |
+| 39.0625 | 59.6 | 58.6 | 61.5 | 56.2 | 54.4 | 58.0 |
+| 39.3750 | 60.2 | 59.3 | 61.9 | 56.2 | 54.5 | 58.0 |
+| 39.6875 | 60.8 | 60.2 | 62.4 | 56.3 | 54.5 | 58.2 |
+| 40.0000 | 61.4 | 61.1 | 62.9 | 56.3 | 54.8 | 58.3 |
 
 The least figure in each 5 MHz band of the same runs is given below, model against transistors, with the frequency in MHz and the model's error (model less transistors).
 
 | Corner | Band MHz | Model least | At | Transistors least | At | Error dB |
 |---|---|---|---|---|---|---|
-| tt | 15 to 20 | 53.2 | 17.8125 | 49.4 | 15.6250 | +3.8 |
-| tt | 20 to 25 | 58.0 | 20.0000 | 56.9 | 24.6875 | +1.1 |
-| tt | 25 to 30 | 60.2 | 27.5000 | 51.8 | 28.1250 | +8.4 |
-| tt | 30 to 35 | 56.8 | 34.0625 | 53.0 | 30.0000 | +3.8 |
-| tt | 35 to 40 | 57.1 | 35.0000 | 51.8 | 38.4375 | +5.3 |
-| ss_cold | 15 to 20 | 53.6 | 16.2500 | 47.1 | 15.6250 | +6.4 |
-| ss_cold | 20 to 25 | 58.7 | 20.0000 | 55.0 | 24.6875 | +3.6 |
-| ss_cold | 25 to 30 | 58.4 | 27.5000 | 50.7 | 27.1875 | +7.7 |
-| ss_cold | 30 to 35 | 56.2 | 34.0625 | 52.2 | 30.0000 | +3.9 |
-| ss_cold | 35 to 40 | 56.5 | 35.0000 | 50.3 | 38.4375 | +6.2 |
-| ff_hot | 15 to 20 | 53.9 | 18.1250 | 50.6 | 15.9375 | +3.3 |
-| ff_hot | 20 to 25 | 57.9 | 20.0000 | 57.7 | 20.0000 | +0.2 |
-| ff_hot | 25 to 30 | 60.4 | 27.5000 | 53.0 | 27.5000 | +7.4 |
-| ff_hot | 30 to 35 | 57.8 | 34.0625 | 55.0 | 30.0000 | +2.8 |
-| ff_hot | 35 to 40 | 58.3 | 35.0000 | 52.9 | 38.1250 | +5.5 |
+| tt | 15 to 20 | 53.5 | 19.0625 | 52.7 | 19.0625 | +0.8 |
+| tt | 20 to 25 | 54.6 | 20.0000 | 53.3 | 20.0000 | +1.3 |
+| tt | 25 to 30 | 54.1 | 27.8125 | 52.5 | 26.5625 | +1.6 |
+| tt | 30 to 35 | 57.5 | 30.0000 | 58.7 | 30.0000 | -1.1 |
+| tt | 35 to 40 | 58.3 | 37.5000 | 56.2 | 39.3750 | +2.1 |
+| ss_cold | 15 to 20 | 53.7 | 15.6250 | 51.6 | 15.6250 | +2.1 |
+| ss_cold | 20 to 25 | 55.5 | 24.6875 | 52.4 | 24.6875 | +3.1 |
+| ss_cold | 25 to 30 | 52.5 | 27.5000 | 51.1 | 26.5625 | +1.4 |
+| ss_cold | 30 to 35 | 55.6 | 30.0000 | 58.5 | 30.0000 | -3.0 |
+| ss_cold | 35 to 40 | 57.0 | 37.5000 | 54.4 | 39.0625 | +2.6 |
+| ff_hot | 15 to 20 | 53.1 | 19.0625 | 52.9 | 19.0625 | +0.2 |
+| ff_hot | 20 to 25 | 54.3 | 20.0000 | 53.5 | 20.0000 | +0.8 |
+| ff_hot | 25 to 30 | 55.1 | 27.8125 | 53.6 | 27.1875 | +1.5 |
+| ff_hot | 30 to 35 | 58.1 | 30.0000 | 58.7 | 30.0000 | -0.6 |
+| ff_hot | 35 to 40 | 60.7 | 37.5000 | 58.0 | 39.3750 | +2.7 |
 
 The least figures over all 81 tones and the passband gain of the same runs are these.
 
 | Corner | Model least | At MHz | Transistors least | At MHz | Error dB | Model gain dB | Transistor gain dB | Repeat spread dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 53.2 | 17.8125 | 49.4 | 15.6250 | +3.8 | -0.07 | -0.05 | 0.72 |
-| ss_cold | 53.6 | 16.2500 | 47.1 | 15.6250 | +6.4 | -1.84 | -1.83 | 3.44 |
-| ff_hot | 53.9 | 18.1250 | 50.6 | 15.9375 | +3.3 | 1.64 | 1.73 | 1.99 |
+| tt | 53.5 | 19.0625 | 52.5 | 26.5625 | +1.0 | -0.11 | -0.09 | 0.80 |
+| ss_cold | 52.5 | 27.5000 | 51.1 | 26.5625 | +1.4 | -1.88 | -1.88 | 1.48 |
+| ff_hot | 53.1 | 19.0625 | 52.9 | 19.0625 | +0.2 | 1.60 | 1.69 | 0.86 |
 <!-- sweep table: end -->
 
-The plot below shows the same runs, each model as a line and each transistor tone as a point. The ff_hot model run of `make sweep` ran its DAC block deck with KLU, which converged there, and its figures equal those of the model bench in CI.
+The plot below shows the same runs, each model as a line and each transistor tone as a point.
 
 ![Model response with the transistor sweep](model_response.png)
 
-In the runs of the tables above, the model follows the transistors (extracted fa_dac) near 20 to 25 MHz and is optimistic elsewhere, by 3.3 to 6.4 dB at the band edge and by up to 8.4 dB between 25 and 30 MHz. The transistors keep a floor of about 52 dB at tt and 50.5 dB at ss_cold above 25 MHz, where the model's response falls to a null near 30.3 MHz. Set side by side as complex gains, the two differ by 1.2e-3 to 2.4e-3 of the wanted gain, centred on the middle of the window, a charge at the code edges that the model does not hold. A string charges from the input over several ns before its gate turns on (about 22 ns for the bit 0 string), and each gate turns off 0.12 to 0.24 ns later after its clock edge than it turns on, while the model switches at the clock edge with each bit's charge taken from the input at that instant. Three changes to the model along these lines were tried and none met the design review's 1 dB without losing the agreement row (Design notes, section 22), so record C of the tones bench takes its tones from the transistor sweep, not from the model.
+In the runs of the tables above, on the steered DAC, the model's least rejection is 1.0, 1.4 and 0.2 dB above the transistors' at tt, ss_cold and ff_hot, and its least in a 5 MHz band lies within 3.1 dB of theirs, against 3.3 to 6.4 dB and 8.4 dB before the strings were steered. Its rejection at 20.625 MHz lies 1.89, 1.80 and 1.32 dB above the transistor record's, within the specification's 3 dB with at least 1.1 dB to spare. Most of what the drawn DAC lost against the model came from the floating strings, whose charge depended on the input over the ns before their edges (Design notes, sections 22 and 25). What is left is the strings' distributed RC, which the ladders follow at 20.625 MHz, and a residual of about -64 dB of the wanted tone that the model does not hold, largest at ss_cold between 20 and 25 MHz (Design notes, section 29). The transistors are worst between 25.6 and 27.2 MHz at tt and ss_cold and near 19 MHz at ff_hot, and record C of the tones bench takes its six tones at 25.625 to 27.1875 MHz, where the sweep's least figure over the three corners lies.
 
 ## 5. Layout
 
-fa_dac is drawn by layout/fa_dac.py as one row of 94 res_high_po units (90 live, a ring of dummies around them), mirrored about the centre, with the unit gates of bits 4 to 7 in a row above and the string gates in a row below. It measures 84.76 um by 83.02 um, and its own configuration (signoff/fa_dac.toml) gives zero DRC errors in KLayout and Magic and an LVS match of 166 devices in the CI run of commit 53a8ad1. The picture below is drawn from the GDS by `make plots`.
+fa_dac is drawn by layout/fa_dac.py as one row of 94 res_high_po units (90 live, a ring of dummies around them), mirrored about the centre, with the unit gates of bits 4 to 7 in a row above and the string gates with their steer gates in a row below. Each steer gate lies on its string gate's s diffusion, and two vd lines run over the bottom gate row, joined at the outermost steer gates. It measures 84.76 um by 83.02 um, as before the steer gates, and its own configuration (signoff/fa_dac.toml) gives zero DRC errors in KLayout and Magic and an LVS match of 182 devices in the CI run of section 3. doc/fa_dac_layout.md gives the floor plan, the wiring and the extraction before and after the steer gates. The picture below is drawn from the GDS by `make plots`.
 
 ![fa_dac layout](fa_dac_layout.png)
 
@@ -358,18 +366,19 @@ Every row above is judged by `signoff run` on signoff/channel.toml, which CI run
 | sequencer_code_no_reset | The code register left out of the sequencer's reset branch | sequencer_reset |
 | sequencer_track_late | Track decoded from the present slot, so it rises one slot late | sequencer_bench |
 | dac_dummy_tie_live_column | The substrate tie of the dummies drawn one column early, over a live unit | LVS of fa_dac |
+| dac_steer_nfet_on_g | Bit 3's steer nfet driven by g3 in place of gb3, in schematic and layout alike, so that the string also conducts into vd while set | dac_bit_weights of fa_dac |
 
-The CI run of commit 53a8ad1 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 36 min 21 s, against 57 min 37 s for commit 68574c6, and held 13,986 s of simulation against 22,803 s. The transient benches now use KLU, which gives the same figures, and the crossings no longer repeat the ss_cold corner. The table below splits the run by stage. README section 7 gives it bench by bench and the profile of one tones run.
+The CI run of commit 6ed3c25 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 41 min 25 s and held 16,197 s of simulation, against 36 min 21 s and 13,986 s for commit 53a8ad1 before the strings were steered. The table below splits the run by stage. README section 7 gives it bench by bench.
 
 | Stage | Time |
 |---|---|
-| Build from source and the project's tests | about 37 s |
-| Channel rows, with the model bench (three corners, 3 min 52 s to 3 min 57 s a corner) and the flow (174 s) | 1347 s |
-| Five planted faults of the channel | 236 s |
-| Crossings | 534 s |
-| fa_dac sign-off | 27 s |
+| Build from source and the project's tests | about 50 s |
+| Channel rows, with the model bench (three corners, 3 min 59 s to 4 min 4 s a corner) and the flow (188 s) | 1567 s |
+| Five planted faults of the channel | 237 s |
+| Crossings | 576 s |
+| fa_dac sign-off, with its two planted faults | 55 s |
 
-The 13,986 s are more than the 12,000 s that let a CI run finish on a 2-core machine within its 120 minutes, and the item stays on the pending list (section 8).
+The 16,197 s are more than the 12,000 s that let a CI run finish on a 2-core machine within its 120 minutes, and the item stays on the pending list (section 8).
 
 ## 8. Open items
 
@@ -377,9 +386,9 @@ Every binding row, stretch row and planted fault of the specification is built a
 
 | Item | Best figure | Target | Reason |
 |---|---|---|---|
-| Model against the transistor sweep, least over 81 tones | 3.8, 6.4 and 3.3 dB optimistic at tt, ss_cold and ff_hot | within 1 dB | The model takes each bit's switched charge from the input at the clock edge, while a string charges from the input over several ns before its edge and each gate turns off later after its clock edge than it turns on. Three changes along these lines were tried and each lost the agreement row (Design notes, section 22) |
-| Model against the transistor sweep, least in each 5 MHz band | up to 8.4 dB optimistic (25 to 30 MHz, tt) | within 2 dB | As above |
-| Model agreement at 20.625 MHz with margin | 2.48, 2.98 and 1.01 dB at tt, ss_cold and ff_hot | within 2 dB | Within the specification's 3 dB, but with 0.02 dB to spare at ss_cold |
-| Simulation of a whole CI run | 13,986 s, and 13,274 s in a later run of commit 70bdf67 | 12,000 s | The locked rows of the channel hold about 10,100 s on their own, mostly 18 tones runs and 15 weights runs of about 200 s each, and the time points of a run are set by the clock edges. One run a crossing for its short benches would save about 950 s (README, section 7) |
+| Model against the transistor sweep, least over 81 tones | 0.97, 1.41 and 0.19 dB optimistic at tt, ss_cold and ff_hot | within 1 dB | The model holds the strings' distributed RC at 20.625 MHz, but not a residual of about -64 dB of the wanted tone that is largest at ss_cold (Design notes, section 29) |
+| Model against the transistor sweep, least in each 5 MHz band | within 3.1 dB (+3.1 dB at ss_cold from 20 to 25 MHz, -3.0 dB from 30 to 35 MHz) | within 2 dB | As above |
+| A lone weight reading 0.5 LSB off on code 8 or 128 | refused from about 0.65 and 0.5 LSB | refused from 0.5 LSB, as on the other codes | The clear strings' source term in the weight fit absorbs more of such a reading (Design notes, section 28) |
+| Simulation of a whole CI run | 16,197 s in the run of commit 6ed3c25 | 12,000 s | The steered strings and the longer tones runs added about 2,200 to 2,900 s to the 13,274 to 13,986 s of commits 70bdf67 and 53a8ad1 (README, section 7) |
 
-The model's agreement row at 20.625 MHz holds with 0.02 dB to spare at ss_cold, so a change to the DAC, its layout or the table can tip it. The integrators, sample-and-hold, reference and drivers are not drawn, so their figures come from schematics with estimated wire loads.
+The model's agreement row at 20.625 MHz holds with at least 1.1 dB to spare. The integrators, sample-and-hold, reference and drivers are not drawn, so their figures come from schematics with estimated wire loads.

@@ -189,3 +189,47 @@ The other choices that leave the circuit alone were run on the same deck with KL
 A trtol of 10 changed nothing, because ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE devices (here the sequencer's bridges and d_cosim), which `set xtrtol` overrides. The points are set by the breakpoints of the clock and of the sequencer's outputs and by the drivers' edges, about 43 a clock period, not by truncation error. A clock drawn as a smooth behavioural source in place of the pulse halved the points (12,904), but the channel then gave a wanted gain of -42.5 dB, so it did not run as designed with that clock, and the change was dropped.
 
 The clean-clone CI run of commit 53a8ad1, with KLU in the transient benches and without the crossings' copy of the ss_cold corner (note 18), took 36 min 21 s and held 13,986 s of simulation, against 57 min 37 s and 22,803 s for commit 68574c6, with every figure of the three configurations unchanged. That is still 1,986 s over the 12,000 s that let CI finish on a 2-core machine (README, section 7).
+
+## 25. Floating strings of the drawn DAC
+
+The drawn DAC cost 6 to 8 dB of rejection against its schematic (49.43 dB at tt and 47.15 dB at ss_cold in the tones bench, against 55.3 dB on the schematic DAC), and the model did not follow that loss (note 22). Tones runs at tt on copies of the extracted fa_dac of commit 6e75bb4, each with one class of its capacitance removed, put most of it on the strings' inner nodes: 55.98 dB with every inner-node capacitance removed, 54.34 dB with only the 52 string nodes removed (50.65 dB at ss_cold), 51.22 dB with only the 38 s nodes removed, and no change with the gate lines' coupling into the virtual grounds or the coupling between the two virtual grounds removed. A clear string floats and charges towards the input through its own resistance (a first time constant of about 22 ns for bit 0), and delivers that charge into the virtual ground over several ns when its bit turns on.
+
+Each string now has a steer gate of its string gate's size, which holds its s node on vd while the bit is clear (datasheet, section 2.6). With the steer gates added by hand to a copy of the extracted netlist and the table unchanged, the least rejection was 50.57, 51.48 and 51.01 dB at tt, ss_cold and ff_hot, with the worst tone moved to 17.5 MHz and the gain at tt from -0.052 to -0.114 dB, because the clear strings now load the source by an amount that depends on the code, (15 - n)/16 of a unit for a code whose lower bits read n. The table script maps each code through its own clear load (note 26).
+
+## 26. The remapped table and its search
+
+In the filter model, the clear-string load alone takes the old codes (4, 18, 46, 92, 152, 214, 255) from 52.95 to 49.06 dB and 20.625 MHz from 60.5 to 52.9 dB. Mapped code by code through its own load, the table becomes 4, 18, 46, 92, 153, 215, 255, 54.46 dB in the filter model, and a mapping through a constant divider (the mean load, 7.5 LSB) gives 51.98 dB. A search of two codes either side of the mapped ones gives 4, 17, 44, 90, 152, 215, 255 and 59.20 dB in the filter model. Both were run in the tones bench at every corner on the hand-steered copy of the extracted netlist (`signoff sim` of bench tones, tt, ss_cold and ff_hot, no mismatch).
+
+| Table | Filter model | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Mapped, 4, 18, 46, 92, 153, 215, 255 | 54.46 dB | 55.43 dB | 51.75 dB | 55.70 dB |
+| Searched, 4, 17, 44, 90, 152, 215, 255 | 59.20 dB | 50.88 dB | 48.27 dB | 51.02 dB |
+
+The searched table loses 3.5 to 4.7 dB on transistors, worst at 15.6 to 15.9 MHz, as a search within one code did on the schematic DAC (note 14), so the mapped table is taken and the script prints the searched one beside it. On the drawn steered DAC the mapped table gave 55.55, 51.69 and 55.60 dB (commit 4c0d188 with the drivers' earlier trims).
+
+## 27. Bit skew with the steer gates
+
+The steer gates load the lines of bits 0 to 3 with their gates and their wiring, 4.1 to 7.5 fF more wiring a line in the extraction and about 2 to 9 fF of gate. The hand-steered netlist, which had no wiring for them, gave a bit skew of 15.8 ps at ff_hot, but the drawn DAC with the trims unchanged gave 19.3 ps at ss_cold and 22.2 ps at the ss_hot crossing, where bit 3's gb line fell 22 ps after bit 6's. Trims smaller by the whole estimated load (13.8, 9.6, 7.8 and 11.2 fF on g0 to g3, 7.3, 5.8, 6.7 and 12.7 fF on gb0 to gb3) overcorrected: bits 0 to 3 then led bits 4 to 6, and the gb lines' rising edge spread 21.7 ps at fs devices, 85 C and 1.62 V. With 70 % of that reduction the worst was 19.4 ps at the same crossing, and with the gb1 and gb2 trims taken back to 3.45 and 3.40 um it is 14.1 ps over the corners (ff_hot) and 17.5 ps over the crossings (fs devices, 85 C, 1.62 V), `signoff sim` of bench drivers in signoff/channel.toml and signoff/crossings.toml at every corner and crossing, commit 4584474.
+
+## 28. Weight reference and fit of the steered DAC
+
+The weights bench took each bit's reference from the leg current over the DAC's input-to-virtual-ground voltage. With steered strings the leg current also carries the clear strings' current into vd, so bit 7's reference read about 26 LSB off, and the solver with one series term refused the runs (residual 7.4e-4 of full scale at tt on the hand-steered netlist, against its 2e-4). The reference is now the current through each integrator's input resistor, which carries the set bits' current alone, read from the resistor inside the kit's res_generic_po. The fit carries the clear strings' load on the source, y = G_set / ((1 + rho_s G_clear)(1 + zeta G_set) + rho_s G_set) + y0, with G_clear the sum of the clear string bits' gains. The DC bench of fa_dac read its weights from the currents into xp and xn, where a string bit hardly moves the current once its clear string conducts into vd at the virtual grounds' voltage, so it now reads them at vgp and vgn.
+
+The extra term absorbs more of a lone bad reading on two codes. A reading 0.5 LSB off on code 8 or code 128 leaves a residual of 1.5e-4 and 1.98e-4 of full scale, under the limit, and about 0.65 and 0.5 LSB are needed for the solver to refuse it, against 0.25 to 0.5 LSB on the other codes. A 0.5 LSB error on code 8 that passes moves bit 3 by 0.37 LSB, which the weight_recovery row catches and bit_weights does not. The solver's tests keep these two cases as listed misses.
+
+## 29. The model of the steered strings
+
+With the clear-string load taken code by code, both legs solved together with vd at their common mode, and the strings' switched charge dropped (the steered DAC's block deck reads it at 0.4 fF or less at tt and ss_cold and 1.6 fF for bit 0 at ff_hot, against 4 to 16 fF before), the model met its agreement row on the hand-steered netlist with the old table (1.06, 1.07 and 0.70 dB at tt, ss_cold and ff_hot). The model without the clear load missed there by 6.0 to 6.6 dB. With the remapped table, 20.625 MHz lies about 55 dB down, and the same model missed on the drawn steered DAC by 3.65, 4.70 and 2.54 dB (`signoff sim signoff/channel.toml model`, commit 71da960). An AC run of the DAC alone at tt showed why: each string is a distributed RC line, so its current at 20.625 MHz lags its static value (bit 0 by 39.6 degrees at 0.90 of its magnitude, bit 1 by 16.1 and bit 2 by 6.2 degrees, a unit bit by 0.2 degrees), a residual of about -64 to -67 dB of the wanted tone that the model did not hold.
+
+Each string is now an RC ladder in the model, three nodes for bit 0 and one for bits 1 to 3, whose far end sits at the virtual ground while the bit is set and at vd while it is clear. A block deck of the model bench (benches/model/strings.sp) runs the DAC alone in AC at the corner with one string on at a time, and the bench fits each string's capacitance so that its ladder has the measured phase at 20.625 MHz (33.2, 21.9, 16.6 and 10.0 fF at tt). The tries are given below, each with the model bench's parameters at the corner and the transistor record of the same bench (tries 1, 2, 4 and 5 in Icarus alone on the bench's parameters, tries 1 and 2 at tt only).
+
+| Try | Change | Model against transistors at 20.625 MHz, tt / ss_cold / ff_hot |
+|---|---|---|
+| 0 | Clear load, no string charge | 3.65 / 4.70 / 2.54 dB |
+| 1 | Ladders of 3, 3, 3 and 1 nodes | 1.87 dB at tt, Icarus 64 to 69 s a sweep |
+| 2 | Ladders of 3, 1, 1 and 1 nodes | 1.89 dB at tt, Icarus 29.5 s |
+| 3 | As 2, the step written out without loops (taken) | 1.89 / 1.80 / 1.32 dB, Icarus 13 to 15 s |
+| 4 | As 3, the capacitance from a complex least-squares fit in place of the phase | 1.92 / 1.86 / 1.33 dB |
+| 5 | As 3, with the strings' small measured switched charge | 1.70 / 1.18 / 1.08 dB |
+
+Try 5 gains 0.2 to 0.6 dB but rests on charges of a few tenths of a fF that change sign over the corners, so it was not taken. A scratch model with 16 nodes a string, its capacitance fitted to the same AC data, gave 1.97, 2.07 and 1.28 dB and took 75 s a sweep.

@@ -124,14 +124,15 @@ The configuration signoff/fa_dac.toml checks the block with the KLayout and Magi
 
 Two planted faults check that the checks can fail. tests/faults/dac_dummy_tie_live_column.patch shorts xp to vss, which LVS refuses. tests/faults/dac_steer_nfet_on_g.patch drives bit 3's steer nfet from g3 in place of gb3, in the schematic and the layout alike, so LVS matches. Bit 3's string then also conducts into vd while set, its weight falls from 8 to about 4 LSB, and dac_bit_weights fails by 3.5 to 4.2 LSB.
 
-The channel configuration signoff/channel.toml simulates the extracted netlist in every bench. The following table gives the channel runs that the switched charge of the DAC affects most, from `signoff sim signoff/channel.toml tones weights` with the extracted fa_dac and the other blocks as schematics, on commit acfe880. The clean-clone CI run of commit 19d7690 gave the same tones figures. These runs predate the steer gates and have not been repeated with them.
+The channel configuration signoff/channel.toml simulates the extracted netlist in every bench. The following table gives the channel rows that the switched charge of the DAC affects most, from the clean-clone CI run of commit 6ed3c25 (`signoff run signoff/channel.toml`) with the extracted steered fa_dac and the other blocks as schematics, beside the CI run of commit 53a8ad1 before the steer gates.
 
-| Run | Figure | Result |
+| Row | Worst figure, before (53a8ad1) | After (6ed3c25) |
 |---|---|---|
-| tones, tt, no mismatch | rejection, 15 to 40 MHz | 49.4 dB |
-| tones, tt, no mismatch | passband gain | -0.05 dB |
-| tones, ss_cold, no mismatch | rejection, 15 to 40 MHz | 47.1 dB |
-| weights, tt, 5 mismatch samples | recovery error | 0.076 to 0.086 LSB |
-| weights, tt, 5 mismatch samples | weight error | 0.10 to 0.23 LSB |
+| Rejection at tt, no mismatch | 49.43 dB | 52.57 dB |
+| Rejection at ss_cold, no mismatch | 47.15 dB | 51.07 dB |
+| Rejection with mismatch, 5 samples at each corner | 46.34 dB (ss_cold) | 50.17 dB (ss_cold) |
+| Passband gain at tt | -0.052 dB | -0.094 dB |
+| Recovered weights against the DAC's conductances, 5 samples at each corner | 0.091 LSB | 0.091 LSB |
+| Recovered weights against binary, 5 samples at each corner | 0.25 LSB | 0.32 LSB |
 
-The rejection at tt is 0.6 dB short of the 50 dB design aim at tt and meets the 40 dB limit with 9 dB to spare. The crossings of bits 1 and 2, which span most of the array, are the largest string nodes that remain.
+The rejection at tt exceeds the 50 dB design aim by 2.6 dB and meets the 40 dB limit with 12.6 dB to spare. The crossings of bits 1 and 2, which span most of the array, are the largest string nodes that remain, and with the strings steered their charge follows vd, not the input.
