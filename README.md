@@ -77,15 +77,15 @@ The model meets its 3 dB agreement with at least 1.1 dB to spare. A transistor s
 
 ## 3. Rejection and bit weights over 30 samples
 
-`make mismatch` runs the tones and weights benches at ss_cold with 30 fixed-seed mismatch samples on the extracted fa_dac, outside CI. Its last run, on the DAC before the strings were steered, gave the figures below, failures included. It has not been run on the steered DAC, whose figures with five samples a corner are those of section 2.
+`make mismatch` runs the tones and weights benches at ss_cold with 30 fixed-seed mismatch samples on the extracted fa_dac, outside CI. On the steered DAC (commit 64bfbfa, whose circuits and benches are those of 6ed3c25) it gave the figures below, failures included, beside the run of commit 3c78910 before the strings were steered.
 
-| Row at ss_cold, 30 samples | Limit | Worst | Mean | Sigma | Samples outside |
-|---|---|---|---|---|---|
-| Rejection of 15 to 40 MHz | at least 40 dB | 46.28 dB | 46.96 dB | 0.44 dB | 0 |
-| Bit weights against binary | at most 0.75 LSB | 0.242 LSB | 0.153 LSB | 0.050 LSB | 0 |
-| Recovered weights against the DAC's conductances | at most 0.1 LSB | 0.092 LSB | 0.084 LSB | 0.004 LSB | 0 |
+| Row at ss_cold, 30 samples | Limit | Worst | Mean | Sigma | Samples outside | Worst before steering |
+|---|---|---|---|---|---|---|
+| Rejection of 15 to 40 MHz | at least 40 dB | 50.03 dB | 50.93 dB | 0.37 dB | 0 | 46.28 dB |
+| Bit weights against binary | at most 0.75 LSB | 0.378 LSB | 0.197 LSB | 0.070 LSB | 0 | 0.242 LSB |
+| Recovered weights against the DAC's conductances | at most 0.1 LSB | 0.091 LSB | 0.068 LSB | 0.009 LSB | 0 | 0.092 LSB |
 
-The run took 5 min 48 s on 8 cores, on commit 3c78910, whose circuits and benches are those of commit 19d7690 but for the sample_hold bench, which this run does not use. `signoff sim` judges every row of a bench at the corner that it is given, so it also reports the passband_gain row, which holds at tt alone, as missed at ss_cold (-1.83 dB), and make marks that exit status as ignored.
+The run took 31 min 14 s on 8 cores. `signoff sim` judges every row of a bench at the corner that it is given, so it also reports the passband_gain row, which holds at tt alone, as missed at ss_cold (-1.88 dB), and make marks that exit status as ignored.
 
 ## 4. fa_dac layout
 
