@@ -142,26 +142,9 @@ def source_resistance(body):
     return fa_record.value({"r": found[0]}, "r")
 
 
-def _netlist_text(path, seen):
-    """The netlist's text with its includes read in."""
-    path = Path(path).resolve()
-    if path in seen:
-        return ""
-    seen.add(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}") from None
-    parts = []
-    for line in text.splitlines():
-        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.IGNORECASE)
-        parts.append(_netlist_text(path.parent / match[1], seen) if match else line)
-    return "\n".join(parts)
-
-
 def unit_line(netlist):
     """A lone copy of the DAC's unit resistor, as the netlist holds it."""
-    text = _netlist_text(netlist, set())
+    text = "\n".join(_inline(Path(netlist).resolve(), set(), set()))
     match = re.search(r"(?im)^x\S*\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_high_po\w*)(.*)$", text)
     if not match:
         raise ModelError(f"{netlist}: no res_high_po unit found")
