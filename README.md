@@ -152,7 +152,7 @@ The steer gates cost more than the 4 % that their 16 MOSFETs on 278 suggested. O
 
 One tones run at tt of commit 68574c6, before the steer gates, was profiled with `.option acct`, seven runs sharing the 8 cores (Design notes, section 24). It takes 24,579 time points, 567 of them rejected, and 108,308 Newton iterations. With Sparse 1.3 it took 373 s, of which 241 s device load and 81 s factorisation. With KLU it takes 268 s, 10.9 ms a point, of which 197 s device load, 32 s factorisation, 8 s solve, 10 s truncation and 20 s for events, the co-simulated sequencer and the rest. The drivers hold 184 of the 278 MOSFETs that each iteration evaluated, fa_dac 76 and the integrators, sample-and-holds and reference 18, and the steer gates have since added 16 to fa_dac. The schematic fa_dac takes about as many points (25,151). Device bypass, a longer maximum step, gear integration and a looser XSPICE trtol each moved a tone by 0.31 to 3.47 dB and were not taken, and trtol, vntol and abstol changed nothing, because the points are set by the clock's and the sequencer's breakpoints and the drivers' edges, about 43 a clock period.
 
-A clean-clone run of commit 70bdf67, whose circuits, benches and configurations were those of 53a8ad1, took 34 min 59 s with 13,274 s of simulation and gave the same figures, which shows how much the total moves with the machine's load. The 16,197 s of commit 6ed3c25 are 4,197 s over the 12,000 s that would let the run finish on a 2-core machine within CI's 120 minutes, and this stands on the pending list. The channel's locked rows hold about 11,800 s on their own, mostly the 18 tones runs and 15 weights runs of about 220 to 280 s each, and each crossing adds about 200 s of short whole-channel runs. One whole-channel run a crossing that gave the start-up, offset, sample-and-hold, bias and driver figures together would save about 1,000 s, with a check that each figure equals that of its own bench, and has not been built. A 2-core run also pays less for runs sharing the memory: one offset run took 18.3 s alone against 26 s in a CI run.
+A clean-clone run of commit 70bdf67, whose circuits, benches and configurations were those of 53a8ad1, took 34 min 59 s with 13,274 s of simulation and gave the same figures, which shows how much the total moves with the machine's load. The 16,197 s of commit 6ed3c25 are 4,197 s over the 12,000 s that would let the run finish on a 2-core machine within CI's 120 minutes with room, and over the budget's ceiling of 15,000 s. At 0.39 s for each second of an 8-core run, which the 2-core run of commit 6e75bb4 gave, it would take about 105 minutes on two cores, which was not run. This stands on the pending list. The channel's locked rows hold about 11,800 s on their own, mostly the 18 tones runs and 15 weights runs of about 220 to 280 s each, and each crossing adds about 200 s of short whole-channel runs. One whole-channel run a crossing that gave the start-up, offset, sample-and-hold, bias and driver figures together would save about 1,000 s, with a check that each figure equals that of its own bench, and has not been built. A 2-core run also pays less for runs sharing the memory: one offset run took 18.3 s alone against 26 s in a CI run.
 
 ## 8. Repository
 

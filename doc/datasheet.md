@@ -378,7 +378,7 @@ The CI run of commit 6ed3c25 (`.ci/run` on a clean clone with an empty HOME, 8 c
 | Crossings | 576 s |
 | fa_dac sign-off, with its two planted faults | 55 s |
 
-The 16,197 s are more than the 12,000 s that let a CI run finish on a 2-core machine within its 120 minutes, and the item stays on the pending list (section 8).
+The 16,197 s are more than the 12,000 s that let a CI run finish on a 2-core machine within its 120 minutes with room, and more than the 15,000 s ceiling of the run-time budget (about 105 minutes on two cores, estimated and not run), and the item stays on the pending list (section 8).
 
 ## 8. Open items
 
