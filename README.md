@@ -121,7 +121,7 @@ Two commands cover a fresh machine of this project's kind (sky130A under `PDK_RO
 
 The project needs `signoff`, the sign-off tool installed on this machine. It runs the benches at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where the specification asks for them, and holds every figure to the locked limits in signoff/channel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints at the end of every run.
 
-The whole CI run, `.ci/run` on a fresh clone of commit 6ed3c25 with `shared/` beside it, an empty HOME and 8 cores, took 41 min 25 s and ended in SIGNOFF PASS on all three configurations: the channel (27 of 27 rows, 5 of 5 planted faults), signoff/crossings.toml and signoff/fa_dac.toml (2 of 2 planted faults), with 226 of the project's tests passed and the three listed misses. The same run of commit 53a8ad1, before the strings were steered, took 36 min 21 s. The table below splits both by stage, as each stage reported its own time.
+The whole CI run, `.ci/run` on a fresh clone of commit 6ed3c25 with `shared/` beside it, an empty HOME and 8 cores, took 41 min 25 s and ended in SIGNOFF PASS on all three configurations: the channel (27 of 27 rows, 5 of 5 planted faults), signoff/crossings.toml and signoff/fa_dac.toml (2 of 2 planted faults), with 226 of the project's tests passed and the three listed misses. A second clean-clone run, of commit e6efe49 (the same circuits, benches and configurations, with two tools restructured), took 40 min 0 s with 15,400 s of simulation, `make` sharing the machine for 7 minutes of it, and gave every figure of the channel's values.csv unchanged. The same run of commit 53a8ad1, before the strings were steered, took 36 min 21 s. The table below splits both by stage, as each stage reported its own time.
 
 | Stage | Commit 53a8ad1 | Commit 6ed3c25 |
 |---|---|---|
