@@ -2,9 +2,13 @@
 * ==============================================================================
 * weights.sp   bit weights through the test pin
 * ==============================================================================
-* Window 2 k + 2 holds test code k in slots 1 to 14, after a zero-code window
-* that clears what reset leaves of the sample before. Codes: 0, each single
-* bit, 255 and 255 minus each bit.
+* Windows 1 to 20 each hold one test code in slots 1 to 14, after the warm-up
+* window 0. Codes: 0, each single bit, 255, 0 and 255 again, and 255 minus each
+* bit. Each reading carries a little of the one before it, through reset and
+* through the ADC load at track-on, and the solver fits both terms from the
+* reading before each code, so no clearing window is needed. The second 0 and
+* 255, read after other windows than the first, pin those terms apart from the
+* weights and the series terms.
 
 * ------------------------------------------------------------------------------
 * Includes
@@ -41,7 +45,7 @@ rtc0 tc0_src tc0 1k
 * Only what the measures read, since the resistor currents need a .save
 .save v(out) v(frame) v(half) v(inp) v(inn) v(xdut.vgp) v(xdut.vgn)
 .save @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i]
-.tran 1n 7.480u uic
+.tran 1n 4.280u uic
 .meas tran w00 find v(out) when v(frame)=v(half) td=250n fall=1
 .meas tran w01 find v(out) when v(frame)=v(half) td=450n fall=1
 .meas tran w02 find v(out) when v(frame)=v(half) td=650n fall=1
@@ -63,73 +67,57 @@ rtc0 tc0_src tc0 1k
 .meas tran w18 find v(out) when v(frame)=v(half) td=3850n fall=1
 .meas tran w19 find v(out) when v(frame)=v(half) td=4050n fall=1
 .meas tran w20 find v(out) when v(frame)=v(half) td=4250n fall=1
-.meas tran w21 find v(out) when v(frame)=v(half) td=4450n fall=1
-.meas tran w22 find v(out) when v(frame)=v(half) td=4650n fall=1
-.meas tran w23 find v(out) when v(frame)=v(half) td=4850n fall=1
-.meas tran w24 find v(out) when v(frame)=v(half) td=5050n fall=1
-.meas tran w25 find v(out) when v(frame)=v(half) td=5250n fall=1
-.meas tran w26 find v(out) when v(frame)=v(half) td=5450n fall=1
-.meas tran w27 find v(out) when v(frame)=v(half) td=5650n fall=1
-.meas tran w28 find v(out) when v(frame)=v(half) td=5850n fall=1
-.meas tran w29 find v(out) when v(frame)=v(half) td=6050n fall=1
-.meas tran w30 find v(out) when v(frame)=v(half) td=6250n fall=1
-.meas tran w31 find v(out) when v(frame)=v(half) td=6450n fall=1
-.meas tran w32 find v(out) when v(frame)=v(half) td=6650n fall=1
-.meas tran w33 find v(out) when v(frame)=v(half) td=6850n fall=1
-.meas tran w34 find v(out) when v(frame)=v(half) td=7050n fall=1
-.meas tran w35 find v(out) when v(frame)=v(half) td=7250n fall=1
-.meas tran w36 find v(out) when v(frame)=v(half) td=7450n fall=1
 * Averages over slots 2 to 13 of each single-bit window. The bit's current is
 * read through the integrator's input resistor (the resistor inside the kit's
 * res_generic_po), because the leg current also carries the clear strings'
 * current into vd.
-.meas tran rp0 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=880.0n to=1030.0n
-.meas tran xp0 avg v(inp) from=880.0n to=1030.0n
-.meas tran gp0 avg v(xdut.vgp) from=880.0n to=1030.0n
-.meas tran rn0 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=880.0n to=1030.0n
-.meas tran xn0 avg v(inn) from=880.0n to=1030.0n
-.meas tran gn0 avg v(xdut.vgn) from=880.0n to=1030.0n
-.meas tran rp1 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1280.0n to=1430.0n
-.meas tran xp1 avg v(inp) from=1280.0n to=1430.0n
-.meas tran gp1 avg v(xdut.vgp) from=1280.0n to=1430.0n
-.meas tran rn1 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1280.0n to=1430.0n
-.meas tran xn1 avg v(inn) from=1280.0n to=1430.0n
-.meas tran gn1 avg v(xdut.vgn) from=1280.0n to=1430.0n
-.meas tran rp2 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1680.0n to=1830.0n
-.meas tran xp2 avg v(inp) from=1680.0n to=1830.0n
-.meas tran gp2 avg v(xdut.vgp) from=1680.0n to=1830.0n
-.meas tran rn2 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1680.0n to=1830.0n
-.meas tran xn2 avg v(inn) from=1680.0n to=1830.0n
-.meas tran gn2 avg v(xdut.vgn) from=1680.0n to=1830.0n
-.meas tran rp3 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=2080.0n to=2230.0n
-.meas tran xp3 avg v(inp) from=2080.0n to=2230.0n
-.meas tran gp3 avg v(xdut.vgp) from=2080.0n to=2230.0n
-.meas tran rn3 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=2080.0n to=2230.0n
-.meas tran xn3 avg v(inn) from=2080.0n to=2230.0n
-.meas tran gn3 avg v(xdut.vgn) from=2080.0n to=2230.0n
-.meas tran rp4 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=2480.0n to=2630.0n
-.meas tran xp4 avg v(inp) from=2480.0n to=2630.0n
-.meas tran gp4 avg v(xdut.vgp) from=2480.0n to=2630.0n
-.meas tran rn4 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=2480.0n to=2630.0n
-.meas tran xn4 avg v(inn) from=2480.0n to=2630.0n
-.meas tran gn4 avg v(xdut.vgn) from=2480.0n to=2630.0n
-.meas tran rp5 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=2880.0n to=3030.0n
-.meas tran xp5 avg v(inp) from=2880.0n to=3030.0n
-.meas tran gp5 avg v(xdut.vgp) from=2880.0n to=3030.0n
-.meas tran rn5 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=2880.0n to=3030.0n
-.meas tran xn5 avg v(inn) from=2880.0n to=3030.0n
-.meas tran gn5 avg v(xdut.vgn) from=2880.0n to=3030.0n
-.meas tran rp6 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=3280.0n to=3430.0n
-.meas tran xp6 avg v(inp) from=3280.0n to=3430.0n
-.meas tran gp6 avg v(xdut.vgp) from=3280.0n to=3430.0n
-.meas tran rn6 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=3280.0n to=3430.0n
-.meas tran xn6 avg v(inn) from=3280.0n to=3430.0n
-.meas tran gn6 avg v(xdut.vgn) from=3280.0n to=3430.0n
-.meas tran rp7 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=3680.0n to=3830.0n
-.meas tran xp7 avg v(inp) from=3680.0n to=3830.0n
-.meas tran gp7 avg v(xdut.vgp) from=3680.0n to=3830.0n
-.meas tran rn7 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=3680.0n to=3830.0n
-.meas tran xn7 avg v(inn) from=3680.0n to=3830.0n
-.meas tran gn7 avg v(xdut.vgn) from=3680.0n to=3830.0n
+.meas tran rp0 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=480.0n to=630.0n
+.meas tran xp0 avg v(inp) from=480.0n to=630.0n
+.meas tran gp0 avg v(xdut.vgp) from=480.0n to=630.0n
+.meas tran rn0 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=480.0n to=630.0n
+.meas tran xn0 avg v(inn) from=480.0n to=630.0n
+.meas tran gn0 avg v(xdut.vgn) from=480.0n to=630.0n
+.meas tran rp1 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=680.0n to=830.0n
+.meas tran xp1 avg v(inp) from=680.0n to=830.0n
+.meas tran gp1 avg v(xdut.vgp) from=680.0n to=830.0n
+.meas tran rn1 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=680.0n to=830.0n
+.meas tran xn1 avg v(inn) from=680.0n to=830.0n
+.meas tran gn1 avg v(xdut.vgn) from=680.0n to=830.0n
+.meas tran rp2 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=880.0n to=1030.0n
+.meas tran xp2 avg v(inp) from=880.0n to=1030.0n
+.meas tran gp2 avg v(xdut.vgp) from=880.0n to=1030.0n
+.meas tran rn2 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=880.0n to=1030.0n
+.meas tran xn2 avg v(inn) from=880.0n to=1030.0n
+.meas tran gn2 avg v(xdut.vgn) from=880.0n to=1030.0n
+.meas tran rp3 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1080.0n to=1230.0n
+.meas tran xp3 avg v(inp) from=1080.0n to=1230.0n
+.meas tran gp3 avg v(xdut.vgp) from=1080.0n to=1230.0n
+.meas tran rn3 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1080.0n to=1230.0n
+.meas tran xn3 avg v(inn) from=1080.0n to=1230.0n
+.meas tran gn3 avg v(xdut.vgn) from=1080.0n to=1230.0n
+.meas tran rp4 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1280.0n to=1430.0n
+.meas tran xp4 avg v(inp) from=1280.0n to=1430.0n
+.meas tran gp4 avg v(xdut.vgp) from=1280.0n to=1430.0n
+.meas tran rn4 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1280.0n to=1430.0n
+.meas tran xn4 avg v(inn) from=1280.0n to=1430.0n
+.meas tran gn4 avg v(xdut.vgn) from=1280.0n to=1430.0n
+.meas tran rp5 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1480.0n to=1630.0n
+.meas tran xp5 avg v(inp) from=1480.0n to=1630.0n
+.meas tran gp5 avg v(xdut.vgp) from=1480.0n to=1630.0n
+.meas tran rn5 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1480.0n to=1630.0n
+.meas tran xn5 avg v(inn) from=1480.0n to=1630.0n
+.meas tran gn5 avg v(xdut.vgn) from=1480.0n to=1630.0n
+.meas tran rp6 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1680.0n to=1830.0n
+.meas tran xp6 avg v(inp) from=1680.0n to=1830.0n
+.meas tran gp6 avg v(xdut.vgp) from=1680.0n to=1830.0n
+.meas tran rn6 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1680.0n to=1830.0n
+.meas tran xn6 avg v(inn) from=1680.0n to=1830.0n
+.meas tran gn6 avg v(xdut.vgn) from=1680.0n to=1830.0n
+.meas tran rp7 avg @r.xdut.xintp.xrs.rsky130_fd_pr__res_generic_po[i] from=1880.0n to=2030.0n
+.meas tran xp7 avg v(inp) from=1880.0n to=2030.0n
+.meas tran gp7 avg v(xdut.vgp) from=1880.0n to=2030.0n
+.meas tran rn7 avg @r.xdut.xintn.xrs.rsky130_fd_pr__res_generic_po[i] from=1880.0n to=2030.0n
+.meas tran xn7 avg v(inn) from=1880.0n to=2030.0n
+.meas tran gn7 avg v(xdut.vgn) from=1880.0n to=2030.0n
 
 .end

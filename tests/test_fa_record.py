@@ -90,27 +90,34 @@ def test_command_line_reads_the_log(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 
 def test_weight_readings_pair_windows_and_halves(tmp_path):
-    held = np.zeros(7)
-    held[2], held[4], held[6] = 0.01, 0.02, 0.03
+    held = np.array([0.05, 0.01, 0.02, 0.03])
     extra = ["rp0 = 2e-6", "xp0 = 0.95", "gp0 = 0.85", "rn0 = -4e-6", "xn0 = 0.75", "gn0 = 0.85",
              "rp1 = 1e-6", "xp1 = 0.87", "gp1 = 0.86", "rn1 = -1e-6", "xn1 = 0.85", "gn1 = 0.86"]
     measures = fa_record.read_measures(write_log(tmp_path / "run.log", held, extra))
     lines = fa_record.weight_readings(measures, [1, 2, 255])
-    assert lines[0].split() == ["1", "1.000000000e-02", "3.000000000e-05"]
-    assert lines[1].split() == ["2", "2.000000000e-02", "1.000000000e-04"]
-    assert lines[2].split() == ["255", "3.000000000e-02"]
+    assert lines[0].split() == ["warmup", "5.000000000e-02"]
+    assert lines[1].split() == ["1", "1.000000000e-02", "3.000000000e-05"]
+    assert lines[2].split() == ["2", "2.000000000e-02", "1.000000000e-04"]
+    assert lines[3].split() == ["255", "3.000000000e-02"]
+
+
+@pytest.mark.parametrize("windows", [3, 5], ids=["one_short", "one_over"])
+def test_weight_readings_refuse_a_window_count_that_misses_the_codes(tmp_path, windows):
+    measures = fa_record.read_measures(write_log(tmp_path / "run.log", np.zeros(windows)))
+    with pytest.raises(fa_record.RecordError, match="windows"):
+        fa_record.weight_readings(measures, [0, 254, 255])
 
 
 def test_weight_readings_refuse_a_negative_conductance(tmp_path):
     extra = ["rp0 = -2e-6", "xp0 = 0.95", "gp0 = 0.85", "rn0 = -2e-6", "xn0 = 0.75", "gn0 = 0.85"]
-    measures = fa_record.read_measures(write_log(tmp_path / "run.log", np.zeros(3), extra))
+    measures = fa_record.read_measures(write_log(tmp_path / "run.log", np.zeros(2), extra))
     with pytest.raises(fa_record.RecordError):
         fa_record.weight_readings(measures, [1])
 
 
 def test_weight_readings_refuse_leg_currents(tmp_path):
     extra = ["ip0 = 2e-6", "xp0 = 0.95", "gp0 = 0.85", "in0 = -2e-6", "xn0 = 0.75", "gn0 = 0.85"]
-    log = write_log(tmp_path / "run.log", np.zeros(3), extra)
+    log = write_log(tmp_path / "run.log", np.zeros(2), extra)
     assert fa_record.main(["weights", str(log), "--codes", "1"]) == 2
 
 

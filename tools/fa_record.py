@@ -129,17 +129,21 @@ def settle_time(times, outputs, references):
 # ------------------------------------------------------------------------------
 
 def weight_readings(measures, codes):
-    """Lines 'code reading [reference]' for tools/fa_weights.py.
+    """Lines for tools/fa_weights.py: 'warmup reading' of window 0, then
+    'code reading [reference]' for each test code in window order.
 
-    Test code k is held in window 2 k + 2, after a zero-code window. The
-    reference of a single bit is the mean of the two halves' conductances,
-    each the current through the integrator's input resistor (r) over the
-    voltage between the DAC's input (x) and virtual-ground (g) ports. The leg
-    current would also count the clear strings' current into vd.
+    Test code k of the list is held in window k + 1. The reference of a
+    single bit is the mean of the two halves' conductances, each the current
+    through the integrator's input resistor (r) over the voltage between the
+    DAC's input (x) and virtual-ground (g) ports. The leg current would also
+    count the clear strings' current into vd.
     """
-    lines = []
+    windows = sum(1 for name in measures if re.fullmatch(r"w\d\d", name))
+    if windows != len(codes) + 1:
+        raise RecordError(f"the log holds {windows} windows, the warm-up and {len(codes)} codes need {len(codes) + 1}")
+    lines = [f"warmup {value(measures, 'w00'):.9e}"]
     for index, code in enumerate(codes):
-        reading = value(measures, f"w{2 * index + 2:02d}")
+        reading = value(measures, f"w{index + 1:02d}")
         line = f"{code} {reading:.9e}"
         if code and code & (code - 1) == 0:
             bit = code.bit_length() - 1
