@@ -233,3 +233,21 @@ Each string is now an RC ladder in the model, three nodes for bit 0 and one for 
 | 5 | As 3, with the strings' small measured switched charge | 1.70 / 1.18 / 1.08 dB |
 
 Try 5 gains 0.2 to 0.6 dB but rests on charges of a few tenths of a fF that change sign over the corners, so it was not taken. A scratch model with 16 nodes a string, its capacitance fitted to the same AC data, gave 1.97, 2.07 and 1.28 dB and took 75 s a sweep.
+
+## 30. What the window before leaves in a reading
+
+The weights bench held a window of code 0 ahead of every test code, so that no reading carried any of the one before, and half of its run time went to those windows. Two terms pass from one window to the next, and the bench now reads one window a code and fits both.
+
+Reset leaves part of the previous sample on C_f. The zero-code windows after code 255 in the old bench give 525 ppm of the previous sample at ss_cold and less than 0.05 ppm at tt and ff_hot (`signoff sim` of bench weights, no mismatch, commit 74446b4). A short deck of the same channel with the integrator and held outputs probed at each reset and track edge gives the cause. At ss_cold the reset pulse lasts 11.25 ns, and with the reset gate near 70 ohm on C_f the time constant is about 1.5 ns, so 5.3e-4 of the C_f voltage remains when reset is released. The held output at track-off follows the integrator output to within 0.2 ppm of the previous sample, so the track gate settles.
+
+The track gate turns on while the code of slot 14 still conducts, because the codes are retimed half a slot after the phases. The 1 pF load, which still holds the previous sample, pulls the integrator output and the virtual ground with it, and the DAC integrates that error for the rest of the slot. A reading therefore moves by k times the previous sample times its own reading, both in units of full scale. A run with every test code after a window of code 255 gives the values below, and the model of the two terms fits each code there to within 5, 13 and 7 ppm of full scale at tt, ss_cold and ff_hot.
+
+| Corner | Reset memory m | Kickback k |
+|---|---|---|
+| tt | 1e-6 | 2.29e-3 |
+| ss_cold | 5.32e-4 | 2.72e-3 |
+| ff_hot | -7e-6 | 2.39e-3 |
+
+Fitted from a bench that steps from small codes to large ones, the two terms also take up part of the fit's own model error and come out biased (m of -40 to 440 ppm), while the weights move by less than 0.01 LSB. Codes 0 and 255 are read a second time, 0 after 255 and 255 after 0, so that the two terms rest on pairs of readings of one code rather than on the weight model. Without those two windows, the solver on synthetic readings refused a lone error on code 255 only from about 2.5 LSB. A bench that alternated small and large codes determined the terms more strongly, but there they took up the model error too, and its run at the three corners without mismatch moved the recovery error by 0.026 to 0.042 LSB against the old bench.
+
+A copy of the deck run by hand, outside `signoff sim`, lacked the sign-off start-up file's compatibility mode (hsa). It gave a warm-up reading 2.6 % off at ss_cold and no reset memory at all, so every figure here comes from runs of `signoff sim`.
