@@ -20,7 +20,7 @@ OFFSET_SIM  := signoff sim signoff/channel.toml offset --corner tt,ss_cold --sam
 # goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv table rtl gds reset-test sequencer-test unit flow signoff pending test mismatch sweep step-response common-mode plot-runs plots clean
+.PHONY: all build venv table rtl gds reset-test sequencer-test unit flow signoff pending test times mismatch sweep step-response common-mode plot-runs plots clean
 
 # ------------------------------------------------------------------------------
 # Whole channel at the typical corner
@@ -108,7 +108,19 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: build unit signoff pending
+# The run's wall time and each bench's simulation time close the output.
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test:
+	@mkdir -p $(BUILD) && date +%s > $(BUILD)/test_started
+	@$(MAKE) --no-print-directory build unit signoff pending
+	@$(MAKE) --no-print-directory times
+
+times: venv
+	@test -f $(BUILD)/test_started || { echo "times: make test writes $(BUILD)/test_started" >&2; exit 1; }
+	@elapsed=$$(( $$(date +%s) - $$(cat $(BUILD)/test_started) )); \
+	  echo "make test: $$((elapsed / 60)) min $$((elapsed % 60)) s wall time"
+	@echo "Simulation time of each bench (tools/fa_times.py):"
+	@$(PYTHON) tools/fa_times.py $(patsubst signoff/%.toml,$(BUILD)/signoff/%,$(CONFIGS))
 
 # ------------------------------------------------------------------------------
 # Plots for the documents
