@@ -233,3 +233,11 @@ Each string is now an RC ladder in the model, three nodes for bit 0 and one for 
 | 5 | As 3, with the strings' small measured switched charge | 1.70 / 1.18 / 1.08 dB |
 
 Try 5 gains 0.2 to 0.6 dB but rests on charges of a few tenths of a fF that change sign over the corners, so it was not taken. A scratch model with 16 nodes a string, its capacitance fitted to the same AC data, gave 1.97, 2.07 and 1.28 dB and took 75 s a sweep.
+
+## 30. The smooth clock and the clock's breakpoints
+
+A tones run at tt with the harness clock drawn as a smooth source, vddd/2 (1 + tanh(44 sin(2 pi (t - 5.05 ns) / 12.5 ns))), in place of the pulse took 12,684 time points and 139 s of analysis against 24,466 points and 222 s for the pulse, run side by side on commit 74446b4 with `.option acct`, but gave a least rejection of 9.8 dB and a passband gain of -16.4 dB. The first 700 ns of the same deck, run with every time point written out, show why. The transient benches run with chgtol = 1e-12, so the truncation error never shortens a step for the few fF of a channel node, and the time points are set by breakpoints, the 1 ns maximum step and Newton convergence. The pulse's breakpoints place a point at both ends of each 100 ps edge and restart the step at a tenth of the one before, and the driver edges that follow are resolved on those short steps. The smooth source sets no breakpoint, so one step of 1 ns carries clk from 0 to 1.8 V (267.15 to 268.15 ns), clkn follows within the same step, and the C2MOS flip-flops of fa_drivers pass data through both latches. frame then toggles at every clock edge (273.3, 279.9, 285.8 ns), rst pulses twice near 62 ns, and trk misses its first window. These are the phases that the earlier debug deck read. The co-simulated sequencer itself counts correctly (its outputs reset, track and frame change at 243.1, 443.6 and 642.9 ns, read from the XSPICE event record), but its input bridge sees each crossing only at the first time point after it, up to 0.8 ns late.
+
+With ngspice's default chgtol of 1e-14 the truncation error does resolve the edges, and the smooth clock then samples correctly (held outputs of -0.009 to -0.010 mV in the first windows, as the pulse gives with the same tolerance), but the 700 ns deck then takes 4,581 time points, against 5,539 for the pulse with that tolerance and 2,364 for the pulse with the benches' own. A single breakpoint ahead of each edge, from an unconnected triangle source, would restart the step at about 0.1 ns, as long as the edge itself, so it would not resolve the drivers either (and ngspice's pulse with zero width and rise plus fall equal to its period set breakpoints in its first period only). Longer ramps on the sequencer's output bridges (0.4 and 1 ns in place of 0.1 ns) moved the 700 ns deck by 1 and 3 points, because the drivers' own edges after each rising clock edge set them: of about 42 points a clock period, 21 fall in the 2.4 ns after the rising edge, 14 after the falling edge and 7 between, at the 1 ns maximum step.
+
+The clock's breakpoints are therefore what resolves the drivers' edges under the benches' tolerances, and no smooth clock or clock receiver, whose output edges would need the same resolution, gives the same figures in fewer points. The pulse clock stays, and no receiver is added.
