@@ -1,10 +1,16 @@
-* drivers: non-overlap and bit skew of the gate drivers in the channel
+* drivers: non-overlap, bit skew and code hold of the gate drivers in the channel
 * ==============================================================================
-* drivers.sp   phase non-overlap and DAC bit skew
+* drivers.sp   phase non-overlap, DAC bit skew and code hold
 * ==============================================================================
 * Window 1 holds test code 255, so every bit turns on in slot 1 and off in
 * slot 15 together. A gate is counted on from the first of its two edges and
 * off from the last.
+*
+* The sequencer changes its codes after the same rising edge on which the code
+* flip-flops capture them, so the old code must stay at D until the masters
+* have closed. A master is closed only once clk has risen (its pfet off) and
+* clkn has fallen (its nfet off), and clkn trails clk by one inverter, so the
+* later of the two half-supply crossings is taken as the closing instant.
 
 * ------------------------------------------------------------------------------
 * Includes
@@ -80,6 +86,43 @@ rtc0 code tc0 1k
 .meas tran spread_gf param='(max(gf0,max(gf1,max(gf2,max(gf3,max(gf4,max(gf5,max(gf6,gf7))))))) - min(gf0,min(gf1,min(gf2,min(gf3,min(gf4,min(gf5,min(gf6,gf7)))))))) * 1e12'
 .meas tran spread_br param='(max(br0,max(br1,max(br2,max(br3,max(br4,max(br5,max(br6,br7))))))) - min(br0,min(br1,min(br2,min(br3,min(br4,min(br5,min(br6,br7)))))))) * 1e12'
 .meas tran bit_skew_ps param='max(max(spread_gr, spread_bf), max(spread_gf, spread_br))'
+
+* Code hold at the three code edges of windows 1 and 2, where all eight D inputs
+* change
+.meas tran ck1  when v(clk)=v(half) rise=1 td=254n
+.meas tran ckn1 when v(xdut.xdrv.clkn)=v(half) fall=1 td=254n
+.meas tran dc7_1 when v(xdut.d_c7)=v(half) cross=1 td=254n
+.meas tran dc6_1 when v(xdut.d_c6)=v(half) cross=1 td=254n
+.meas tran dc5_1 when v(xdut.d_c5)=v(half) cross=1 td=254n
+.meas tran dc4_1 when v(xdut.d_c4)=v(half) cross=1 td=254n
+.meas tran dc3_1 when v(xdut.d_c3)=v(half) cross=1 td=254n
+.meas tran dc2_1 when v(xdut.d_c2)=v(half) cross=1 td=254n
+.meas tran dc1_1 when v(xdut.d_c1)=v(half) cross=1 td=254n
+.meas tran dc0_1 when v(xdut.d_c0)=v(half) cross=1 td=254n
+.meas tran hold1 param='(min(dc7_1, min(dc6_1, min(dc5_1, min(dc4_1, min(dc3_1, min(dc2_1, min(dc1_1, dc0_1))))))) - max(ck1, ckn1)) * 1e12'
+.meas tran ck2  when v(clk)=v(half) rise=1 td=429n
+.meas tran ckn2 when v(xdut.xdrv.clkn)=v(half) fall=1 td=429n
+.meas tran dc7_2 when v(xdut.d_c7)=v(half) cross=1 td=429n
+.meas tran dc6_2 when v(xdut.d_c6)=v(half) cross=1 td=429n
+.meas tran dc5_2 when v(xdut.d_c5)=v(half) cross=1 td=429n
+.meas tran dc4_2 when v(xdut.d_c4)=v(half) cross=1 td=429n
+.meas tran dc3_2 when v(xdut.d_c3)=v(half) cross=1 td=429n
+.meas tran dc2_2 when v(xdut.d_c2)=v(half) cross=1 td=429n
+.meas tran dc1_2 when v(xdut.d_c1)=v(half) cross=1 td=429n
+.meas tran dc0_2 when v(xdut.d_c0)=v(half) cross=1 td=429n
+.meas tran hold2 param='(min(dc7_2, min(dc6_2, min(dc5_2, min(dc4_2, min(dc3_2, min(dc2_2, min(dc1_2, dc0_2))))))) - max(ck2, ckn2)) * 1e12'
+.meas tran ck3  when v(clk)=v(half) rise=1 td=454n
+.meas tran ckn3 when v(xdut.xdrv.clkn)=v(half) fall=1 td=454n
+.meas tran dc7_3 when v(xdut.d_c7)=v(half) cross=1 td=454n
+.meas tran dc6_3 when v(xdut.d_c6)=v(half) cross=1 td=454n
+.meas tran dc5_3 when v(xdut.d_c5)=v(half) cross=1 td=454n
+.meas tran dc4_3 when v(xdut.d_c4)=v(half) cross=1 td=454n
+.meas tran dc3_3 when v(xdut.d_c3)=v(half) cross=1 td=454n
+.meas tran dc2_3 when v(xdut.d_c2)=v(half) cross=1 td=454n
+.meas tran dc1_3 when v(xdut.d_c1)=v(half) cross=1 td=454n
+.meas tran dc0_3 when v(xdut.d_c0)=v(half) cross=1 td=454n
+.meas tran hold3 param='(min(dc7_3, min(dc6_3, min(dc5_3, min(dc4_3, min(dc3_3, min(dc2_3, min(dc1_3, dc0_3))))))) - max(ck3, ckn3)) * 1e12'
+.meas tran code_hold_ps param='min(hold1, min(hold2, hold3))'
 .meas tran ivddd avg i(vddd) from=255n to=455n
 .meas tran vddd_ua param='-ivddd * 1e6'
 
