@@ -87,6 +87,25 @@ foreach corner {slow fast} {
   puts "figure setup_\$corner [sta::worst_slack -max -corner \$corner]"
   puts "figure hold_\$corner [sta::worst_slack -min -corner \$corner]"
 }
+
+# Clock to output over every output port, from the clock edge at the clk pin
+# through the routed clock tree, at the constraints' port load and derates
+foreach corner {slow fast} {
+  foreach delay {min max} {
+    set arrivals {}
+    foreach port [all_outputs] {
+      foreach path_end [find_timing_paths -to \$port -path_delay \$delay -corner \$corner] {
+        set last [lindex [get_property \$path_end points] end]
+        lappend arrivals [get_property \$last arrival]
+      }
+    }
+    if {[llength \$arrivals] != [llength [all_outputs]]} {
+      puts "no clocked path to every output at \$corner"
+      exit 1
+    }
+    puts "figure clock_to_output_\${delay}_\$corner [tcl::mathfunc::\$delay {*}\$arrivals]"
+  }
+}
 puts "figure antenna_nets [check_antennas -report_file $work/antennas.rpt]"
 EOF
 openroad -no_init -no_splash -exit "$work/figures.tcl" > "$work/figures.log" 2>&1 \
@@ -104,6 +123,10 @@ setup_fast=$(figure setup_fast)
 hold_slow=$(figure hold_slow)
 hold_fast=$(figure hold_fast)
 antenna_nets=$(figure antenna_nets)
+output_min_slow=$(figure clock_to_output_min_slow)
+output_max_slow=$(figure clock_to_output_max_slow)
+output_min_fast=$(figure clock_to_output_min_fast)
+output_max_fast=$(figure clock_to_output_max_fast)
 
 # ------------------------------------------------------------------------------
 # Detailed-route DRC count
@@ -128,3 +151,7 @@ awk -v a="$setup_slow" -v b="$setup_fast" -v c="$hold_slow" -v d="$hold_fast" \
 awk -v a="$setup_slow" -v b="$setup_fast" 'BEGIN { printf "setup_slack_ns = %.4f\n", (a < b ? a : b) }'
 awk -v a="$hold_slow" -v b="$hold_fast" 'BEGIN { printf "hold_slack_ns = %.4f\n", (a < b ? a : b) }'
 echo "route_violations = $(( drc_errors + antenna_nets ))"
+printf 'clock_to_output_min_slow_ns = %.4f\n' "$output_min_slow"
+printf 'clock_to_output_max_slow_ns = %.4f\n' "$output_max_slow"
+printf 'clock_to_output_min_fast_ns = %.4f\n' "$output_min_fast"
+printf 'clock_to_output_max_fast_ns = %.4f\n' "$output_max_fast"
