@@ -233,3 +233,19 @@ Each string is now an RC ladder in the model, three nodes for bit 0 and one for 
 | 5 | As 3, with the strings' small measured switched charge | 1.70 / 1.18 / 1.08 dB |
 
 Try 5 gains 0.2 to 0.6 dB but rests on charges of a few tenths of a fF that change sign over the corners, so it was not taken. A scratch model with 16 nodes a string, its capacitance fitted to the same AC data, gave 1.97, 2.07 and 1.28 dB and took 75 s a sweep.
+
+## 30. Leaner drivers
+
+The drivers hold 184 of the channel's 294 MOSFETs, so two ways of removing devices were simulated on scratch copies of commit 2054f91 (`signoff sim` of bench drivers, tt, ss_cold and ff_hot, and the crossings for the second). Neither holds the bit skew row, and fa_drivers is unchanged.
+
+| Change | MOSFETs removed | Bit skew, tt / ss_cold / ff_hot | Worst edge |
+|---|---|---|---|
+| Each gb inverter driven from its g line, without the predriver | 18 | 14.9 / 19.6 / 20.4 ps | bit 7's gb line rising 20 ps late at ff_hot |
+| The first, with the gb trims of bits 0 to 6 smaller by 30 % in area | 18 | 13.0 / 17.0 / 25.8 ps | bit 7's gb line rising 26 ps late at ff_hot |
+| The first, with bit 7's gb inverter 1.5 times wider | 18 | 14.9 / 21.2 / 16.6 ps | gb lines of bits 0 to 3 falling 18 to 21 ps late at ss_cold |
+| Flip-flop of two clocked inverters, true output | 26 | 7.8 / 21.5 / 17.3 ps | g lines of bits 0 to 5 rising 12 to 22 ps late at ss_cold |
+| The fourth, with the g trims of bits 0 to 5 smaller by 20 % in area | 26 | 7.8 / 11.5 / 17.3 ps | 27.4 ps at fs devices, 85 C and 1.62 V |
+
+Driven from its g line, a gb line takes on that line's edge, which the g trims set for the g edges alone. The two-stage flip-flop drops the inverter between master and slave, so each gb line is one inverter from the flip-flop and each g line two, frame comes straight from its flip-flop, and the NOR of the reset path takes the first and third of three delay inverters. Its bit 7 gb line rises 28 ps after bit 2's at fs devices, 85 C and 1.62 V, while at ss_cold the gb lines of bits 0 to 3 rise 7 to 10 ps after bit 7's. A swing of that size between bit 7's inverted unit gates and the MIM loads cannot be trimmed out (note 17). That design also cut track off to reset on from 542.9 to 277.6 ps at ff devices, -20 C and 1.98 V, and kept the code hold at 174.4 ps or more over the crossings.
+
+The tones bench was not run, because no candidate held every driver row. A retrim of both lines of every bit together, or per-bit sizing of the last stages, was not tried.
