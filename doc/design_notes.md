@@ -234,7 +234,31 @@ Each string is now an RC ladder in the model, three nodes for bit 0 and one for 
 
 Try 5 gains 0.2 to 0.6 dB but rests on charges of a few tenths of a fF that change sign over the corners, so it was not taken. A scratch model with 16 nodes a string, its capacitance fitted to the same AC data, gave 1.97, 2.07 and 1.28 dB and took 75 s a sweep.
 
-## 30. What the window before leaves in a reading
+## 30. The smooth clock and the clock's breakpoints
+
+A tones run at tt with the harness clock drawn as a smooth source, vddd/2 (1 + tanh(44 sin(2 pi (t - 5.05 ns) / 12.5 ns))), in place of the pulse took 12,684 time points and 139 s of analysis against 24,466 points and 222 s for the pulse, run side by side on commit 74446b4 with `.option acct`, but gave a least rejection of 9.8 dB and a passband gain of -16.4 dB. The first 700 ns of the same deck, run with every time point written out, show why. The transient benches run with chgtol = 1e-12, so the truncation error never shortens a step for the few fF of a channel node, and the time points are set by breakpoints, the 1 ns maximum step and Newton convergence. The pulse's breakpoints place a point at both ends of each 100 ps edge and restart the step at a tenth of the one before, and the driver edges that follow are resolved on those short steps. The smooth source sets no breakpoint, so one step of 1 ns carries clk from 0 to 1.8 V (267.15 to 268.15 ns), clkn follows within the same step, and the C2MOS flip-flops of fa_drivers pass data through both latches. frame then toggles at every clock edge (273.3, 279.9, 285.8 ns), rst pulses twice near 62 ns, and trk misses its first window. These are the phases that the earlier debug deck read. The co-simulated sequencer itself counts correctly (its outputs reset, track and frame change at 243.1, 443.6 and 642.9 ns, read from the XSPICE event record), but its input bridge sees each crossing only at the first time point after it, up to 0.8 ns late.
+
+With ngspice's default chgtol of 1e-14 the truncation error does resolve the edges, and the smooth clock then samples correctly (held outputs of -0.009 to -0.010 mV in the first windows, as the pulse gives with the same tolerance), but the 700 ns deck then takes 4,581 time points, against 5,539 for the pulse with that tolerance and 2,364 for the pulse with the benches' own. A single breakpoint ahead of each edge, from an unconnected triangle source, would restart the step at about 0.1 ns, as long as the edge itself, so it would not resolve the drivers either (and ngspice's pulse with zero width and rise plus fall equal to its period set breakpoints in its first period only). Longer ramps on the sequencer's output bridges (0.4 and 1 ns in place of 0.1 ns) moved the 700 ns deck by 1 and 3 points, because the drivers' own edges after each rising clock edge set them: of about 42 points a clock period, 21 fall in the 2.4 ns after the rising edge, 14 after the falling edge and 7 between, at the 1 ns maximum step.
+
+The clock's breakpoints are therefore what resolves the drivers' edges under the benches' tolerances, and no smooth clock or clock receiver, whose output edges would need the same resolution, gives the same figures in fewer points. The pulse clock stays, and no receiver is added.
+
+## 31. Leaner drivers
+
+The drivers hold 184 of the channel's 294 MOSFETs, so two ways of removing devices were simulated on scratch copies of commit 2054f91 (`signoff sim` of bench drivers, tt, ss_cold and ff_hot, and the crossings for the second). Neither holds the bit skew row, and fa_drivers is unchanged.
+
+| Change | MOSFETs removed | Bit skew, tt / ss_cold / ff_hot | Worst edge |
+|---|---|---|---|
+| Each gb inverter driven from its g line, without the predriver | 18 | 14.9 / 19.6 / 20.4 ps | bit 7's gb line rising 20 ps late at ff_hot |
+| The first, with the gb trims of bits 0 to 6 smaller by 30 % in area | 18 | 13.0 / 17.0 / 25.8 ps | bit 7's gb line rising 26 ps late at ff_hot |
+| The first, with bit 7's gb inverter 1.5 times wider | 18 | 14.9 / 21.2 / 16.6 ps | gb lines of bits 0 to 3 falling 18 to 21 ps late at ss_cold |
+| Flip-flop of two clocked inverters, true output | 26 | 7.8 / 21.5 / 17.3 ps | g lines of bits 0 to 5 rising 12 to 22 ps late at ss_cold |
+| The fourth, with the g trims of bits 0 to 5 smaller by 20 % in area | 26 | 7.8 / 11.5 / 17.3 ps | 27.4 ps at fs devices, 85 C and 1.62 V |
+
+Driven from its g line, a gb line takes on that line's edge, which the g trims set for the g edges alone. The two-stage flip-flop drops the inverter between master and slave, so each gb line is one inverter from the flip-flop and each g line two, frame comes straight from its flip-flop, and the NOR of the reset path takes the first and third of three delay inverters. Its bit 7 gb line rises 28 ps after bit 2's at fs devices, 85 C and 1.62 V, while at ss_cold the gb lines of bits 0 to 3 rise 7 to 10 ps after bit 7's. A swing of that size between bit 7's inverted unit gates and the MIM loads cannot be trimmed out (note 17). That design also cut track off to reset on from 542.9 to 277.6 ps at ff devices, -20 C and 1.98 V, and kept the code hold at 174.4 ps or more over the crossings.
+
+The tones bench was not run, because no candidate held every driver row. A retrim of both lines of every bit together, or per-bit sizing of the last stages, was not tried.
+
+## 32. What the window before leaves in a reading
 
 The weights bench held a window of code 0 ahead of every test code, so that no reading carried any of the one before, and half of its run time went to those windows. Two terms pass from one window to the next, and the bench now reads one window a code and fits both.
 
