@@ -275,3 +275,5 @@ The track gate turns on while the code of slot 14 still conducts, because the co
 Fitted from a bench that steps from small codes to large ones, the two terms also take up part of the fit's own model error and come out biased (m of -40 to 440 ppm), while the weights move by less than 0.01 LSB. Codes 0 and 255 are read a second time, 0 after 255 and 255 after 0, so that the two terms rest on pairs of readings of one code rather than on the weight model. Without those two windows, the solver on synthetic readings refused a lone error on code 255 only from about 2.5 LSB. A bench that alternated small and large codes determined the terms more strongly, but there they took up the model error too, and its run at the three corners without mismatch moved the recovery error by 0.026 to 0.042 LSB against the old bench.
 
 A copy of the deck run by hand, outside `signoff sim`, lacked the sign-off start-up file's compatibility mode (hsa). It gave a warm-up reading 2.6 % off at ss_cold and no reset memory at all, so every figure here comes from runs of `signoff sim`.
+
+The old and new benches were run with the same 5 mismatch samples at tt, ss_cold and ff_hot (`signoff sim signoff/channel.toml weights --samples 5` on commit 27b3ce4 and on this bench). In the old run the zero-code window after code 255 reads 473 to 559 ppm of the full-scale sample over the five samples at ss_cold, and less than 3 ppm at tt and ff_hot, which is what reset leaves. The new fit gives a memory term of 396 to 471 ppm at ss_cold and -52 to 10 ppm at tt and ff_hot, and a kickback term of 2,350 to 2,920 ppm of the span. Every recovered weight moved by at most 0.022 LSB (bit 7 at ff_hot sample 1 and ss_cold sample 2), and the worst of bit_weights went from 0.315 to 0.320 LSB and of weight_recovery from 0.091 to 0.070 LSB, both at ss_cold. The moves just above the 0.02 LSB noise of a weight come from the two memory terms, which take up part of the fit's own model error. The new run shared the machine with three other simulations, so its 2,500 s against 3,212 s over the 15 runs undercounts the saving; the CI time tables of the README give it.
