@@ -257,3 +257,23 @@ The drivers hold 184 of the channel's 294 MOSFETs, so two ways of removing devic
 Driven from its g line, a gb line takes on that line's edge, which the g trims set for the g edges alone. The two-stage flip-flop drops the inverter between master and slave, so each gb line is one inverter from the flip-flop and each g line two, frame comes straight from its flip-flop, and the NOR of the reset path takes the first and third of three delay inverters. Its bit 7 gb line rises 28 ps after bit 2's at fs devices, 85 C and 1.62 V, while at ss_cold the gb lines of bits 0 to 3 rise 7 to 10 ps after bit 7's. A swing of that size between bit 7's inverted unit gates and the MIM loads cannot be trimmed out (note 17). That design also cut track off to reset on from 542.9 to 277.6 ps at ff devices, -20 C and 1.98 V, and kept the code hold at 174.4 ps or more over the crossings.
 
 The tones bench was not run, because no candidate held every driver row. A retrim of both lines of every bit together, or per-bit sizing of the last stages, was not tried.
+
+## 32. What the window before leaves in a reading
+
+The weights bench held a window of code 0 ahead of every test code, so that no reading carried any of the one before, and half of its run time went to those windows. Two terms pass from one window to the next, and the bench now reads one window a code and fits both.
+
+Reset leaves part of the previous sample on C_f. The zero-code windows after code 255 in the old bench give 525 ppm of the previous sample at ss_cold and less than 0.05 ppm at tt and ff_hot (`signoff sim` of bench weights, no mismatch, commit 74446b4). A short deck of the same channel with the integrator and held outputs probed at each reset and track edge gives the cause. At ss_cold the reset pulse lasts 11.25 ns, and with the reset gate near 70 ohm on C_f the time constant is about 1.5 ns, so 5.3e-4 of the C_f voltage remains when reset is released. The held output at track-off follows the integrator output to within 0.2 ppm of the previous sample, so the track gate settles.
+
+The track gate turns on while the code of slot 14 still conducts, because the codes are retimed half a slot after the phases. The 1 pF load, which still holds the previous sample, pulls the integrator output and the virtual ground with it, and the DAC integrates that error for the rest of the slot. A reading therefore moves by k times the previous sample times its own reading, both in units of full scale. A run with every test code after a window of code 255 gives the values below, and the model of the two terms fits each code there to within 5, 13 and 7 ppm of full scale at tt, ss_cold and ff_hot.
+
+| Corner | Reset memory m | Kickback k |
+|---|---|---|
+| tt | 1e-6 | 2.29e-3 |
+| ss_cold | 5.32e-4 | 2.72e-3 |
+| ff_hot | -7e-6 | 2.39e-3 |
+
+Fitted from a bench that steps from small codes to large ones, the two terms also take up part of the fit's own model error and come out biased (m of -40 to 440 ppm), while the weights move by less than 0.01 LSB. Codes 0 and 255 are read a second time, 0 after 255 and 255 after 0, so that the two terms rest on pairs of readings of one code rather than on the weight model. Without those two windows, the solver on synthetic readings refused a lone error on code 255 only from about 2.5 LSB. A bench that alternated small and large codes determined the terms more strongly, but there they took up the model error too, and its run at the three corners without mismatch moved the recovery error by 0.026 to 0.042 LSB against the old bench.
+
+A copy of the deck run by hand, outside `signoff sim`, lacked the sign-off start-up file's compatibility mode (hsa). It gave a warm-up reading 2.6 % off at ss_cold and no reset memory at all, so every figure here comes from runs of `signoff sim`.
+
+The old and new benches were run with the same 5 mismatch samples at tt, ss_cold and ff_hot (`signoff sim signoff/channel.toml weights --samples 5` on commit 27b3ce4 and on this bench). In the old run the zero-code window after code 255 reads 473 to 559 ppm of the full-scale sample over the five samples at ss_cold, and less than 3 ppm at tt and ff_hot, which is what reset leaves. The new fit gives a memory term of 396 to 471 ppm at ss_cold and -52 to 10 ppm at tt and ff_hot, and a kickback term of 2,350 to 2,920 ppm of the span. Every recovered weight moved by at most 0.022 LSB (bit 7 at ff_hot sample 1 and ss_cold sample 2), and the worst of bit_weights went from 0.315 to 0.320 LSB and of weight_recovery from 0.091 to 0.070 LSB, both at ss_cold. The moves just above the 0.02 LSB noise of a weight come from the two memory terms, which take up part of the fit's own model error. The new run shared the machine with three other simulations, so its 2,500 s against 3,212 s over the 15 runs undercounts the saving; the CI time tables of the README give it.
