@@ -20,7 +20,7 @@ OFFSET_SIM  := signoff sim signoff/channel.toml offset --corner tt,ss_cold --sam
 # goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv table rtl gds reset-test sequencer-test unit flow signoff pending test mismatch sweep step-response common-mode plot-runs plots clean
+.PHONY: all build venv table rtl gds reset-test sequencer-test unit flow signoff pending test mismatch sweep step-response common-mode crossing-check plot-runs plots clean
 
 # ------------------------------------------------------------------------------
 # Whole channel at the typical corner
@@ -150,6 +150,14 @@ step-response: build
 common-mode: build
 	signoff sim signoff/channel.toml tones --corner tt --samples 0 --at source_cm=0.05,-0.05 -j 2 --out $(BUILD)/common-mode
 	@grep -H "rejection_db\|gain_db\|offset_mv" $(BUILD)/common-mode/spec/tones/*/post.log
+
+# The merged crossing run against the five benches that it stands in for, at
+# a slow cold and a fast hot crossing, side by side on three cores. A missed
+# row still leaves runs to compare, so make goes on past it.
+CROSSING_CHECK := ss_cold_fast_passives,ff_hot_slow_passives
+crossing-check: build
+	-signoff sim signoff/crossings.toml startup offset sample_hold bias drivers crossing --corner $(CROSSING_CHECK) --samples 0 -j 3 --out $(BUILD)/crossing_check
+	$(PYTHON) tools/fa_crossing.py $(BUILD)/crossing_check/spec
 
 # Run folders of the weight and offset plots. A missed row still leaves a
 # folder to plot, so make goes on past it.
