@@ -47,8 +47,10 @@ rrst rst_src rst_n 1k
 * ------------------------------------------------------------------------------
 * Source
 * ------------------------------------------------------------------------------
-* Every step falls in a reset slot, where the code is zero.
-vsig sig 0 pwl(0 0.1 2250n 0.1 2250.1n 0.3 2650n 0.3 2650.1n -0.6
+* The first step waits until the last start-up sample has been read, near
+* 2261.4 ns, and comes before the first code of window 6 at 2267.5 ns. The
+* others fall in reset slots, as in benches/sample_hold.sp.
+vsig sig 0 pwl(0 0.1 2265n 0.1 2265.1n 0.3 2650n 0.3 2650.1n -0.6
 + 2850n -0.6 2850.1n 0.6 3050n 0.6 3050.1n 0)
 
 bsp srcp vcm v = v(sig) / 2

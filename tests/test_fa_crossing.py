@@ -67,9 +67,9 @@ def test_figure_outside_its_bound_fails(tmp_path, capsys):
 
 
 def test_relative_bound_of_the_ratio(tmp_path):
-    write_check(tmp_path, dict(MERGED, ratio=6.72358 * 1.003))
+    write_check(tmp_path, dict(MERGED, ratio=6.72358 * 1.002))
     rows = {row[0]: row for row in fa_crossing.compare(tmp_path, "ss_cold_fast_passives")}
-    assert rows["ratio"][4] == pytest.approx(6.72358 * 2e-3)
+    assert rows["ratio"][4] == pytest.approx(6.72358 * 1e-3)
     assert not rows["ratio"][5]
 
 

@@ -14,10 +14,19 @@ import fa_times
 MERGED = "crossing"
 READING = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)", re.IGNORECASE)
 
-# Figure, own bench, bound, bound taken relative to the own figure
+# Figure, own bench, bound, bound taken relative to the own figure.
+# The start-up figure moves in whole windows of 200 ns and otherwise only with
+# the frame edge. The bias window follows 0.3 V in both runs, so what is left
+# of earlier windows in its held output is about 1e-4 of it, and the bound is
+# ten times that. The turn-off error is a held-minus-tracked step of 1 to
+# 2 mV, which moves by some uV with the time points around track-off, and
+# 0.01 points is 45 to 80 uV of the held difference. The offset bound lies
+# under the 0.9 mV that the start-up input would leave in the next window.
+# Every driver edge sees the same codes and zero input as in its own bench,
+# so only the time points that it is interpolated between differ.
 FIGURES = (
     ("settle_ns",         "startup",     1.0,   False),
-    ("ratio",             "bias",        2e-3,  True),
+    ("ratio",             "bias",        1e-3,  True),
     ("error_pct",         "sample_hold", 0.01,  False),
     ("offset_mv",         "offset",      0.5,   False),
     ("track_to_reset_ps", "drivers",     1.0,   False),
