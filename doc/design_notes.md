@@ -233,3 +233,11 @@ Each string is now an RC ladder in the model, three nodes for bit 0 and one for 
 | 5 | As 3, with the strings' small measured switched charge | 1.70 / 1.18 / 1.08 dB |
 
 Try 5 gains 0.2 to 0.6 dB but rests on charges of a few tenths of a fF that change sign over the corners, so it was not taken. A scratch model with 16 nodes a string, its capacitance fitted to the same AC data, gave 1.97, 2.07 and 1.28 dB and took 75 s a sweep.
+
+## 30. One channel run a crossing
+
+signoff/crossings.toml takes its start-up, bias, sample-and-hold, offset and driver figures from one channel run a crossing (bench crossing), which runs the start-up of the startup bench and then the other four stimuli in the windows after it, each measured as in its own bench. The first cut stepped the input to 0.3 V at 2250 ns, in the reset slot of window 6, as the sample-and-hold bench steps its input. That step came before the frame edge at 2261.4 ns that reads the last start-up sample, and it moved that sample's vcm reading by 19 uV at ss_cold_fast_passives and 9 uV at ff_hot_slow_passives, and its output by 2.4 uV. The settle time did not move, but the start-up figure then read the next stimulus. The step now comes at 2265 ns, after that frame edge and before the first code of window 6, and every start-up reading equals that of the startup bench.
+
+A copy of the run with one more window of +0.6 V before the two sample-and-hold windows, so that the first of them starts from the same step as in its own bench, gave a turn-off error of 0.1140 and 0.4419 % at the two crossings, against 0.1148 and 0.4398 % without that window and 0.1159 and 0.4441 % in the sample_hold bench. The extra window did not bring the figure closer, so it was not taken, and the figure's spread of a few thousandths of a point comes from the time points around track-off (`signoff sim signoff/crossings.toml` of benches crossing and sample_hold at both crossings, no mismatch).
+
+`make crossing-check` runs both sides at these two crossings and holds each figure to a bound given in tools/fa_crossing.py. On three cores, side by side, the crossing run took 127.6 s and 134.1 s, and the five benches 151.0 s and 157.3 s, so one run saves about 15 % of their time. The start-up bench alone holds 2.4 us of the 4.68 us that the five benches simulate, and the crossing run still simulates 4.05 us, because the bias window keeps a 0.3 V window before it and the offset windows two zero-input windows.
