@@ -15,7 +15,7 @@
 *   9        +0.6 V            table          error_pct
 *   10, 11   0                 table          residue decays
 *   12, 13   0                 table          offset_mv
-*   14       0                 test code 255  drivers
+*   14, 15   0                 test code 255  drivers
 *
 * Reset leaves about 1 % of each sample in the next one, so the offset is
 * taken behind two zero-input windows and the bias window follows a 0.3 V
@@ -63,9 +63,10 @@ vmn legn inn 0
 * ------------------------------------------------------------------------------
 * Test pins
 * ------------------------------------------------------------------------------
-* High from window 13 into window 14, so the sequencer takes test code 255
-* for window 14 alone.
-vtest test_src 0 pwl(0 0 3700n 0 3700.2n {vddd} 3900n {vddd} 3900.2n 0)
+* High from window 13 on, so the sequencer takes test code 255 for windows 14
+* and 15, and every D input of the code flip-flops changes at the three code
+* edges where benches/drivers.sp measures their hold.
+vtest test_src 0 pwl(0 0 3700n 0 3700.2n {vddd})
 rten test_src ten 1k
 rtc7 test_src tc7 1k
 rtc6 test_src tc6 1k
@@ -99,7 +100,7 @@ cbias out_bias 0 1p
 * ------------------------------------------------------------------------------
 * Only the names t00 to t05, w00 to w05 and c00 to c05 are read by the
 * settle script, so no other measure takes such a name.
-.tran 1n 4050n uic
+.tran 1n 4070n uic
 .meas tran t00 when v(frame)=v(half) td=1000n fall=1
 .meas tran w00 find v(out) when v(frame)=v(half) td=1000n fall=1
 .meas tran c00 find v(vcm) when v(frame)=v(half) td=1000n fall=1
@@ -203,5 +204,42 @@ cbias out_bias 0 1p
 .meas tran spread_gf param='(max(gf0,max(gf1,max(gf2,max(gf3,max(gf4,max(gf5,max(gf6,gf7))))))) - min(gf0,min(gf1,min(gf2,min(gf3,min(gf4,min(gf5,min(gf6,gf7)))))))) * 1e12'
 .meas tran spread_br param='(max(br0,max(br1,max(br2,max(br3,max(br4,max(br5,max(br6,br7))))))) - min(br0,min(br1,min(br2,min(br3,min(br4,min(br5,min(br6,br7)))))))) * 1e12'
 .meas tran bit_skew_ps param='max(max(spread_gr, spread_bf), max(spread_gf, spread_br))'
+
+* Code hold at the three code edges of windows 14 and 15, where all eight D
+* inputs change, as benches/drivers.sp measures it at windows 1 and 2
+.meas tran ck1  when v(clk)=v(half) rise=1 td=3854n
+.meas tran ckn1 when v(xdut.xdrv.clkn)=v(half) fall=1 td=3854n
+.meas tran dc7_1 when v(xdut.d_c7)=v(half) cross=1 td=3854n
+.meas tran dc6_1 when v(xdut.d_c6)=v(half) cross=1 td=3854n
+.meas tran dc5_1 when v(xdut.d_c5)=v(half) cross=1 td=3854n
+.meas tran dc4_1 when v(xdut.d_c4)=v(half) cross=1 td=3854n
+.meas tran dc3_1 when v(xdut.d_c3)=v(half) cross=1 td=3854n
+.meas tran dc2_1 when v(xdut.d_c2)=v(half) cross=1 td=3854n
+.meas tran dc1_1 when v(xdut.d_c1)=v(half) cross=1 td=3854n
+.meas tran dc0_1 when v(xdut.d_c0)=v(half) cross=1 td=3854n
+.meas tran hold1 param='(min(dc7_1, min(dc6_1, min(dc5_1, min(dc4_1, min(dc3_1, min(dc2_1, min(dc1_1, dc0_1))))))) - max(ck1, ckn1)) * 1e12'
+.meas tran ck2  when v(clk)=v(half) rise=1 td=4029n
+.meas tran ckn2 when v(xdut.xdrv.clkn)=v(half) fall=1 td=4029n
+.meas tran dc7_2 when v(xdut.d_c7)=v(half) cross=1 td=4029n
+.meas tran dc6_2 when v(xdut.d_c6)=v(half) cross=1 td=4029n
+.meas tran dc5_2 when v(xdut.d_c5)=v(half) cross=1 td=4029n
+.meas tran dc4_2 when v(xdut.d_c4)=v(half) cross=1 td=4029n
+.meas tran dc3_2 when v(xdut.d_c3)=v(half) cross=1 td=4029n
+.meas tran dc2_2 when v(xdut.d_c2)=v(half) cross=1 td=4029n
+.meas tran dc1_2 when v(xdut.d_c1)=v(half) cross=1 td=4029n
+.meas tran dc0_2 when v(xdut.d_c0)=v(half) cross=1 td=4029n
+.meas tran hold2 param='(min(dc7_2, min(dc6_2, min(dc5_2, min(dc4_2, min(dc3_2, min(dc2_2, min(dc1_2, dc0_2))))))) - max(ck2, ckn2)) * 1e12'
+.meas tran ck3  when v(clk)=v(half) rise=1 td=4054n
+.meas tran ckn3 when v(xdut.xdrv.clkn)=v(half) fall=1 td=4054n
+.meas tran dc7_3 when v(xdut.d_c7)=v(half) cross=1 td=4054n
+.meas tran dc6_3 when v(xdut.d_c6)=v(half) cross=1 td=4054n
+.meas tran dc5_3 when v(xdut.d_c5)=v(half) cross=1 td=4054n
+.meas tran dc4_3 when v(xdut.d_c4)=v(half) cross=1 td=4054n
+.meas tran dc3_3 when v(xdut.d_c3)=v(half) cross=1 td=4054n
+.meas tran dc2_3 when v(xdut.d_c2)=v(half) cross=1 td=4054n
+.meas tran dc1_3 when v(xdut.d_c1)=v(half) cross=1 td=4054n
+.meas tran dc0_3 when v(xdut.d_c0)=v(half) cross=1 td=4054n
+.meas tran hold3 param='(min(dc7_3, min(dc6_3, min(dc5_3, min(dc4_3, min(dc3_3, min(dc2_3, min(dc1_3, dc0_3))))))) - max(ck3, ckn3)) * 1e12'
+.meas tran code_hold_ps param='min(hold1, min(hold2, hold3))'
 
 .end

@@ -16,10 +16,12 @@ OWN = {
     "bias":        {"ratio": 6.72358},
     "sample_hold": {"error_pct": 0.115869},
     "offset":      {"offset_mv": -0.0265327},
-    "drivers":     {"track_to_reset_ps": 1147.45, "reset_to_bit_ps": 5808.94, "bit_skew_ps": 8.34764},
+    "drivers":     {"track_to_reset_ps": 1147.45, "reset_to_bit_ps": 5808.94, "bit_skew_ps": 8.34764,
+                    "code_hold_ps": 194.399},
 }
 MERGED = {"settle_ns": 261.4, "ratio": 6.72436, "error_pct": 0.114760, "offset_mv": -0.0181933,
-          "track_to_reset_ps": 1147.30, "reset_to_bit_ps": 5808.94, "bit_skew_ps": 8.34790}
+          "track_to_reset_ps": 1147.30, "reset_to_bit_ps": 5808.94, "bit_skew_ps": 8.34790,
+          "code_hold_ps": 194.399}
 
 
 def write_run(folder, bench, crossing, figures, seconds):

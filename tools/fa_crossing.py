@@ -32,6 +32,7 @@ FIGURES = (
     ("track_to_reset_ps", "drivers",     1.0,   False),
     ("reset_to_bit_ps",   "drivers",     1.0,   False),
     ("bit_skew_ps",       "drivers",     1.0,   False),
+    ("code_hold_ps",      "drivers",     1.0,   False),
 )
 
 
