@@ -17,9 +17,10 @@
 *   12, 13   0                 table          offset_mv
 *   14, 15   0                 test code 255  drivers
 *
-* Reset leaves about 1 % of each sample in the next one, so the offset is
-* taken behind two zero-input windows and the bias window follows a 0.3 V
-* window as in its own bench.
+* Reset leaves part of each sample in the next one (about 5e-4 at ss_cold,
+* Design notes, section 32, where the design review had estimated about 1 %),
+* so the offset is taken behind two zero-input windows and the bias window
+* follows a 0.3 V window as in its own bench.
 
 * ------------------------------------------------------------------------------
 * Includes
