@@ -277,3 +277,11 @@ Fitted from a bench that steps from small codes to large ones, the two terms als
 A copy of the deck run by hand, outside `signoff sim`, lacked the sign-off start-up file's compatibility mode (hsa). It gave a warm-up reading 2.6 % off at ss_cold and no reset memory at all, so every figure here comes from runs of `signoff sim`.
 
 The old and new benches were run with the same 5 mismatch samples at tt, ss_cold and ff_hot (`signoff sim signoff/channel.toml weights --samples 5` on commit 27b3ce4 and on this bench). In the old run the zero-code window after code 255 reads 473 to 559 ppm of the full-scale sample over the five samples at ss_cold, and less than 3 ppm at tt and ff_hot, which is what reset leaves. The new fit gives a memory term of 396 to 471 ppm at ss_cold and -52 to 10 ppm at tt and ff_hot, and a kickback term of 2,350 to 2,920 ppm of the span. Every recovered weight moved by at most 0.022 LSB (bit 7 at ff_hot sample 1 and ss_cold sample 2), and the worst of bit_weights went from 0.315 to 0.320 LSB and of weight_recovery from 0.091 to 0.070 LSB, both at ss_cold. The moves just above the 0.02 LSB noise of a weight come from the two memory terms, which take up part of the fit's own model error. The new run shared the machine with three other simulations, so its 2,500 s against 3,212 s over the 15 runs undercounts the saving; the CI time tables of the README give it.
+
+## 33. One channel run a crossing
+
+signoff/crossings.toml takes its start-up, bias, sample-and-hold, offset and driver figures from one channel run a crossing (bench crossing), which runs the start-up of the startup bench and then the other four stimuli in the windows after it, each measured as in its own bench. The first cut stepped the input to 0.3 V at 2250 ns, in the reset slot of window 6, as the sample-and-hold bench steps its input. That step came before the frame edge at 2261.4 ns that reads the last start-up sample, and it moved that sample's vcm reading by 19 uV at ss_cold_fast_passives and 9 uV at ff_hot_slow_passives, and its output by 2.4 uV. The settle time did not move, but the start-up figure then read the next stimulus. The step now comes at 2265 ns, after that frame edge and before the first code of window 6, and every start-up reading equals that of the startup bench.
+
+A copy of the run with one more window of +0.6 V before the two sample-and-hold windows, so that the first of them starts from the same step as in its own bench, gave a turn-off error of 0.1140 and 0.4419 % at the two crossings, against 0.1148 and 0.4398 % without that window and 0.1159 and 0.4441 % in the sample_hold bench. The extra window did not bring the figure closer, so it was not taken, and the figure's spread of a few thousandths of a point comes from the time points around track-off (`signoff sim signoff/crossings.toml` of benches crossing and sample_hold at both crossings, no mismatch).
+
+`make crossing-check` runs both sides at these two crossings and holds each figure to a bound given in tools/fa_crossing.py. On three cores, side by side, the crossing run took 127.6 s and 134.1 s, and the five benches 151.0 s and 157.3 s, so one run saves about 15 % of their time. The start-up bench alone holds 2.4 us of the 4.68 us that the five benches simulate, and the crossing run still simulates 4.05 us, because the bias window keeps a 0.3 V window before it and the offset windows two zero-input windows.
