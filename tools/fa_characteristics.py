@@ -40,6 +40,7 @@ SOURCES = {
     "drivers_track_to_reset": "drivers schematic",
     "drivers_reset_to_bit": "drivers schematic",
     "drivers_bit_skew": "drivers schematic, extracted fa_dac load",
+    "drivers_code_hold": "drivers schematic, co-simulated sequencer",
     "model_agreement": "model against transistors",
     "model_rejection": "model",
     "model_passband_gain": "model",

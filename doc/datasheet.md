@@ -114,20 +114,24 @@ When test_en is high, slots 1 to 14 of a window carry test_code in place of the 
 
 ### 2.5 Bit weights
 
-The weights of the eight DAC bits are measured through the test pin, without access to the DAC itself. The weights testbench drives a DC input of 0.09 V differential, which keeps the full-scale output within 0.1 V of swing on each half, and holds test_en high. Each test code is held for one window after a window of code 0, so that what the reset slot leaves of a large sample does not reach the next reading. The codes are as follows:
+The weights of the eight DAC bits are measured through the test pin, without access to the DAC itself. The weights testbench drives a DC input of 0.09 V differential, which keeps the full-scale output within 0.1 V of swing on each half, and holds test_en high. Window 0 runs the table and serves as a warm-up, and windows 1 to 20 each hold one test code, in this order:
 
 - 0
 - each single bit, 1 to 128
 - full scale, 255
+- 0 and 255 again
 - 255 minus each bit, 254 to 127
 
-Each reading is the held differential output of its window. The bits do not sum alone, because R_s and Z_vg stand in series with the set bits and the clear strings load the source (section 2.6). The weight solver therefore fits the eighteen readings with the following model, in which G_set is the sum of the bit gains g_i of the bits set in the code and G_clear the sum of the gains of the string bits (0 to 3) that the code leaves clear.
+Each reading is the held differential output of its window. The bits do not sum alone, because R_s and Z_vg stand in series with the set bits and the clear strings load the source (section 2.6), and each reading carries a little of the one before it (section 2.7). The weight solver therefore fits the twenty readings with the following model, in which G_set is the sum of the bit gains g_i of the bits set in the code, G_clear the sum of the gains of the string bits (0 to 3) that the code leaves clear, and y_prev the reading of the window before, the warm-up window for the first code.
 
 ```
-y(code) = G_set / ((1 + rho_s G_clear) (1 + zeta G_set) + rho_s G_set) + y0
+i(code) = G_set / ((1 + rho_s G_clear) (1 + zeta G_set) + rho_s G_set)
+y(code) = i(code) + y0 + (y_prev - y0) (m + k i(code))
 ```
 
-The eleven unknowns are the eight bit gains, the source term rho_s, the virtual-ground term zeta and the offset y0, fitted by least squares on readings scaled to the full-scale span. The weights are the gains normalised to a 255 LSB sum. The fit is refused, and the run gives no weights, when a required code is missing or repeated, when the full-scale reading does not exceed the zero-code reading, when a gain is not positive or rho_s or zeta is negative, or when the RMS residual exceeds 2e-4 of the full-scale reading. A weight 0.1 LSB off moves its readings by 3.9e-4 of full scale, so the residual limit refuses a lone reading about 0.25 to 0.5 LSB off on most codes. On codes 8 and 128 the source term absorbs more of it, and a lone reading needs about 0.65 and 0.5 LSB to be refused (Design notes, section 28). A smaller error passes and can move a weight by up to three quarters of its size.
+Readings and currents are in units of the full-scale span. The thirteen unknowns are the eight bit gains, the source term rho_s, the virtual-ground term zeta, the offset y0, the share m of the previous sample that reset leaves and the kickback term k, fitted by least squares on readings scaled to the full-scale span. The second readings of 0 and 255, each after a window of the other, pin m and k on pairs of readings of one code rather than on the weight model. The weights are the gains normalised to a 255 LSB sum. The fit is refused, and the run gives no weights, when a required code is missing, when a code other than 0 and 255 is read twice or those two more than twice, when the warm-up reading is missing, when the full-scale reading does not exceed the zero-code reading, when a gain is not positive or rho_s or zeta is negative, when m exceeds 1e-2 or k 2e-2 in size, or when the RMS residual exceeds 2e-4 of the full-scale reading. A weight 0.1 LSB off moves its readings by 3.9e-4 of full scale, so the residual limit refuses a lone reading 0.26 to 0.44 LSB off on most codes. On codes 8, 127, 128 and 247 the source and memory terms absorb more of it, and a lone reading needs about 0.72, 0.52, 0.56 and 0.52 LSB to be refused (Design notes, sections 28 and 32). A smaller error passes and can move a weight by up to three quarters of its size.
+
+Before commit 2d89bf6 the bench held a window of code 0 ahead of every test code, 37 windows in all, and the fit had no memory terms. Over the same five mismatch samples a corner, the two benches' recovered weights differ by at most 0.022 LSB, and the fitted m is biased low at ss_cold (396 to 471 ppm against 473 to 559 ppm read directly) because the two terms also take up part of the fit's own model error (Design notes, section 32).
 
 The same run also measures each bit's own conductance as a reference. In each single-bit window the current through each integrator's input resistor, which carries the set bit's current alone, is divided by the voltage between the DAC's input and virtual-ground ports, and the two halves are averaged. The leg current would not serve, because it also carries the clear strings' current into vd. Two figures are then judged in every corner and mismatch sample.
 
@@ -136,7 +140,7 @@ The same run also measures each bit's own conductance as a reference. In each si
 | weight_error_lsb | Largest difference between a recovered weight and its binary value, 2^i | at most 0.75 LSB |
 | recovery_error_lsb | Largest difference between a recovered weight and the normalised reference conductance of its bit | at most 0.1 LSB |
 
-The plot below shows the difference between each recovered weight and its binary value for every corner and sample of the weights runs of the clean-clone CI run of commit 6ed3c25 (`signoff run signoff/channel.toml`, five samples a corner, extracted steered fa_dac, other blocks as schematics). The plot names its run in its footnote.
+The plot below shows the difference between each recovered weight and its binary value for every corner and sample of the weights runs of the clean-clone CI run of commit 38e6594 (`signoff run signoff/channel.toml`, five samples a corner, extracted steered fa_dac, other blocks as schematics), drawn by tools/fa_plot_weights.py from that run's folder. The plot names its run in its footnote.
 
 ![Bit weights against binary](fa_weights.png)
 
@@ -148,12 +152,27 @@ A clear string held at vd carries no charge from the input into the integrator w
 
 This is a departure in detail from the DAC that the specification describes. The units, the binary weights, the parallel upper bits and the series strings of the lower bits, each switched into the virtual ground by a transmission gate scaled to its bit, all stay. A clear string conducts into vd in place of floating, the DAC gains a node that joins its two halves, and the source sees a load that depends on the code. Every binding row is met on the steered DAC (section 3).
 
+### 2.7 What a window leaves in the next
+
+Two terms carry part of one window's sample into the next, in normal operation as in the weights bench.
+
+- Reset leaves a share m of the previous sample on C_f. The reset slot lasts 12.5 ns, of which the reset gate conducts for about 11 ns at ss_cold, and its on-resistance of about 70 ohm on C_f gives a time constant near 1.5 ns there, so about 5e-4 of the C_f voltage remains. At tt and ff_hot the gate is stronger, and nothing measurable remains.
+- Track turns on while the code of slot 14 still conducts, because the codes are retimed half a slot after the phases. The 1 pF loads, which still hold the previous sample, pull the integrator outputs and the virtual grounds, and the DAC integrates that error for the rest of the slot. A sample therefore moves by k times the previous sample times its own value, both in units of full scale, a product of two samples.
+
+| Term | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|
+| m, read as the zero-code window after code 255 over the full-scale reading, 5 mismatch samples | below 1 ppm | 473 to 559 ppm | below 3 ppm | weights bench of commit 27b3ce4, `signoff sim signoff/channel.toml weights --samples 5`, outside CI, extracted fa_dac |
+| m, no mismatch, every test code after a window of code 255 | 1 ppm | 532 ppm | -7 ppm | copy of the weights bench, `signoff sim`, outside CI, extracted fa_dac (Design notes, section 32) |
+| k, the same run | 2.29e-3 | 2.72e-3 | 2.39e-3 | as above |
+
+Both terms are in every bench of the channel and every row's figure carries them. With a full-scale previous sample, m moves a sample by at most 5.6e-4 of full scale, a first-order recursive term of the window's response about 65 dB down, and k moves a full-scale sample by up to about 0.27 % when the previous sample is also at full scale, a product of consecutive samples that the linearity and tones benches include with every other term of the circuit; its share of their figures was not run apart. The design review's first estimate of what reset leaves at ss_cold, about 0.9 %, was high by about seventeen times.
+
 ## 3. Electrical characteristics
 
 The corners are tt (1.80 V, 27 C, typical passives), ss_cold (ss devices, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff devices, 1.98 V, 85 C, low resistance and capacitance), with vddd equal to vdda. fa_dac is simulated as its extracted layout (capacitance only) in every bench that holds it, and the integrators, sample-and-hold, reference and drivers as schematics with junction areas and estimated wire loads. Rows with mismatch use fixed seeds, five samples a corner (twenty for the offset).
 
 <!-- characteristics: begin -->
-The table below was written by tools/fa_characteristics.py from the clean-clone CI run of commit 6ed3c25 (`signoff run signoff/channel.toml`). Each cell is the worst figure of its row at that corner, over the mismatch samples where the row has them (a statistic where the row names one). A dash marks a corner at which the row is not judged.
+The table below was written by tools/fa_characteristics.py from the clean-clone CI run of commit 38e6594 (`signoff run signoff/channel.toml`). Each cell is the worst figure of its row at that corner, over the mismatch samples where the row has them (a statistic where the row names one). A dash marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -162,8 +181,8 @@ The table below was written by tools/fa_characteristics.py from the clean-clone 
 | Rejection of 15 to 40 MHz tones against 312.5 kHz, extracted DAC with mismatch | at least 40 dB | 52.12 | 50.17 | 53.09 | transistors, mismatch |
 | Droop at 937.5 kHz against 312.5 kHz | at most 1 dB | 0.1264 | 0.1295 | 0.1266 | transistors |
 | Untrimmed differential output offset at 3 sigma | -12 to 12 mV | -4.001 | -3.873 | - | transistors, mismatch |
-| Worst recovered bit weight against binary, 255 LSB sum, extracted DAC with mismatch | at most 0.75 LSB | 0.2816 | 0.3152 | 0.2679 | transistors, mismatch |
-| Recovered bit weights against the DAC's own conductances, same run | at most 0.1 LSB | 0.0436 | 0.0911 | 0.0542 | transistors, mismatch |
+| Worst recovered bit weight against binary, 255 LSB sum, extracted DAC with mismatch | at most 0.75 LSB | 0.2804 | 0.3203 | 0.2698 | transistors, mismatch |
+| Recovered bit weights against the DAC's own conductances, same run | at most 0.1 LSB | 0.0458 | 0.0698 | 0.0553 | transistors, mismatch |
 | HD3 at 0.6 Vpp differential output and 312.5 kHz | at most -45 dBc | -81.27 | -75.31 | -69.77 | transistors |
 | Analog supply power | at most 3.6 mW | 2.471 | - | - | transistors |
 | Passband gain at 312.5 kHz | -0.2 to 0.2 dB | -0.094 | - | - | transistors |
@@ -178,6 +197,7 @@ The table below was written by tools/fa_characteristics.py from the clean-clone 
 | Track gate off to reset gate on | at least 200 ps | 837.5 | 1148 | 673.4 | drivers schematic |
 | Reset gate off to the first DAC bit on | at least 100 ps | 5911 | 5815 | 5904 | drivers schematic |
 | Spread of the DAC bit edges at one slot boundary | at most 20 ps | 7.775 | 11.98 | 14.12 | drivers schematic, extracted fa_dac load |
+| Code flip-flops' masters closed to the next change of their D inputs | at least 100 ps | 203.7 | 194.4 | 207.6 | drivers schematic, co-simulated sequencer |
 | Model rejection at 20.625 MHz against the transistor result | at most 3 dB | 1.894 | 1.795 | 1.321 | model against transistors |
 | Model rejection from 15 to 40 MHz (stretch) | at least 46 dB | 53.51 | 52.49 | 53.14 | model |
 | Model passband gain at 312.5 kHz, from the block simulations' C_f and DAC | -0.2 to 0.2 dB | -0.1088 | - | - | model |
@@ -202,7 +222,7 @@ The passband gain follows the product of the poly resistance and the MIM capacit
 
 The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench combines .noise at held codes with the sampled kT/C terms.
 
-The short block benches also run at the crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. Thirteen crossings are run there, and the fourteenth, ss devices at -20 C, 1.62 V and high passives, is the ss_cold corner above. The least rejection at a crossing is 46.5 dB at the 15 MHz band edge, with ss devices at -20 C, 1.62 V and low passives (45.8 dB before the strings were steered), Z_vg stays within 219 to 423 ohm and the bit skew within 17.5 ps (the same CI run of commit 6ed3c25, `signoff run signoff/crossings.toml`, SIGNOFF PASS).
+The short block figures also run at the crossings of supply, temperature, process and passives (configuration signoff/crossings.toml), and every row holds there. Thirteen crossings are run there, and the fourteenth, ss devices at -20 C, 1.62 V and high passives, is the ss_cold corner above. One channel run a crossing (bench crossing) gives the start-up, bias, sample-and-hold, offset and driver figures, each measured as in its own bench, and `make crossing-check` shows that each equals its own bench's at a slow cold and a fast hot crossing (Design notes, section 33). The least rejection at a crossing is 46.5 dB at the 15 MHz band edge, with ss devices at -20 C, 1.62 V and low passives (45.8 dB before the strings were steered), Z_vg stays within 219 to 423 ohm, the bit skew within 17.5 ps and the code flip-flops' hold margin at or above 179.1 ps (the same CI run of commit 38e6594, `signoff run signoff/crossings.toml`, SIGNOFF PASS).
 
 ## 4. Model and sweep
 
@@ -346,13 +366,17 @@ The sequencer (rtl/fa_sequencer.sv with its generated table package) is checked 
 - held samples of DC inputs and of a 312.5 kHz tone against the window's FIR sum of the table, within 3 % of the input level (finite gain costs about 2 % at tt)
 - release from reset in the middle of a window, and no unknown output after reset
 
-The sequencer also goes through the stock OpenROAD flow on sky130hd (tools/fa_flow.sh, flow/) at an 80 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a derate of 5 % on cell and net delays, and the flow's own make lvs left out. The script also proves the routed netlist equal to the RTL for 40 clocks from reset in Yosys. In the CI run of section 3 the flow took 174 s on two cores, and the routed sequencer gave the figures below.
+The sequencer also goes through the stock OpenROAD flow on sky130hd (tools/fa_flow.sh, flow/) at an 80 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a derate of 5 % on cell and net delays, and the flow's own make lvs left out. The script also proves the routed netlist equal to the RTL for 40 clocks from reset in Yosys. In the CI run of commit 38e6594 the flow took 154 s on two cores, and the routed sequencer gave the figures below.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Worst setup slack, 5 % derate | 7.67 ns | slow |
-| Worst hold slack, 5 % derate | 0.12 ns | fast |
+| Worst setup slack, 5 % derate | 7.66 ns | slow |
+| Worst hold slack, 5 % derate | 0.09 ns | fast |
 | Detailed-route DRC and antenna violations | 0 | |
+| Clock to output, least and greatest over reset, track, frame and the codes | 1.527 to 2.140 ns | slow |
+| Clock to output, least and greatest | 0.532 to 0.695 ns | fast |
+
+The code flip-flops of fa_drivers capture the sequencer's codes on the same rising clk edge after which the sequencer changes them, so the old code must stay at their D inputs until their masters have closed. The drivers bench measures that hold margin (row drivers_code_hold, at least 100 ps) from the later of clk's rise and clkn's fall at half supply to the first crossing of a D input after it, at three code edges where all eight D inputs change, and the crossing bench measures it in the same way at every crossing. The co-simulated sequencer changes its codes a fixed 0.21 ns after clk crosses half supply (10 ps in its input bridge and 200 ps in d_cosim, the same at every corner), and the margin is 203.7 ps at tt, 194.4 ps at ss_cold, 207.6 ps at ff_hot and 179.1 to 218.1 ps over the thirteen crossings, least with fs devices at 85 C and 1.62 V (the CI run of commit 38e6594). The routed sequencer's clock to output, in the flow's timing above, is at least 1.527 ns at the slow corner and 0.532 ns at the fast one, so the real sequencer changes its codes at least 0.32 ns later than the co-simulated one, and the margin in silicon is larger by as much, less any delay that clock wiring between the two blocks adds to the drivers' clock alone. The flow's corners are the Liberty corners of sky130_fd_sc_hd (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V), not the channel's, and the co-simulated figure is the one that the row judges. A clock receiver, if one is ever added, sits in fa_channel ahead of both the sequencer and fa_drivers, because one inside fa_drivers would delay the flip-flops' clock alone and take this margin.
 
 ## 7. Verification
 

@@ -284,4 +284,4 @@ signoff/crossings.toml takes its start-up, bias, sample-and-hold, offset and dri
 
 A copy of the run with one more window of +0.6 V before the two sample-and-hold windows, so that the first of them starts from the same step as in its own bench, gave a turn-off error of 0.1140 and 0.4419 % at the two crossings, against 0.1148 and 0.4398 % without that window and 0.1159 and 0.4441 % in the sample_hold bench. The extra window did not bring the figure closer, so it was not taken, and the figure's spread of a few thousandths of a point comes from the time points around track-off (`signoff sim signoff/crossings.toml` of benches crossing and sample_hold at both crossings, no mismatch).
 
-`make crossing-check` runs both sides at these two crossings and holds each figure to a bound given in tools/fa_crossing.py. On three cores, side by side, the crossing run took 127.6 s and 134.1 s, and the five benches 151.0 s and 157.3 s, so one run saves about 15 % of their time. The start-up bench alone holds 2.4 us of the 4.68 us that the five benches simulate, and the crossing run still simulates 4.05 us, because the bias window keeps a 0.3 V window before it and the offset windows two zero-input windows.
+`make crossing-check` runs both sides at these two crossings and holds each figure to a bound given in tools/fa_crossing.py. The crossing run also measures the code flip-flops' hold at windows 14 and 15, where the test pin holds code 255 as in the drivers bench, so the crossings' drivers_code_hold row reads it too and the bench keeps the test pin high to the end (4.07 us). On commit 6c5246c, on three of the eight cores of an otherwise idle machine, every figure lay within its bound, the hold figure equal to the drivers bench's (194.40 and 207.59 ps), and the crossing run took 79.4 s and 83.2 s against 94.3 s and 94.7 s for the five benches, so one run saves 12 to 16 % of their time, far less than the 950 s a CI run that the README had estimated. A run's time goes with the time it simulates, not with how many runs there are: the start-up bench alone holds 2.4 us of the 4.68 us that the five benches simulate, and the crossing run still simulates 4.07 us, because the bias window keeps a 0.3 V window before it and the offset windows two zero-input windows.
