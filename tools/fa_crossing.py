@@ -4,15 +4,13 @@
 # ==============================================================================
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
+import fa_record
 import fa_times
 
 MERGED = "crossing"
-READING = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)", re.IGNORECASE)
 
 # Figure, own bench, bound, bound taken relative to the own figure.
 # The start-up figure moves in whole windows of 200 ns and otherwise only with
@@ -51,26 +49,20 @@ def read_figures(run):
     if not log.is_file():
         raise CrossingError(f"{log} is missing")
     found = {}
-    for path in (log, run / "post.log"):
-        if not path.is_file():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            match = READING.match(line)
-            if match:
-                found[match[1].lower()] = match[2]
+    try:
+        for path in (log, run / "post.log"):
+            if path.is_file():
+                found.update(fa_record.read_measures(path))
+    except fa_record.RecordError as error:
+        raise CrossingError(str(error)) from None
     return found
 
 
 def figure(figures, name, run):
-    if name not in figures:
-        raise CrossingError(f"{run} has no figure {name}")
     try:
-        number = float(figures[name])
-    except ValueError:
-        raise CrossingError(f"figure {name} of {run} is '{figures[name]}', not a number") from None
-    if not math.isfinite(number):
-        raise CrossingError(f"figure {name} of {run} is not finite")
-    return number
+        return fa_record.value(figures, name)
+    except fa_record.RecordError as error:
+        raise CrossingError(f"{run}: {error}") from None
 
 
 def crossings(folder):
