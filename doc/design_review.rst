@@ -371,3 +371,95 @@ of ``.ci/run`` unless they say otherwise.
        gate's twin.
      - The time tables of the README, from ``tools/fa_times.py`` on the
        run folders of the clean-clone CI run.
+
+5. Findings on the simulation time
+----------------------------------
+
+The plan's run-time budget was reviewed after a CI run limited to two
+cores, by reading and by hand; no circuit was simulated in that review. The
+cases below are those that the simulation-time step covers. The runs named
+under "Covered by" are part of ``.ci/run`` unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V6
+     - Hardware added to the channel slows every bench of every row, not
+       only its own rows, since every channel run evaluates each MOSFET
+       about 100,000 times and the device load is about three quarters of
+       a run. The budget had been judged on the premise that a run takes as
+       long on two cores as when eight share eight cores. The CI run of
+       commit 6e75bb4 limited to two cores (``taskset -c 0,1``) took
+       87 min 25 s and summed to 10,198 s, against 13,274 to 13,986 s on
+       8 cores, because a run alone on its core takes about half as long,
+       so a 2-core run takes about 0.39 s for each second that an 8-core
+       run sums.
+     - high
+     - The budget is set from the 2-core measurement: 9,500 s of 8-core
+       sum after this step, 11,000 s with the drawn blocks, never more than
+       15,000 s. The simulation-time step comes before any new hardware,
+       and ``make test`` prints its wall time and each bench's simulation
+       at the end of every run.
+     - The clean-clone CI run of commit cf65ace limited to two cores
+       (82 min 24 s, 9,566 s summed, SIGNOFF PASS on all three
+       configurations) and the time tables of the README, section 7.
+   * - W1
+     - The target needs every lever at full value, and the 23 % of the
+       clock lever was a share of analysis time from a run whose sequencer
+       misfired.
+     - medium
+     - Each lever was counted from runs whose figures hold. The smooth
+       clock was given up once its cause was found (the drivers' C2MOS
+       flip-flops race on a 1 ns step that carries the whole edge, Design
+       notes, section 30). Two leaner drivers missed the bit-skew row
+       (section 31). The weights bench reads one window a code and fits
+       what the window before leaves (section 32), and one channel run a
+       crossing gives the five short figures (section 33). The 8-core sum
+       went from 11,589 s (commit 27b3ce4) to 11,429 s (commit 38e6594) on
+       the same machine, over the 9,500 s target, so ci_simulation_time
+       stays on the pending list.
+     - The time tables of the README, section 7, from ``tools/fa_times.py``
+       on the run folders of both clean-clone runs, and the pending row
+       ci_simulation_time.
+   * - W5
+     - A clock receiver inside fa_drivers would delay only the code
+       flip-flops' clock and take their hold margin, which rests on the
+       co-simulated sequencer changing its codes 0.21 ns after the clock.
+     - medium
+     - No receiver was added, because the smooth clock's failure lay in the
+       drivers' flip-flops and not in the clock's edges. The drivers bench
+       measures the hold margin at each code edge where all eight D inputs
+       change, and the datasheet (section 6) compares it with the routed
+       sequencer's clock to output, at least 1.527 ns at the flow's slow
+       corner and 0.532 ns at its fast one.
+     - Row drivers_code_hold (at least 100 ps) of signoff/channel.toml at
+       tt, ss_cold and ff_hot (203.7, 194.4 and 207.6 ps) and of
+       signoff/crossings.toml at every crossing, read from the crossing
+       bench (179.1 to 218.1 ps), in the CI run of commit 38e6594.
+   * - W6
+     - A merged crossing run would carry what reset leaves of the last
+       sample into the offset, about 0.9 % at ss_cold by the review's
+       estimate.
+     - low
+     - The crossing bench takes the offset behind two zero-input windows.
+       The weights bench measured what reset leaves: 473 to 559 ppm of a
+       full-scale sample at ss_cold over five mismatch samples and less
+       than 3 ppm at tt and ff_hot (datasheet, section 2.7), seventeen times
+       less than the estimate.
+     - ``make crossing-check`` (outside CI), which runs the crossing bench
+       and the five benches that it stands in for at
+       ss_cold_fast_passives and ff_hot_slow_passives and holds each figure
+       to a bound; on commit 6c5246c every figure lay within it, the offset
+       within 0.009 mV. Rows offset, startup, integrator_bias,
+       sample_hold_error and the driver rows of signoff/crossings.toml.
+
+Findings W2 (the drawn blocks' extracted fingers), W3 (the
+constant-impedance mode's steer lines), W4 (room for the next options) and
+W7 (the pair's LEF over the MIM arrays) belong to the drawn-blocks step and
+to the mode, and are not covered here.

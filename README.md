@@ -26,7 +26,7 @@ The half fed by inn drives outp, so the channel is non-inverting.
 
 ## 2. Results
 
-The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from `signoff run signoff/channel.toml` in the clean-clone CI run of commit 6ed3c25 (section 7), which ended in SIGNOFF PASS. fa_dac is simulated as its extracted layout (capacitance only) with its steer gates in every bench that contains it. The integrator, sample-and-hold, reference and drivers are not drawn yet and are simulated as schematics with junction areas and estimated wire loads. The datasheet gives each row at each corner, and the last column gives the worst figure of the CI run of commit 53a8ad1, before the strings were steered.
+The table below gives the worst value of each row over the corners (tt, ss_cold and ff_hot) and, where the row asks for them, over the fixed-seed mismatch samples. Every figure comes from `signoff run signoff/channel.toml` in the clean-clone CI run of commit 38e6594 (section 7), which ended in SIGNOFF PASS; every figure but the two weight rows equals that of the CI run of commit 6ed3c25, and the weight rows moved by at most 0.021 LSB when the weights bench lost its clearing windows (Design notes, section 32). fa_dac is simulated as its extracted layout (capacitance only) with its steer gates in every bench that contains it. The integrator, sample-and-hold, reference and drivers are not drawn yet and are simulated as schematics with junction areas and estimated wire loads. The datasheet gives each row at each corner, and the last column gives the worst figure of the CI run of commit 53a8ad1, before the strings were steered.
 
 | Row | Limit | Worst | Where | From | Before steering |
 |---|---|---|---|---|---|
@@ -62,7 +62,8 @@ The project's own rows are listed below from the same run. They hold the integra
 | Track off to reset on | at least 200 ps | 673 ps | ff_hot |
 | Reset off to first bit on | at least 100 ps | 5815 ps | ss_cold |
 | Spread of the bit edges | at most 20 ps | 14.1 ps | ff_hot |
-| Each recovered weight against the DAC's conductances | at most 0.1 LSB | 0.091 LSB | ss_cold, sample 2 |
+| Each recovered weight against the DAC's conductances | at most 0.1 LSB | 0.070 LSB | ss_cold, sample 2 |
+| Code flip-flops' hold, masters closed to the next change of D | at least 100 ps | 194.4 ps | ss_cold |
 
 The passband gain at 312.5 kHz follows the product of the poly resistance and the MIM capacitance. The same run gives the following gain at each corner, on transistors and in the model. The clear strings' divider takes 0.04 dB from the gain at tt.
 
@@ -71,13 +72,13 @@ The passband gain at 312.5 kHz follows the product of the poly resistance and th
 | Passband gain, transistors | -0.09 dB | -1.88 dB | +1.69 dB |
 | Passband gain, model | -0.11 dB | -1.88 dB | +1.60 dB |
 
-signoff/fa_dac.toml signs off the drawn DAC alone. It gives zero DRC errors in KLayout and Magic, an LVS match of 182 devices and 22 ports (166 before the steer gates), and a worst DC bit weight of 0.28 LSB against binary over ten mismatch samples a corner (ss_cold, sample 2), against a limit of 0.75 LSB, in the CI run of commit 6ed3c25. Its planted fault of the steer gates (bit 3's steer nfet driven by g3 in place of gb3, in schematic and layout alike) moves bit 3 by 3.5 to 4.2 LSB and fails that row. The block measures 84.76 um by 83.02 um (7037 um2). The short block benches also run at fourteen crossings of supply, temperature, process and passives in signoff/crossings.toml, where every row holds (Design notes, section 18).
+signoff/fa_dac.toml signs off the drawn DAC alone. It gives zero DRC errors in KLayout and Magic, an LVS match of 182 devices and 22 ports (166 before the steer gates), and a worst DC bit weight of 0.28 LSB against binary over ten mismatch samples a corner (ss_cold, sample 2), against a limit of 0.75 LSB, in the CI run of commit 6ed3c25. Its planted fault of the steer gates (bit 3's steer nfet driven by g3 in place of gb3, in schematic and layout alike) moves bit 3 by 3.5 to 4.2 LSB and fails that row. The block measures 84.76 um by 83.02 um (7037 um2). The short block figures also run at thirteen crossings of supply, temperature, process and passives in signoff/crossings.toml, one channel run a crossing, where every row holds; the fourteenth crossing is the channel's own ss_cold corner (Design notes, sections 18 and 33).
 
 The model meets its 3 dB agreement with at least 1.1 dB to spare. A transistor sweep of all 81 grid tones on the steered DAC (`make sweep`, its transistor sweep on commit 4584474 and its model bench on commit 5bebb2d, whole channel with the extracted fa_dac, outside CI) puts the least rejection at 52.5 dB at tt and 51.1 dB at ss_cold, both at 26.6 MHz, and 53.0 dB at ff_hot near 19 MHz. Record C of the tones bench takes its six tones where that sweep is worst over the corners (25.6 to 27.2 MHz), so CI watches the lowest part of the stopband. In the same runs the model's least rejection is 1.0, 1.4 and 0.2 dB above the sweep's at tt, ss_cold and ff_hot, and within 3.1 dB of it in every 5 MHz band, against the 1 and 2 dB that the design review set, and these two figures stand on the pending list (Design notes, sections 26 and 29).
 
 ## 3. Rejection and bit weights over 30 samples
 
-`make mismatch` runs the tones and weights benches at ss_cold with 30 fixed-seed mismatch samples on the extracted fa_dac, outside CI. On the steered DAC (commit 64bfbfa, whose circuits and benches are those of 6ed3c25) it gave the figures below, failures included, beside the run of commit 3c78910 before the strings were steered.
+`make mismatch` runs the tones and weights benches at ss_cold with 30 fixed-seed mismatch samples on the extracted fa_dac, outside CI. On the steered DAC (commit 64bfbfa, whose circuits and benches are those of 6ed3c25) it gave the figures below, failures included, beside the run of commit 3c78910 before the strings were steered. Its weights runs used the weights bench as it was before commit 2d89bf6, with a clearing window of code 0 ahead of each test code.
 
 | Row at ss_cold, 30 samples | Limit | Worst | Mean | Sigma | Samples outside | Worst before steering |
 |---|---|---|---|---|---|---|
@@ -106,11 +107,12 @@ Two commands cover a fresh machine of this project's kind (sky130A under `PDK_RO
 | Command | What it does |
 |---|---|
 | `make` | Checks that the committed table package is the table script's output, builds the sequencer for d_cosim and the fa_dac layout, runs every bench of the channel at the typical corner (the model bench with it) and prints its figures, runs the sequencer's reset test and self-checking testbench, and prints the pending list. It exits 0 when everything that is built works |
-| `make test` | Runs what CI runs: the build from source, the project's own tests, `signoff run` on each configuration in signoff/, and then the pending list |
+| `make test` | Runs what CI runs: the build from source, the project's own tests, `signoff run` on each configuration in signoff/, and then the pending list, and ends by printing its wall time and each bench's simulation time |
 | `make mismatch` | Rejection and bit weights at ss_cold over 30 samples (section 3), outside CI |
 | `make sweep` | The model bench and the transistor sweep of all 81 grid tones (bench sweep, ten runs a corner) at tt, ss_cold and ff_hot, the tables of both in the datasheet with doc/model_response.png, misses too, and the transistor figures from which the table script picks record C's tones, outside CI. Run `python3 tools/fa_table.py` after it to renew the tones |
 | `make step-response` | The step response of the window at every code edge (bench step) at tt and ss_cold, outside CI |
 | `make flow` | The sequencer through the stock OpenROAD flow, with its slack and violation figures (also run by `make test`) |
+| `make crossing-check` | The crossing bench and the five short benches that it stands in for, at ss_cold_fast_passives and ff_hot_slow_passives, with each figure held to a bound and both run times (Design notes, section 33), outside CI |
 | `make common-mode` | Tones at tt with the source common mode 50 mV above and below vcm, outside CI |
 | `make plot-runs` | The weights run (tt, ss_cold and ff_hot, 5 samples) and the offset run (tt and ss_cold, 20 samples) that the plots read, outside CI |
 | `make plots` | Redraws doc/fa_dac_layout.png from the GDS, and doc/fa_weights.png and doc/fa_offset.png from the run folders of `make plot-runs` |
@@ -121,38 +123,50 @@ Two commands cover a fresh machine of this project's kind (sky130A under `PDK_RO
 
 The project needs `signoff`, the sign-off tool installed on this machine. It runs the benches at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where the specification asks for them, and holds every figure to the locked limits in signoff/channel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints at the end of every run.
 
-The whole CI run, `.ci/run` on a fresh clone of commit 6ed3c25 with `shared/` beside it, an empty HOME and 8 cores, took 41 min 25 s and ended in SIGNOFF PASS on all three configurations: the channel (27 of 27 rows, 5 of 5 planted faults), signoff/crossings.toml and signoff/fa_dac.toml (2 of 2 planted faults), with 226 of the project's tests passed and the three listed misses. A second clean-clone run, of commit e6efe49 (the same circuits, benches and configurations, with two tools restructured), took 40 min 0 s with 15,400 s of simulation, `make` sharing the machine for 7 minutes of it, and gave every figure of the channel's values.csv unchanged. The same run of commit 53a8ad1, before the strings were steered, took 36 min 21 s. The table below splits both by stage, as each stage reported its own time.
+`make test` ends by printing its own wall time and the simulation of each bench, which `tools/fa_times.py` reads from the run folders as the wall time of each run, summed over the runs of a bench. On 8 cores signoff runs eight at once, so the sum is up to eight times the wall time of the stages that simulate.
 
-| Stage | Commit 53a8ad1 | Commit 6ed3c25 |
+The whole CI run, `.ci/run` on a fresh clone of commit 38e6594 with `shared/` beside it, an empty HOME and 8 cores, took 29 min 6 s and ended in SIGNOFF PASS on all three configurations: the channel (28 of 28 rows, 5 of 5 planted faults), signoff/crossings.toml (10 of 10 rows) and signoff/fa_dac.toml (2 of 2 planted faults), with 255 of the project's tests passed and the five listed misses. Its runs sum to 11,429 s. The same run of commit 27b3ce4, the last before the weights bench lost its clearing windows and the crossings their five short benches, made on the same machine just after it, took 30 min 21 s and summed to 11,589 s. The tables below split both runs by stage, as each stage reported its own time, and bench by bench.
+
+| Stage | Commit 27b3ce4 | Commit 38e6594 |
 |---|---|---|
-| Python environment, table check, sequencer and fa_dac builds, unit tests | about 37 s | about 50 s |
-| Channel rows, signoff/channel.toml, with the model bench and the flow | 1347 s | 1567 s |
-| Five planted faults of the channel | 236 s | 237 s |
-| Crossings, signoff/crossings.toml | 534 s | 576 s |
-| fa_dac: DRC, LVS, extraction, DC weights and its planted faults | 27 s | 55 s |
+| Python environment, table check, sequencer and fa_dac builds, unit tests, pending list and times | about 41 s | about 49 s |
+| Channel rows, signoff/channel.toml, with the model bench and the flow | 1098 s | 1147 s |
+| Five planted faults of the channel | 211 s | 173 s |
+| Crossings, signoff/crossings.toml | 430 s | 334 s |
+| fa_dac: DRC, LVS, extraction, DC weights and its planted faults | 42 s | 43 s |
+| Whole run | 30 min 21 s | 29 min 6 s |
 
-The benches held 13,986 s of simulation in the first run and 16,197 s in the second, which `tools/fa_times.py` reads from the run folders (wall time of each run, eight at once on 8 cores). The table below gives them bench by bench.
+| Bench | Runs | Total, 27b3ce4 | Total, 38e6594 | Mean a run, 27b3ce4 | Mean a run, 38e6594 |
+|---|---|---|---|---|---|
+| channel tones | 18 | 3293 s | 4064 s | 183 s | 226 s |
+| channel weights | 15 | 2249 s | 1617 s | 150 s | 108 s |
+| channel offset | 40 | 705 s | 958 s | 17.6 s | 24.0 s |
+| channel linearity | 3 | 581 s | 649 s | 194 s | 216 s |
+| channel model | 3 | 594 s | 591 s | 198 s | 197 s |
+| channel passband | 3 | 279 s | 364 s | 93 s | 121 s |
+| channel sample_hold | 18 | 500 s | 354 s | 27.8 s | 19.7 s |
+| channel startup | 3 | 170 s | 207 s | 57 s | 69 s |
+| flow (ORFS on two cores, and the figures) | 1 | 154 s | 154 s | 154 s | 154 s |
+| channel bias, drivers, power, noise, stability, integrator and sequencer | 17 | 133 s | 129 s | | |
+| crossings startup, bias, sample_hold, offset and drivers, one run each a crossing | 65 | 1930 s | | 148.5 s a crossing | |
+| crossings crossing, the five in one run | 13 | | 1446 s | | 111 s a crossing |
+| crossings tones | 2 | 378 s | 374 s | 189 s | 187 s |
+| crossings integrator | 13 | 6 s | 5 s | | |
+| faults of the channel | 7 | 491 s | 373 s | | |
+| fa_dac DC weights and its steer-gate fault | 60 | 126 s | 143 s | | |
+| All | | 11,589 s | 11,429 s | | |
 
-| Bench | Runs | Total, 53a8ad1 | Total, 6ed3c25 | Longest run, 6ed3c25 |
-|---|---|---|---|---|
-| channel tones | 18 | 3572 s | 4959 s | 307 s |
-| channel weights | 15 | 3125 s | 3260 s | 226 s |
-| channel offset | 40 | 1047 s | 1132 s | 32 s |
-| channel linearity | 3 | 792 s | 793 s | 274 s |
-| channel model | 3 | 703 s | 724 s | 244 s |
-| channel sample_hold, passband, startup, power, bias, drivers and the rest | 41 | 1247 s | 1342 s | 161 s |
-| flow (ORFS on two cores, and the figures) | 1 | 174 s | 188 s | 188 s |
-| crossings startup | 13 | 1005 s | 1201 s | 115 s |
-| crossings tones | 2 | 509 s | 534 s | 299 s |
-| crossings offset, sample_hold, bias, drivers and integrator | 65 | 1228 s | 1355 s | 39 s |
-| faults of the channel | 7 | 513 s | 530 s | 227 s |
-| fa_dac DC weights, with the steer-gate fault's 30 runs in the second | 30, then 60 | 69 s | 178 s | 6 s |
+The two totals differ by less than the machine moves. The tones bench is the same in both commits and gave the same figures, and each of its runs shared the machine with seven others in both, yet it took 183 s a run in the first and 226 s in the second; offset, passband and linearity moved the same way. The two levers show in their own benches all the same. A weights run simulates 4.28 us in place of 7.48 us and took 108 s in place of 150 s, and the crossing run simulates 4.07 us in place of the 4.68 us of the five benches and took 111 s a crossing in place of 148.5 s, both in the slower of the two runs. Side by side on an idle machine (`make crossing-check`, three at once, Design notes, section 33) the crossing run took 79.4 and 83.2 s against 94.3 and 94.7 s for the five benches. Between the two runs the levers' own benches fell by 632 s and 484 s, and the rest of the run, whose benches did not change, rose by 956 s, so a single pair of runs does not resolve a saving of this size in the total; the model bench and the flow, which took the same time in both, show that the machine itself was not uniformly slower, and which runs overlap which moves each run's time.
 
-The steer gates cost more than the 4 % that their 16 MOSFETs on 278 suggested. One tones run at tt of each commit, run side by side on an otherwise idle machine with `.option acct` (`signoff sim signoff/channel.toml tones --corner tt` on copies of 6e75bb4 and of 6ed3c25), took 206 s and 236 s, with the same 108,300 Newton iterations and 24,500 time points, while the device load rose from 143 s to 167 s. The tones runs of the CI run took 4959 s against 3572 s, and the whole run 2,211 to 2,923 s more than the two runs before the steer gates, part of which is the machine's load, since the same commit's total moved by 712 s between two runs (below).
+Earlier clean-clone runs on 8 cores were slower: commit 6ed3c25, with the steered strings, took 41 min 25 s and summed to 16,197 s, and commit e6efe49, the same circuits and benches, 40 min 0 s and 15,400 s; commits 53a8ad1 and 70bdf67, before the steer gates, 13,986 s and 13,274 s. The tones runs of commit 6ed3c25 took 275 s each. The run of commit 6e75bb4 limited to two cores (`taskset -c 0,1`, which signoff takes as its core count) took 87 min 25 s and summed to 10,198 s, because a run alone on its core takes about half as long as one of eight sharing the machine, so a 2-core run takes about 0.39 s for each second that an 8-core run sums. The same run of commit cf65ace, whose circuits, benches and configurations are those of 38e6594, limited to two cores took 82 min 24 s and summed to 9,566 s, with SIGNOFF PASS on all three configurations: channel rows 3656 s, its faults 249 s, crossings 875 s, fa_dac 113 s and the rest about 51 s. That is 5 minutes less than the 2-core run of commit 6e75bb4, which had no steer gates. On this machine a run on two cores took less time than one of eight at once but not half as long (a tones run 171 s against 183 and 226 s), and the 2-core run took about 0.43 s for each second that the 8-core run of commit 38e6594 summed.
 
-One tones run at tt of commit 68574c6, before the steer gates, was profiled with `.option acct`, seven runs sharing the 8 cores (Design notes, section 24). It takes 24,579 time points, 567 of them rejected, and 108,308 Newton iterations. With Sparse 1.3 it took 373 s, of which 241 s device load and 81 s factorisation. With KLU it takes 268 s, 10.9 ms a point, of which 197 s device load, 32 s factorisation, 8 s solve, 10 s truncation and 20 s for events, the co-simulated sequencer and the rest. The drivers hold 184 of the 278 MOSFETs that each iteration evaluated, fa_dac 76 and the integrators, sample-and-holds and reference 18, and the steer gates have since added 16 to fa_dac. The schematic fa_dac takes about as many points (25,151). Device bypass, a longer maximum step, gear integration and a looser XSPICE trtol each moved a tone by 0.31 to 3.47 dB and were not taken, and trtol, vntol and abstol changed nothing, because the points are set by the clock's and the sequencer's breakpoints and the drivers' edges, about 43 a clock period.
+The run-time budget of the design plan (FA Baseband Channel Architecture, Section 6) holds the 8-core sum to 9,500 s after the steered strings and this step (about 62 minutes on two cores), 11,000 s with the drawn integrators, sample-and-holds and reference, and never more than 15,000 s. At 11,429 s the run of commit 38e6594 is within the ceiling and over 9,500 s, and the item stays on the pending list with what stands in the way:
 
-A clean-clone run of commit 70bdf67, whose circuits, benches and configurations were those of 53a8ad1, took 34 min 59 s with 13,274 s of simulation and gave the same figures, which shows how much the total moves with the machine's load. The 16,197 s of commit 6ed3c25 are 4,197 s over the 12,000 s that would let the run finish on a 2-core machine within CI's 120 minutes with room, and over the budget's ceiling of 15,000 s. At 0.39 s for each second of an 8-core run, which the 2-core run of commit 6e75bb4 gave, it would take about 105 minutes on two cores, which was not run. This stands on the pending list. The channel's locked rows hold about 11,800 s on their own, mostly the 18 tones runs and 15 weights runs of about 220 to 280 s each, and each crossing adds about 200 s of short whole-channel runs. One whole-channel run a crossing that gave the start-up, offset, sample-and-hold, bias and driver figures together would save about 1,000 s, with a check that each figure equals that of its own bench, and has not been built. A 2-core run also pays less for runs sharing the memory: one offset run took 18.3 s alone against 26 s in a CI run.
+- The benches of the channel's locked rows hold about 8,000 to 8,700 s of either run on their own, most of it in 18 tones runs, 15 weights runs, 40 offset runs, three linearity runs and three model runs, whose records, samples and corners stay.
+- A run's time points come from the clock's breakpoints, the 1 ns maximum step and the drivers' edges, about 42 a clock period (Design notes, section 30). A smooth clock without breakpoints halves the time points but lets the drivers' C2MOS flip-flops race, so the pulse clock stays, and no clock receiver was added.
+- The drivers hold 184 of the 294 MOSFETs and most of the device load, and two leaner drivers, 18 and 26 MOSFETs fewer, missed the bit-skew row at a crossing (Design notes, section 31).
+
+One tones run at tt of commit 68574c6, before the steer gates, was profiled with `.option acct`, seven runs sharing the 8 cores (Design notes, section 24). It takes 24,579 time points, 567 of them rejected, and 108,308 Newton iterations. With Sparse 1.3 it took 373 s, of which 241 s device load and 81 s factorisation. With KLU it takes 268 s, 10.9 ms a point, of which 197 s device load, 32 s factorisation, 8 s solve, 10 s truncation and 20 s for events, the co-simulated sequencer and the rest. The drivers hold 184 of the 278 MOSFETs that each iteration evaluated, fa_dac 76 and the integrators, sample-and-holds and reference 18, and the steer gates have since added 16 to fa_dac. Device bypass, a longer maximum step, gear integration and a looser XSPICE trtol each moved a tone by 0.31 to 3.47 dB and were not taken, and trtol, vntol and abstol changed nothing. The steer gates cost more than the 4 % that their 16 MOSFETs suggested: one tones run at tt of commits 6e75bb4 and 6ed3c25, side by side on an otherwise idle machine, took 206 s and 236 s with the same iterations and time points.
 
 ## 8. Repository
 

@@ -392,17 +392,17 @@ Every row above is judged by `signoff run` on signoff/channel.toml, which CI run
 | dac_dummy_tie_live_column | The substrate tie of the dummies drawn one column early, over a live unit | LVS of fa_dac |
 | dac_steer_nfet_on_g | Bit 3's steer nfet driven by g3 in place of gb3, in schematic and layout alike, so that the string also conducts into vd while set | dac_bit_weights of fa_dac |
 
-The CI run of commit 6ed3c25 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 41 min 25 s and held 16,197 s of simulation, against 36 min 21 s and 13,986 s for commit 53a8ad1 before the strings were steered. The table below splits the run by stage. README section 7 gives it bench by bench.
+The CI run of commit 38e6594 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 29 min 6 s and held 11,429 s of simulation, against 30 min 21 s and 11,589 s for commit 27b3ce4 on the same machine, before the weights bench lost its clearing windows and the crossings their five short benches. The table below splits the run by stage. README section 7 gives it bench by bench, with the earlier runs and the 2-core run.
 
 | Stage | Time |
 |---|---|
-| Build from source and the project's tests | about 50 s |
-| Channel rows, with the model bench (three corners, 3 min 59 s to 4 min 4 s a corner) and the flow (188 s) | 1567 s |
-| Five planted faults of the channel | 237 s |
-| Crossings | 576 s |
-| fa_dac sign-off, with its two planted faults | 55 s |
+| Build from source, the project's tests, the pending list and the times | about 49 s |
+| Channel rows, with the model bench (three corners, about 197 s a corner) and the flow (154 s) | 1147 s |
+| Five planted faults of the channel | 173 s |
+| Crossings | 334 s |
+| fa_dac sign-off, with its two planted faults | 43 s |
 
-The 16,197 s are more than the 12,000 s that let a CI run finish on a 2-core machine within its 120 minutes with room, and more than the 15,000 s ceiling of the run-time budget (about 105 minutes on two cores, estimated and not run), and the item stays on the pending list (section 8).
+The 11,429 s are within the 15,000 s ceiling of the run-time budget and over its 9,500 s target for this stage of the design (FA Baseband Channel Architecture, Section 6), and the item stays on the pending list (section 8). Limited to two cores (`taskset -c 0,1`), the same run of commit cf65ace, with the same circuits and benches, took 82 min 24 s and summed to 9,566 s, within CI's 120 minutes.
 
 ## 8. Open items
 
@@ -412,7 +412,7 @@ Every binding row, stretch row and planted fault of the specification is built a
 |---|---|---|---|
 | Model against the transistor sweep, least over 81 tones | 0.97, 1.41 and 0.19 dB optimistic at tt, ss_cold and ff_hot | within 1 dB | The model holds the strings' distributed RC at 20.625 MHz, but not a residual of about -64 dB of the wanted tone that is largest at ss_cold (Design notes, section 29) |
 | Model against the transistor sweep, least in each 5 MHz band | within 3.1 dB (+3.1 dB at ss_cold from 20 to 25 MHz, -3.0 dB from 30 to 35 MHz) | within 2 dB | As above |
-| A lone weight reading 0.5 LSB off on code 8 or 128 | refused from about 0.65 and 0.5 LSB | refused from 0.5 LSB, as on the other codes | The clear strings' source term in the weight fit absorbs more of such a reading (Design notes, section 28) |
-| Simulation of a whole CI run | 16,197 s in the run of commit 6ed3c25 | 12,000 s | The steered strings and the longer tones runs added about 2,200 to 2,900 s to the 13,274 to 13,986 s of commits 70bdf67 and 53a8ad1 (README, section 7) |
+| A lone weight reading 0.5 LSB off on code 8, 127, 128 or 247 | refused from about 0.72, 0.52, 0.56 and 0.52 LSB | refused from 0.5 LSB, as on the other codes | The clear strings' source term and the two memory terms in the weight fit absorb more of such a reading (Design notes, sections 28 and 32) |
+| Simulation of a whole CI run, 8-core sum | 11,429 s in the run of commit 38e6594 (11,589 s for commit 27b3ce4 on the same machine) | 9,500 s | The benches of the locked rows hold about 8,000 to 8,700 s; a run's time points are set by the clock's breakpoints and the drivers' edges, a smooth clock lets the drivers' flip-flops race, and a leaner driver missed the bit-skew row (README, section 7; Design notes, sections 30 to 33) |
 
 The model's agreement row at 20.625 MHz holds with at least 1.1 dB to spare. The integrators, sample-and-hold, reference and drivers are not drawn, so their figures come from schematics with estimated wire loads.

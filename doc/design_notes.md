@@ -285,3 +285,7 @@ signoff/crossings.toml takes its start-up, bias, sample-and-hold, offset and dri
 A copy of the run with one more window of +0.6 V before the two sample-and-hold windows, so that the first of them starts from the same step as in its own bench, gave a turn-off error of 0.1140 and 0.4419 % at the two crossings, against 0.1148 and 0.4398 % without that window and 0.1159 and 0.4441 % in the sample_hold bench. The extra window did not bring the figure closer, so it was not taken, and the figure's spread of a few thousandths of a point comes from the time points around track-off (`signoff sim signoff/crossings.toml` of benches crossing and sample_hold at both crossings, no mismatch).
 
 `make crossing-check` runs both sides at these two crossings and holds each figure to a bound given in tools/fa_crossing.py. The crossing run also measures the code flip-flops' hold at windows 14 and 15, where the test pin holds code 255 as in the drivers bench, so the crossings' drivers_code_hold row reads it too and the bench keeps the test pin high to the end (4.07 us). On commit 6c5246c, on three of the eight cores of an otherwise idle machine, every figure lay within its bound, the hold figure equal to the drivers bench's (194.40 and 207.59 ps), and the crossing run took 79.4 s and 83.2 s against 94.3 s and 94.7 s for the five benches, so one run saves 12 to 16 % of their time, far less than the 950 s a CI run that the README had estimated. A run's time goes with the time it simulates, not with how many runs there are: the start-up bench alone holds 2.4 us of the 4.68 us that the five benches simulate, and the crossing run still simulates 4.07 us, because the bias window keeps a 0.3 V window before it and the offset windows two zero-input windows.
+
+## 34. What the 8-core sum resolves
+
+The weights bench without clearing windows and the crossing run take 43 % and 13 % from the time that their runs simulate, and in the clean-clone CI runs of commits 27b3ce4 and 38e6594, made one after the other on one machine, their benches fell from 2,249 to 1,617 s and from 1,930 to 1,446 s. The sum of all runs fell only from 11,589 to 11,429 s, because the benches that did not change rose by 956 s: the tones runs from 183 to 226 s each, offset from 17.6 to 24.0 s and passband from 93 to 121 s, while the model bench (198 and 197 s a corner) and the flow (154 s) took the same time and sample_hold fell from 27.8 to 19.7 s. Each run shared the machine with seven others for nearly all its time in both runs, so the count of runs at once does not explain it; which runs overlap which, and the machine's own load, move a run's time by a fifth or more. The cause was not pinned down further. A lever is therefore judged from its own bench's runs side by side, as `make crossing-check` does, and the 8-core sum is reported as measured, with both runs, and not scaled.
