@@ -422,8 +422,9 @@ under "Covered by" are part of ``.ci/run`` unless they say otherwise.
        what the window before leaves (section 32), and one channel run a
        crossing gives the five short figures (section 33). The 8-core sum
        went from 11,589 s (commit 27b3ce4) to 11,429 s (commit 38e6594) on
-       the same machine, over the 9,500 s target, so ci_simulation_time
-       stays on the pending list.
+       the same machine, and the same circuits and benches summed to
+       13,939 s in a later run (commit 5051786), over the 9,500 s target,
+       so ci_simulation_time stays on the pending list.
      - The time tables of the README, section 7, from ``tools/fa_times.py``
        on the run folders of both clean-clone runs, and the pending row
        ci_simulation_time.

@@ -125,42 +125,42 @@ The project needs `signoff`, the sign-off tool installed on this machine. It run
 
 `make test` ends by printing its own wall time and the simulation of each bench, which `tools/fa_times.py` reads from the run folders as the wall time of each run, summed over the runs of a bench. On 8 cores signoff runs eight at once, so the sum is up to eight times the wall time of the stages that simulate.
 
-The whole CI run, `.ci/run` on a fresh clone of commit 38e6594 with `shared/` beside it, an empty HOME and 8 cores, took 29 min 6 s and ended in SIGNOFF PASS on all three configurations: the channel (28 of 28 rows, 5 of 5 planted faults), signoff/crossings.toml (10 of 10 rows) and signoff/fa_dac.toml (2 of 2 planted faults), with 255 of the project's tests passed and the five listed misses. Its runs sum to 11,429 s. The same run of commit 27b3ce4, the last before the weights bench lost its clearing windows and the crossings their five short benches, made on the same machine just after it, took 30 min 21 s and summed to 11,589 s. The tables below split both runs by stage, as each stage reported its own time, and bench by bench.
+The whole CI run, `.ci/run` on a fresh clone of commit 38e6594 with `shared/` beside it, an empty HOME and 8 cores, took 29 min 6 s and ended in SIGNOFF PASS on all three configurations: the channel (28 of 28 rows, 5 of 5 planted faults), signoff/crossings.toml (10 of 10 rows) and signoff/fa_dac.toml (2 of 2 planted faults), with 255 of the project's tests passed and the five listed misses. Its runs sum to 11,429 s. The same run of commit 27b3ce4, the last before the weights bench lost its clearing windows and the crossings their five short benches, made on the same machine just after it, took 30 min 21 s and summed to 11,589 s. A second run after the change, of commit 5051786 (the circuits, benches and configurations of 38e6594, with this section's documents), made on the same machine later the same day, took 36 min 7 s and summed to 13,939 s, with SIGNOFF PASS on all three configurations and every figure of values.csv equal to that of 38e6594. The tables below split the three runs by stage, as each stage reported its own time, and bench by bench. The higher of the two runs after the change, 13,939 s, is the one that the budget judges.
 
-| Stage | Commit 27b3ce4 | Commit 38e6594 |
-|---|---|---|
-| Python environment, table check, sequencer and fa_dac builds, unit tests, pending list and times | about 41 s | about 49 s |
-| Channel rows, signoff/channel.toml, with the model bench and the flow | 1098 s | 1147 s |
-| Five planted faults of the channel | 211 s | 173 s |
-| Crossings, signoff/crossings.toml | 430 s | 334 s |
-| fa_dac: DRC, LVS, extraction, DC weights and its planted faults | 42 s | 43 s |
-| Whole run | 30 min 21 s | 29 min 6 s |
+| Stage | Commit 27b3ce4 | Commit 38e6594 | Commit 5051786 |
+|---|---|---|---|
+| Python environment, table check, sequencer and fa_dac builds, unit tests, pending list and times | about 41 s | about 49 s | about 60 s |
+| Channel rows, signoff/channel.toml, with the model bench and the flow | 1098 s | 1147 s | 1373 s |
+| Five planted faults of the channel | 211 s | 173 s | 246 s |
+| Crossings, signoff/crossings.toml | 430 s | 334 s | 440 s |
+| fa_dac: DRC, LVS, extraction, DC weights and its planted faults | 42 s | 43 s | 49 s |
+| Whole run | 30 min 21 s | 29 min 6 s | 36 min 7 s |
 
-| Bench | Runs | Total, 27b3ce4 | Total, 38e6594 | Mean a run, 27b3ce4 | Mean a run, 38e6594 |
-|---|---|---|---|---|---|
-| channel tones | 18 | 3293 s | 4064 s | 183 s | 226 s |
-| channel weights | 15 | 2249 s | 1617 s | 150 s | 108 s |
-| channel offset | 40 | 705 s | 958 s | 17.6 s | 24.0 s |
-| channel linearity | 3 | 581 s | 649 s | 194 s | 216 s |
-| channel model | 3 | 594 s | 591 s | 198 s | 197 s |
-| channel passband | 3 | 279 s | 364 s | 93 s | 121 s |
-| channel sample_hold | 18 | 500 s | 354 s | 27.8 s | 19.7 s |
-| channel startup | 3 | 170 s | 207 s | 57 s | 69 s |
-| flow (ORFS on two cores, and the figures) | 1 | 154 s | 154 s | 154 s | 154 s |
-| channel bias, drivers, power, noise, stability, integrator and sequencer | 17 | 133 s | 129 s | | |
-| crossings startup, bias, sample_hold, offset and drivers, one run each a crossing | 65 | 1930 s | | 148.5 s a crossing | |
-| crossings crossing, the five in one run | 13 | | 1446 s | | 111 s a crossing |
-| crossings tones | 2 | 378 s | 374 s | 189 s | 187 s |
-| crossings integrator | 13 | 6 s | 5 s | | |
-| faults of the channel | 7 | 491 s | 373 s | | |
-| fa_dac DC weights and its steer-gate fault | 60 | 126 s | 143 s | | |
-| All | | 11,589 s | 11,429 s | | |
+| Bench | Runs | Total, 27b3ce4 | Total, 38e6594 | Total, 5051786 | Mean a run, 27b3ce4 | Mean a run, 38e6594 |
+|---|---|---|---|---|---|---|
+| channel tones | 18 | 3293 s | 4064 s | 4459 s | 183 s | 226 s |
+| channel weights | 15 | 2249 s | 1617 s | 2064 s | 150 s | 108 s |
+| channel offset | 40 | 705 s | 958 s | 1179 s | 17.6 s | 24.0 s |
+| channel linearity | 3 | 581 s | 649 s | 836 s | 194 s | 216 s |
+| channel model | 3 | 594 s | 591 s | 773 s | 198 s | 197 s |
+| channel passband | 3 | 279 s | 364 s | 478 s | 93 s | 121 s |
+| channel sample_hold | 18 | 500 s | 354 s | 488 s | 27.8 s | 19.7 s |
+| channel startup | 3 | 170 s | 207 s | 254 s | 57 s | 69 s |
+| flow (ORFS on two cores, and the figures) | 1 | 154 s | 154 s | 175 s | 154 s | 154 s |
+| channel bias, drivers, power, noise, stability, integrator and sequencer | 17 | 133 s | 129 s | 172 s | | |
+| crossings startup, bias, sample_hold, offset and drivers, one run each a crossing | 65 | 1930 s | | | 148.5 s a crossing | |
+| crossings crossing, the five in one run | 13 | | 1446 s | 1880 s | | 111 s a crossing |
+| crossings tones | 2 | 378 s | 374 s | 512 s | 189 s | 187 s |
+| crossings integrator | 13 | 6 s | 5 s | 5 s | | |
+| faults of the channel | 7 | 491 s | 373 s | 516 s | | |
+| fa_dac DC weights and its steer-gate fault | 60 | 126 s | 143 s | 146 s | | |
+| All | | 11,589 s | 11,429 s | 13,939 s | | |
 
-The two totals differ by less than the machine moves. The tones bench is the same in both commits and gave the same figures, and each of its runs shared the machine with seven others in both, yet it took 183 s a run in the first and 226 s in the second; offset, passband and linearity moved the same way. The two levers show in their own benches all the same. A weights run simulates 4.28 us in place of 7.48 us and took 108 s in place of 150 s, and the crossing run simulates 4.07 us in place of the 4.68 us of the five benches and took 111 s a crossing in place of 148.5 s, both in the slower of the two runs. Side by side on an idle machine (`make crossing-check`, three at once, Design notes, section 33) the crossing run took 79.4 and 83.2 s against 94.3 and 94.7 s for the five benches. Between the two runs the levers' own benches fell by 632 s and 484 s, and the rest of the run, whose benches did not change, rose by 956 s, so a single pair of runs does not resolve a saving of this size in the total; the model bench and the flow, which took the same time in both, show that the machine itself was not uniformly slower, and which runs overlap which moves each run's time.
+The totals differ by less than the machine moves: the same circuits and benches summed to 11,429 s in one run and 13,939 s in the next, where every bench took longer, the model bench and the flow too. The tones bench is the same in all three commits and gave the same figures, and each of its runs shared the machine with seven others, yet it took 183 s a run in the run of commit 27b3ce4, 226 s in that of 38e6594 and 248 s in that of 5051786; offset, passband and linearity moved the same way. The two levers show in their own benches all the same. A weights run simulates 4.28 us in place of 7.48 us and took 108 s in place of 150 s, and the crossing run simulates 4.07 us in place of the 4.68 us of the five benches and took 111 s a crossing in place of 148.5 s, both in the run of commit 38e6594, the slower of those two. Side by side on an idle machine (`make crossing-check`, three at once, Design notes, section 33) the crossing run took 79.4 and 83.2 s against 94.3 and 94.7 s for the five benches. Between the runs of commits 27b3ce4 and 38e6594 the levers' own benches fell by 632 s and 484 s, and the rest of the run, whose benches did not change, rose by 956 s, so a single pair of runs does not resolve a saving of this size in the total; the model bench and the flow, which took the same time in both, show that the machine itself was not uniformly slower, and which runs overlap which moves each run's time.
 
-Earlier clean-clone runs on 8 cores were slower: commit 6ed3c25, with the steered strings, took 41 min 25 s and summed to 16,197 s, and commit e6efe49, the same circuits and benches, 40 min 0 s and 15,400 s; commits 53a8ad1 and 70bdf67, before the steer gates, 13,986 s and 13,274 s. The tones runs of commit 6ed3c25 took 275 s each. The run of commit 6e75bb4 limited to two cores (`taskset -c 0,1`, which signoff takes as its core count) took 87 min 25 s and summed to 10,198 s, because a run alone on its core takes about half as long as one of eight sharing the machine, so a 2-core run takes about 0.39 s for each second that an 8-core run sums. The same run of commit cf65ace, whose circuits, benches and configurations are those of 38e6594, limited to two cores took 82 min 24 s and summed to 9,566 s, with SIGNOFF PASS on all three configurations: channel rows 3656 s, its faults 249 s, crossings 875 s, fa_dac 113 s and the rest about 51 s. That is 5 minutes less than the 2-core run of commit 6e75bb4, which had no steer gates. On this machine a run on two cores took less time than one of eight at once but not half as long (a tones run 171 s against 183 and 226 s), and the 2-core run took about 0.43 s for each second that the 8-core run of commit 38e6594 summed.
+Earlier clean-clone runs on 8 cores were slower: commit 6ed3c25, with the steered strings, took 41 min 25 s and summed to 16,197 s, and commit e6efe49, the same circuits and benches, 40 min 0 s and 15,400 s; commits 53a8ad1 and 70bdf67, before the steer gates, 13,986 s and 13,274 s. The tones runs of commit 6ed3c25 took 275 s each. The run of commit 6e75bb4 limited to two cores (`taskset -c 0,1`, which signoff takes as its core count) took 87 min 25 s and summed to 10,198 s, because a run alone on its core takes about half as long as one of eight sharing the machine, so a 2-core run takes about 0.39 s for each second that an 8-core run sums. The same run of commit cf65ace, whose circuits, benches and configurations are those of 38e6594, limited to two cores took 82 min 24 s and summed to 9,566 s, with SIGNOFF PASS on all three configurations: channel rows 3656 s, its faults 249 s, crossings 875 s, fa_dac 113 s and the rest about 51 s. That is 5 minutes less than the 2-core run of commit 6e75bb4, which had no steer gates. On this machine a run on two cores took less time than one of eight at once but not half as long (a tones run 171 s against 183 and 226 s), and the 2-core run took about 0.43 s for each second that the 8-core run of commit 38e6594 summed, and 0.35 s for each second of the run of commit 5051786.
 
-The run-time budget of the design plan (FA Baseband Channel Architecture, Section 6) holds the 8-core sum to 9,500 s after the steered strings and this step (about 62 minutes on two cores), 11,000 s with the drawn integrators, sample-and-holds and reference, and never more than 15,000 s. At 11,429 s the run of commit 38e6594 is within the ceiling and over 9,500 s, and the item stays on the pending list with what stands in the way:
+The run-time budget of the design plan (FA Baseband Channel Architecture, Section 6) holds the 8-core sum to 9,500 s after the steered strings and this step (about 62 minutes on two cores), 11,000 s with the drawn integrators, sample-and-holds and reference, and never more than 15,000 s. At 11,429 and 13,939 s the two runs after the change are within the ceiling and over 9,500 s, and the item stays on the pending list with what stands in the way:
 
 - The benches of the channel's locked rows hold about 8,000 to 8,700 s of either run on their own, most of it in 18 tones runs, 15 weights runs, 40 offset runs, three linearity runs and three model runs, whose records, samples and corners stay.
 - A run's time points come from the clock's breakpoints, the 1 ns maximum step and the drivers' edges, about 42 a clock period (Design notes, section 30). A smooth clock without breakpoints halves the time points but lets the drivers' C2MOS flip-flops race, so the pulse clock stays, and no clock receiver was added.

@@ -402,7 +402,7 @@ The CI run of commit 38e6594 (`.ci/run` on a clean clone with an empty HOME, 8 c
 | Crossings | 334 s |
 | fa_dac sign-off, with its two planted faults | 43 s |
 
-The 11,429 s are within the 15,000 s ceiling of the run-time budget and over its 9,500 s target for this stage of the design (FA Baseband Channel Architecture, Section 6), and the item stays on the pending list (section 8). Limited to two cores (`taskset -c 0,1`), the same run of commit cf65ace, with the same circuits and benches, took 82 min 24 s and summed to 9,566 s, within CI's 120 minutes.
+A second run after the change, of commit 5051786 with the same circuits and benches, took 36 min 7 s and held 13,939 s, every bench slower and every figure the same. Both are within the 15,000 s ceiling of the run-time budget and over its 9,500 s target for this stage of the design (FA Baseband Channel Architecture, Section 6), and the item stays on the pending list (section 8). Limited to two cores (`taskset -c 0,1`), the same run of commit cf65ace, with the same circuits and benches, took 82 min 24 s and summed to 9,566 s, within CI's 120 minutes.
 
 ## 8. Open items
 
@@ -413,6 +413,6 @@ Every binding row, stretch row and planted fault of the specification is built a
 | Model against the transistor sweep, least over 81 tones | 0.97, 1.41 and 0.19 dB optimistic at tt, ss_cold and ff_hot | within 1 dB | The model holds the strings' distributed RC at 20.625 MHz, but not a residual of about -64 dB of the wanted tone that is largest at ss_cold (Design notes, section 29) |
 | Model against the transistor sweep, least in each 5 MHz band | within 3.1 dB (+3.1 dB at ss_cold from 20 to 25 MHz, -3.0 dB from 30 to 35 MHz) | within 2 dB | As above |
 | A lone weight reading 0.5 LSB off on code 8, 127, 128 or 247 | refused from about 0.72, 0.52, 0.56 and 0.52 LSB | refused from 0.5 LSB, as on the other codes | The clear strings' source term and the two memory terms in the weight fit absorb more of such a reading (Design notes, sections 28 and 32) |
-| Simulation of a whole CI run, 8-core sum | 11,429 s in the run of commit 38e6594 (11,589 s for commit 27b3ce4 on the same machine) | 9,500 s | The benches of the locked rows hold about 8,000 to 8,700 s; a run's time points are set by the clock's breakpoints and the drivers' edges, a smooth clock lets the drivers' flip-flops race, and a leaner driver missed the bit-skew row (README, section 7; Design notes, sections 30 to 33) |
+| Simulation of a whole CI run, 8-core sum | 11,429 and 13,939 s in the runs of commits 38e6594 and 5051786, the same circuits and benches (11,589 s for commit 27b3ce4 on the same machine); 82 min 24 s on two cores | 9,500 s | The benches of the locked rows hold about 8,000 to 8,700 s; a run's time points are set by the clock's breakpoints and the drivers' edges, a smooth clock lets the drivers' flip-flops race, and a leaner driver missed the bit-skew row (README, section 7; Design notes, sections 30 to 33) |
 
 The model's agreement row at 20.625 MHz holds with at least 1.1 dB to spare. The integrators, sample-and-hold, reference and drivers are not drawn, so their figures come from schematics with estimated wire loads.
