@@ -290,21 +290,19 @@ def test_quarter_lsb_glitch_refused():
         solve(glitched(1, 0.25))
 
 
-@pytest.mark.xfail(strict=True, reason="the source term absorbs most of a lone error "
-                   "on codes 8 and 128, so 0.5 LSB leaves 1.4e-4 and 1.8e-4 of full "
-                   "scale, and about 0.72 and 0.56 LSB is refused")
-@pytest.mark.parametrize("code", [8, 128])
+WEAK_CODE = ("the source term absorbs most of a lone error on codes 8 and 128, so 0.5 "
+             "LSB leaves 1.4e-4 and 1.8e-4 of full scale, and about 0.72 and 0.56 LSB "
+             "is refused")
+MEMORY_WEAKENED = ("with the memory terms fitted, 0.5 LSB on code 127 or 247 leaves 1.9e-4 "
+                   "of full scale and moves bit 7 by 0.29 or 0.22 LSB, and about 0.52 LSB "
+                   "is refused (0.48 and 0.49 LSB without the terms)")
+
+
+@pytest.mark.parametrize("code", [
+    pytest.param(code, marks=pytest.mark.xfail(strict=True, reason=reason))
+    for code, reason in ((8, WEAK_CODE), (128, WEAK_CODE),
+                         (127, MEMORY_WEAKENED), (247, MEMORY_WEAKENED))])
 def test_half_lsb_glitch_on_a_weak_code_refused(code):
-    with pytest.raises(WeightsError):
-        solve(glitched(code, 0.5))
-
-
-@pytest.mark.xfail(strict=True, reason="with the memory terms fitted, 0.5 LSB on code "
-                   "127 or 247 leaves 1.9e-4 of full scale and moves bit 7 by 0.29 or "
-                   "0.22 LSB, and about 0.52 LSB is refused (0.48 and 0.49 LSB without "
-                   "the terms)")
-@pytest.mark.parametrize("code", [127, 247])
-def test_half_lsb_glitch_on_a_code_weakened_by_the_memory_terms_refused(code):
     with pytest.raises(WeightsError):
         solve(glitched(code, 0.5))
 
