@@ -162,7 +162,7 @@ Two terms carry part of one window's sample into the next, in normal operation a
 | Term | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|
 | m, read as the zero-code window after code 255 over the full-scale reading, 5 mismatch samples | below 1 ppm | 473 to 559 ppm | below 3 ppm | weights bench of commit 27b3ce4, `signoff sim signoff/channel.toml weights --samples 5`, outside CI, extracted fa_dac |
-| m, no mismatch, every test code after a window of code 255 | 1 ppm | 532 ppm | -7 ppm | copy of the weights bench, `signoff sim`, outside CI, extracted fa_dac (Design notes, section 32) |
+| m, no mismatch, every test code after a window of code 255 | 1 ppm | 532 ppm | -7 ppm | scratch copy of the weights bench on the circuits of commit 74446b4, `signoff sim`, outside CI, extracted fa_dac (Design notes, section 32) |
 | k, the same run | 2.29e-3 | 2.72e-3 | 2.39e-3 | as above |
 
 Both terms are in every bench of the channel and every row's figure carries them. With a full-scale previous sample, m moves a sample by at most 5.6e-4 of full scale, a first-order recursive term of the window's response about 65 dB down, and k moves a full-scale sample by up to about 0.27 % when the previous sample is also at full scale, a product of consecutive samples that the linearity and tones benches include with every other term of the circuit; its share of their figures was not run apart. The design review's first estimate of what reset leaves at ss_cold, about 0.9 %, was high by about seventeen times.

@@ -264,7 +264,7 @@ The weights bench held a window of code 0 ahead of every test code, so that no r
 
 Reset leaves part of the previous sample on C_f. The zero-code windows after code 255 in the old bench give 525 ppm of the previous sample at ss_cold and less than 0.05 ppm at tt and ff_hot (`signoff sim` of bench weights, no mismatch, commit 74446b4). A short deck of the same channel with the integrator and held outputs probed at each reset and track edge gives the cause. At ss_cold the reset pulse lasts 11.25 ns, and with the reset gate near 70 ohm on C_f the time constant is about 1.5 ns, so 5.3e-4 of the C_f voltage remains when reset is released. The held output at track-off follows the integrator output to within 0.2 ppm of the previous sample, so the track gate settles.
 
-The track gate turns on while the code of slot 14 still conducts, because the codes are retimed half a slot after the phases. The 1 pF load, which still holds the previous sample, pulls the integrator output and the virtual ground with it, and the DAC integrates that error for the rest of the slot. A reading therefore moves by k times the previous sample times its own reading, both in units of full scale. A run with every test code after a window of code 255 gives the values below, and the model of the two terms fits each code there to within 5, 13 and 7 ppm of full scale at tt, ss_cold and ff_hot.
+The track gate turns on while the code of slot 14 still conducts, because the codes are retimed half a slot after the phases. The 1 pF load, which still holds the previous sample, pulls the integrator output and the virtual ground with it, and the DAC integrates that error for the rest of the slot. A reading therefore moves by k times the previous sample times its own reading, both in units of full scale. A run with every test code after a window of code 255 (a scratch copy of the weights bench, `signoff sim` at the three corners without mismatch, extracted fa_dac, outside CI, on the circuits of commit 74446b4, which this change leaves as they were) gives the values below, and the model of the two terms fits each code there to within 5, 13 and 7 ppm of full scale at tt, ss_cold and ff_hot.
 
 | Corner | Reset memory m | Kickback k |
 |---|---|---|
