@@ -464,3 +464,22 @@ Findings W2 (the drawn blocks' extracted fingers), W3 (the
 constant-impedance mode's steer lines), W4 (room for the next options) and
 W7 (the pair's LEF over the MIM arrays) belong to the drawn-blocks step and
 to the mode, and are not covered here.
+
+6. Findings on the pin conditions
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - vddd at 1.62 V with vdda at 1.98 V fails HD3 and droop at ss,
+       -20 C; 1 ns clk edges fail rejection at ff_hot.
+     - high
+     - Datasheet, section 1, states both conditions.
+     - No bench runs either case.

@@ -50,16 +50,16 @@ The table below lists every port of fa_channel in the order of its subcircuit.
 | outp | analog output | Held output of the n half, into a 1 pF ADC load to vss |
 | outn | analog output | Held output of the p half, into a 1 pF ADC load to vss |
 | vcm | analog output | Common-mode reference for the source, a replica of the integrators' trip point with 6.8 pF of decoupling on chip |
-| clk | digital input | 80 MHz clock, one period a slot |
+| clk | digital input | 80 MHz clock, one period a slot, with edges of 100 ps |
 | rst_n | digital input | Reset of the sequencer, active low, asserted at once and released two rising clk edges later |
 | test_en | digital input | Test mode, sampled once a window (section 2.4) |
 | tc7 to tc0 | digital input | test_code[7:0], sampled with test_en |
 | frame | digital output | High during the reset slot. The ADC samples outp and outn on its falling edge |
 | vdda | supply | Analog supply of the integrators, sample-and-hold, reference and the n-wells of the DAC gates, 1.8 V, specified from 1.62 to 1.98 V |
-| vddd | supply | Supply of the sequencer bridges and the drivers, which also drive the DAC, reset and track gate lines, 1.8 V, specified from 1.62 to 1.98 V. The corners set it equal to vdda |
+| vddd | supply | Supply of the sequencer bridges and the drivers, which also drive the DAC, reset and track gate lines, 1.8 V, the same supply as vdda. With vddd at 1.62 V and vdda at 1.98 V, HD3 and droop fail with ss devices at -20 C |
 | vss | ground | Ground of both supplies and of the ADC loads |
 
-Both clk edges are used, because the drivers retime the phases on the falling edge and the codes on the rising edge. The testbenches drive clk with a 50 % duty cycle and 100 ps edges. In simulation vss must be the ground node, since the sequencer's bridges are referred to ground.
+Both clk edges are used, because the drivers retime the phases on the falling edge and the codes on the rising edge. clk must have a 50 % duty cycle and edges of 100 ps, as in the testbenches, where it is driven through 50 ohm. With 1 ns edges the drivers' flip-flops pass each code to the DAC half a slot early, and rejection fails at ff_hot. In simulation vss must be the ground node, since the sequencer's bridges are referred to ground.
 
 The source must be biased at vcm. The channel's coefficients assume a resistive source of 500 ohm a leg, which forms R_s of every tap, and the testbenches reference both legs to vcm through it. vcm sits at the integrators' trip point, so a source at vcm drives no common-mode current into the virtual grounds.
 
