@@ -481,5 +481,5 @@ to the mode, and are not covered here.
      - vddd at 1.62 V with vdda at 1.98 V fails HD3 and droop at ss,
        -20 C; 1 ns clk edges fail rejection at ff_hot.
      - high
-     - Datasheet, section 1, states both conditions.
+     - Datasheet, section 1; Design notes, section 35.
      - No bench runs either case.

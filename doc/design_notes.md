@@ -289,3 +289,10 @@ A copy of the run with one more window of +0.6 V before the two sample-and-hold 
 ## 34. What the 8-core sum resolves
 
 The weights bench without clearing windows and the crossing run take 43 % and 13 % from the time that their runs simulate, and in the clean-clone CI runs of commits 27b3ce4 and 38e6594, made one after the other on one machine, their benches fell from 2,249 to 1,617 s and from 1,930 to 1,446 s. The sum of all runs fell only from 11,589 to 11,429 s, because the benches that did not change rose by 956 s: the tones runs from 183 to 226 s each, offset from 17.6 to 24.0 s and passband from 93 to 121 s, while the model bench (198 and 197 s a corner) and the flow (154 s) took the same time and sample_hold fell from 27.8 to 19.7 s. Each run shared the machine with seven others for nearly all its time in both runs, so the count of runs at once does not explain it; which runs overlap which, and the machine's own load, move a run's time by a fifth or more. A later run of the same circuits and benches (commit 5051786) summed to 13,939 s, every bench slower, the model bench 773 s and the flow 175 s. The cause was not pinned down further. A lever is therefore judged from its own bench's runs side by side, as `make crossing-check` does, and the 8-core sum is reported as measured, with both runs, and not scaled.
+
+## 35. Split supplies and slow clock edges
+
+The channel fails with vddd well below vdda and with slow clk edges, the two conditions of use in the datasheet's pin table (section 1). No circuit changed for them.
+
+- Supplies. fa_drivers, on vddd, drives every DAC, reset and track gate, while the signal sits near half of vdda and the pfets' n-wells sit on vdda. With vddd well below vdda the low-Vt nfets see little gate drive and the pfets lose drive to body effect, so the reset gate no longer clears C_f and the switches turn signal dependent. Fix: vddd is the same supply as vdda.
+- Clock edges. The flip-flops of fa_drivers are clocked inverters on clk and on clkn, one inverter later. During a slow falling clk edge the master's pfet pair (gates d and ck) and the slave's (gates m and ckb) conduct together, so the next slot's code, at D since just after the rising edge, reaches the gate lines half a slot early. Fix: clk edges of 100 ps.
