@@ -127,6 +127,8 @@ The project needs `signoff`, the sign-off tool installed on this machine. It run
 
 The whole CI run, `.ci/run` on a fresh clone of commit 38e6594 with `shared/` beside it, an empty HOME and 8 cores, took 29 min 6 s and ended in SIGNOFF PASS on all three configurations: the channel (28 of 28 rows, 5 of 5 planted faults), signoff/crossings.toml (10 of 10 rows) and signoff/fa_dac.toml (2 of 2 planted faults), with 255 of the project's tests passed and the five listed misses. Its runs sum to 11,429 s. The same run of commit 27b3ce4, the last before the weights bench lost its clearing windows and the crossings their five short benches, made on the same machine just after it, took 30 min 21 s and summed to 11,589 s. A second run after the change, of commit 5051786 (the circuits, benches and configurations of 38e6594, with this section's documents), made on the same machine later the same day, took 36 min 7 s and summed to 13,939 s, with SIGNOFF PASS on all three configurations and every figure of values.csv equal to that of 38e6594. The tables below split the three runs by stage, as each stage reported its own time, and bench by bench. A third clean-clone run on 8 cores, of commit 2973c7d (the same circuits, benches and configurations, with the weights solver's listed misses held in one test), took 33 min 44 s (`make test` printed 33 min 43 s) and summed to 13,021 s, with SIGNOFF PASS on all three configurations, 255 tests passed with the five listed misses, and every figure equal to that of 38e6594. The highest of the runs after the change, 13,939 s, is the one that the budget judges.
 
+The latest clean-clone run, `.ci/run` on a fresh clone of commit d0481c3 (the circuits, benches and configurations of 38e6594, with the datasheet's pin conditions) with an empty HOME and 8 cores, took 19 min 26 s and summed to 7,099 s: channel rows 712 s, its five planted faults 159 s, crossings 224 s and fa_dac 39 s. It ended in SIGNOFF PASS on all three configurations, with 255 tests passed and the five listed misses, and the channel's characteristics table written again from its values.csv by tools/fa_characteristics.py equals the datasheet's figure for figure. It is the least sum of any run of these circuits, about half of the 13,939 s that the budget judges, so the machine's speed moves the sum by a factor of two.
+
 | Stage | Commit 27b3ce4 | Commit 38e6594 | Commit 5051786 |
 |---|---|---|---|
 | Python environment, table check, sequencer and fa_dac builds, unit tests, pending list and times | about 41 s | about 49 s | about 60 s |
